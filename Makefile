@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 GDS := build/gds
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: venv stage layout test test-placement crossings stage-mc stage-sweep nmos-l clean
+.PHONY: venv stage layout rules spiral spiral-layout spiral-extract spiral-rules spiral-table test test-placement crossings stage-mc stage-sweep nmos-l clean
 
 # the pins live in pyproject.toml; the package itself runs from the source tree
 venv:
@@ -14,17 +14,42 @@ venv:
 	$(BASE_PYTHON) -m venv .venv
 	.venv/bin/pip install -q $$($(BASE_PYTHON) -c 'import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(" ".join(project["dependencies"] + project["optional-dependencies"]["test"]))')
 
-layout: $(GDS)/stage1.gds
+layout: $(GDS)/stage1.gds $(GDS)/spiral_ld.gds
 
 $(GDS)/stage1.gds: cells/stage1.spice kasol/spice.py $(wildcard kasol/layout/*.py)
 	$(PYTHON) -m kasol.layout.stage1 --schematic $< --gds $@
 
-stage: layout
+$(GDS)/spiral_ld.gds: cells/spiral_ld.spice models/inductor2_legal.csv kasol/inductor.py kasol/spice.py $(wildcard kasol/layout/*.py)
+	$(PYTHON) -m kasol.layout.spiral_ld --schematic $< --gds $@
+
+build/extracted/spiral_ld.spice: $(GDS)/spiral_ld.gds cells/spiral_ld.spice kasol/extract.py kasol/inductor.py
+	$(PYTHON) -m kasol.extract --gds $< --schematic cells/spiral_ld.spice --cell spiral_ld --out $@
+
+# the project's own layout checks, on every built layout
+rules: layout
+	$(PYTHON) rules/guard_ring.py $(GDS)/*.gds
+
+stage: $(GDS)/stage1.gds
 	$(SIGNOFF) run signoff/stage.toml
+
+spiral-layout: $(GDS)/spiral_ld.gds
+
+spiral-extract: build/extracted/spiral_ld.spice
+
+spiral-rules: spiral-layout
+	$(PYTHON) rules/guard_ring.py $(GDS)/spiral_ld.gds
+
+spiral: spiral-extract rules
+	$(SIGNOFF) run signoff/spiral.toml
 
 test:
 	$(PYTHON) -m pytest
 	$(MAKE) stage
+	$(MAKE) spiral
+
+# outside CI: redraw every candidate spiral, a few minutes
+spiral-table:
+	$(PYTHON) -m kasol.spiral_table --out models/inductor2_legal.csv
 
 test-placement:
 	$(PYTHON) -m pytest tests/test_stage1_layout.py -k placement

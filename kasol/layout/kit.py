@@ -15,6 +15,7 @@ LAYERS = {
     "Via2": (29, 0),
     "Metal3": (30, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
     "NWell": (31, 0), "nBuLay": (32, 0),
+    "TopMetal1": (126, 0), "TopMetal1.pin": (126, 2), "TopMetal1.text": (126, 25),
 }
 
 # Rules that the drawing below relies on, in um
@@ -66,11 +67,22 @@ class Drawing:
         names = self.library.layout().pcell_names()
         if name not in names:
             raise LayoutError(f"the SG13_dev library has no PCell '{name}'")
-        declared = {param.name for param in self.library.layout().pcell_declaration(name).get_parameters()}
-        if unknown := sorted(set(params) - declared):
+        declared = {param.name: param.type for param in self.library.layout().pcell_declaration(name).get_parameters()}
+        if unknown := sorted(set(params) - set(declared)):
             raise LayoutError(f"PCell '{name}' has no parameter {', '.join(unknown)}")
+
+        # give integers as integers, since the spiral's nr_r fails as a string
+        values = {}
+        for key, value in params.items():
+            if declared[key] == db.PCellParameterDeclaration.TypeInt:
+                if str(value).strip().lstrip("-").isdigit():
+                    values[key] = int(value)
+                else:
+                    raise LayoutError(f"PCell '{name}' takes a whole number for {key}, not {value}")
+            else:
+                values[key] = str(value)
         try:
-            cell = self.layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
+            cell = self.layout.create_cell(name, "SG13_dev", values)
         except Exception as error:
             raise LayoutError(f"PCell '{name}' refused {params}: {error}") from error
         if cell is None or cell.bbox().empty():
@@ -111,6 +123,7 @@ class Drawing:
                 x, y = x1 + offset, (y1 + y2 - CONT) / 2
             else:
                 x, y = (x1 + x2 - CONT) / 2, y1 + offset
+            x, y = snap(x), snap(y)
             self.box("Cont", x, y, x + CONT, y + CONT)
 
     def via1(self, x, y, metal1=True):
@@ -160,6 +173,15 @@ class Drawing:
                     (x1 + inset, y1 + width + inset, x1 + width - inset, y2 - width - inset),
                     (x2 - width + inset, y1 + width + inset, x2 - inset, y2 - width - inset)):
             self.contacts(*box)
+
+    def tap_strip(self, x1, y1, x2, y2):
+        """One straight p+ substrate tie with a row of contacts and Metal1 over it."""
+        grow = PSD_OVER_ACTIV + 0.02
+        inset = CONT_IN_ACTIV + 0.03
+        self.box("Activ", x1, y1, x2, y2)
+        self.box("pSD", x1 - grow, y1 - grow, x2 + grow, y2 + grow)
+        self.box("Metal1", x1, y1, x2, y2)
+        self.contacts(x1 + inset, y1 + inset, x2 - inset, y2 - inset)
 
     def label(self, metal, text, x, y, pin=True):
         """A net name on metal; a port also gets a small box on the metal's pin layer."""

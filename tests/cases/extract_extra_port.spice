@@ -1,0 +1,6 @@
+* Two spirals with a port E that the layout does not label
+
+.subckt two_spirals A B C D E VSS
+XL1 A B VSS inductor2 w=5u s=2.1u d=84.8u nr_r=3
+XL2 C D VSS inductor2 w=6u s=2.1u d=97.9u nr_r=5
+.ends two_spirals
