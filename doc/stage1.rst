@@ -385,9 +385,9 @@ Commands
    * - Command
      - What it runs
    * - ``make layout``
-     - Draws ``build/gds/stage1.gds`` from ``cells/stage1.spice``
+     - Draws ``build/gds/stage1.gds`` from ``cells/stage1.spice``, and the spiral cell
    * - ``make stage``
-     - ``make layout`` and ``signoff run signoff/stage.toml``
+     - Draws ``build/gds/stage1.gds`` and runs ``signoff run signoff/stage.toml``
    * - ``make crossings``
      - The dc bench on the extracted cell at 0.57, 0.6 and 0.63 V at every corner
    * - ``make stage-mc``

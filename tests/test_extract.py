@@ -10,7 +10,7 @@ import klayout.db as db
 import pytest
 
 from kasol import extract
-from kasol.inductor import Spiral, measure
+from kasol.inductor import Spiral, measure, winding_capacitance
 from kasol.layout.kit import Drawing, library
 from kasol.spice import number, read_subckt
 
@@ -151,6 +151,17 @@ def test_each_spiral_has_its_own_winding_capacitance(extracted):
             windings[nodes[0]] = sum(halves)
     print(f"  winding of the small spiral {windings['A'] * 1e15:.3f} fF, of the large one {windings['C'] * 1e15:.3f} fF")
     assert windings["C"] > windings["A"]
+
+
+def test_capacitance_estimate_against_magic(extracted, drawn):
+    # the optimiser's estimate from area and outline must follow Magic's winding figure on both spirals
+    found = elements(extracted[2])
+    for (la, _lb), spiral in drawn.items():
+        name = next(name for name, (nodes, model, _) in found.items() if model == "inductor2" and nodes[0] == la)
+        magic = sum(number(found[f"C{name[1:]}_{terminal}"][1]) for terminal in ("la", "lb"))
+        estimate = winding_capacitance(spiral)
+        print(f"  {spiral}: estimate {estimate * 1e15:.2f} fF, Magic {magic * 1e15:.2f} fF")
+        assert abs(estimate / magic - 1) < 0.1
 
 
 def test_netlist_holds_half_of_what_magic_finds(extracted):
