@@ -10,7 +10,6 @@ import pytest
 
 from kasol import inductor, spiral_table
 from kasol.inductor import Spiral, SpiralError
-from kasol.layout.kit import library
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "models/inductor2.lib"
@@ -145,14 +144,6 @@ def test_temperature_raises_every_part_by_its_coefficient():
 
 
 # geometry against the drawing
-
-@pytest.fixture(scope="module")
-def layout():
-    library()
-    drawn = db.Layout()
-    drawn.dbu = 0.001
-    return drawn
-
 
 @pytest.mark.parametrize("w, s, nr_r, d_asked, d", [(5, 2.1, 3, 60, 84.8), (8, 3, 4, 15.48, 132.33), (4, 2.1, 1, 60, 60.0)])
 def test_winding_length_and_vias_against_the_drawing(layout, w, s, nr_r, d_asked, d):

@@ -27,14 +27,6 @@ def committed():
     return lines[0], lines[1].split(","), [line.split(",") for line in lines[2:]]
 
 
-@pytest.fixture(scope="module")
-def layout():
-    library()
-    drawn = db.Layout()
-    drawn.dbu = 0.001
-    return drawn
-
-
 def probe(*polygons, dbu=0.001):
     """A cell with the given um polygons on Metal1."""
     drawn = db.Layout()
