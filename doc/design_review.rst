@@ -19,6 +19,14 @@ had no part in it. It ran the cell's sign-off, its benches at 27 PVT points,
 and an idealised first stage of the LNA built for the review, whose NF and
 gain serve only to compare cases.
 
+Rows R4-1 to R4-8 come from a review of the spiral cell spiral_ld, its
+lumped model, the legal spiral table, ``kasol.extract`` and the guard-ring
+check, by a reviewer who had no part in them. It ran the kit's DRC on nine
+table rows and four rejected drawings, the kit's LVS on the nine rows, a
+filament sum and a PEEC solve of the chosen spiral, the cell's sign-off in a
+scratch copy with the model or layout changed, and layouts drawn for the
+check and the extraction. No field solver was run.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 14 7 32 24 18
@@ -177,8 +185,10 @@ gain serve only to compare cases.
      - Break every ring once, through the metal and the ptap together, and
        tie it to VSS at one point. The layout check requires exactly one gap,
        and the missing-ring fault is kept.
-     - Not built yet (the guard ring in ``kasol.layout``, the ring check in
-       ``rules/``, the spiral_ld cell).
+     - At cell level, ``rules/guard_ring.py`` on every built layout
+       (``make rules`` in CI), which requires exactly one gap in both the
+       Metal1 and the ptap of each ring, and the planted fault guard_ring of
+       ``signoff/spiral.toml``. The LNA's rings are not built yet.
    * - R2-2
      - Winding capacitance cannot be read per spiral from the full layout.
      - high
@@ -193,7 +203,11 @@ gain serve only to compare cases.
      - Extract each spiral cell alone, as in the probe of the extraction
        route, and use its winding capacitance for every instance. All other
        wiring capacitance comes from step 1 only.
-     - Not built yet (``kasol.extract``).
+     - ``kasol.extract`` extracts each spiral cell alone
+       (``tests/test_extract.py``, two spirals with their own winding
+       capacitance). For spiral_ld the netlist holds 95.63 fF against the
+       95.62 fF that Magic finds on the whole layout in ``signoff run
+       signoff/spiral.toml``.
    * - R2-3
      - The crossings run only the shortest bench, and 0.63 V is never run.
      - high
@@ -245,8 +259,9 @@ gain serve only to compare cases.
      - Add the closed-form loss at 2.4 GHz to the shared spiral model, for
        example as an R-L ladder that keeps the DC value, so every row
        includes it. The model file states the form and its source.
-     - Not built yet (``models/inductor2.lib``, the quality row of the
-       spiral_ld cell).
+     - ``models/inductor2.lib`` carries the ladder, and the quality row of
+       ``signoff run signoff/spiral.toml`` judges it (8.76 at fast_hot). Row
+       R4-3 finds the factor too large by a PEEC solve.
    * - R3-1
      - The gate of M1 is fed through about 10 Ω of wiring.
      - medium
@@ -367,6 +382,104 @@ gain serve only to compare cases.
      - The test now builds the same sixteen single-finger devices. Their AC
        fT is 4.10 GHz against 3.75 GHz, and the tolerance is 20 %.
      - ``tests/test_stage1_sweep.py``.
+   * - R4-1
+     - The quality row is never judged over the spread of the metal sheet
+       resistance.
+     - high
+     - The kit's corner libraries carry no metal, so the three corners move
+       the winding's resistance by temperature alone. With TopMetal2,
+       TopMetal1 and TopVia2 at the maxima of the SG13G2 Process
+       Specification (14.5 mΩ/sq, 21 mΩ/sq, 2.2 Ω), Q is 6.88 at fast_hot
+       and 7.61 at tt, against 8.
+     - The model reads its sheet and via resistances from ``rsh_tm2``,
+       ``rsh_tm1`` and ``r_tv2`` (targets by default), and the own row
+       quality_metal runs the bench with all three at their maxima. It misses
+       and stands in ``signoff/pending``, since no legal spiral of 4.5 to 5.5
+       nH up to 320 µm reaches it.
+     - The quality_metal row of ``signoff run signoff/spiral.toml``, and
+       ``tests/test_inductor.py`` (the model's DC resistance at the maxima
+       against a hand figure).
+   * - R4-2
+     - The modified Wheeler formula overstates L.
+     - medium
+     - For the chosen spiral the Wheeler value is 5.015 nH and a filament
+       sum of the drawn path 4.635 nH (8.2 % less), and on six other table
+       rows the Wheeler value is 0.7 to 13 % higher. With the filament L the
+       bench gives 4.80 to 4.93 nH and a Q of 8.14 at fast_hot. A tank tuned
+       on the Wheeler value would resonate about 4 % high.
+     - None in this cell. The model keeps the Wheeler form that the plan
+       names, and the gap stands in ``signoff/pending`` as
+       kasol:spiral_accuracy until a field solver's figure is at hand.
+     - None yet (kasol:spiral_accuracy).
+   * - R4-3
+     - The one-dimensional skin factor overstates the loss.
+     - medium
+     - A PEEC solve of the four turns, proximity effect included, gives
+       R(2.4 GHz)/RDC = 1.50 (and 1.88 at 4.8 GHz) against the model's 2.01
+       (2.53). With these factors and the filament L, Q is 11.02 at fast_hot
+       and 8.68 with the metal at its maxima. The Q row passes through two
+       errors of opposite sign, and substrate loss is in neither figure.
+     - None in this cell. The factor is stated as an estimate in the model
+       and in *Load spiral cell*, and kasol:spiral_accuracy asks for one EM
+       run of the cell with its ring.
+     - None yet (kasol:spiral_accuracy).
+   * - R4-4
+     - The guard-ring check passed rings closed on other layers.
+     - medium
+     - The ring's gap bridged on Metal2 through two Via1, or by contacted
+       GatPoly, a closed Metal3 loop over the ring and a closed Metal1 loop
+       10 µm outside the block all passed, and ``make spiral`` ended SIGNOFF
+       PASS with the Metal2 bridge. A filament estimate gave M = 0.58 nH to
+       the ring and Q falling from 8.76 to 8.22 at fast_hot.
+     - The check traces the nets of every conducting layer from Activ and
+       GatPoly to TopMetal2, fill included, and fails any net outside the
+       IND area that encloses the spiral's centre within 50 µm of the
+       PWell:block.
+     - ``tests/test_guard_ring.py`` (Metal2, GatPoly and fill bridges, a
+       Metal3 loop, Metal1 loops just inside and just outside 50 µm, a
+       TopMetal1 wire over the gap).
+   * - R4-5
+     - A short from a lead into the winding passed extraction and LVS.
+     - medium
+     - One TopVia2 where the A lead passes under the outer turn: the kit's
+       LVS deck reported the same w, s, d and nr_r, ``kasol.extract`` wrote
+       the full inductor2, and ``make spiral`` ended SIGNOFF PASS.
+     - ``kasol.extract`` stops when any conductor from Activ to TopMetal2
+       other than the spiral's own lies inside its IND area, except
+       TopMetal1 over the PCell's pins.
+     - ``tests/test_extract.py`` (the via, a TopMetal2 strip, a stub 5 nm
+       past its pin, rotated, mirrored, nested and arrayed spirals).
+   * - R4-6
+     - The guard-ring check failed spirals whose rings are close.
+     - low
+     - Two spiral_ld cells with rings 1 µm apart both failed with "guard ring
+       has 2 gaps", because each search frame held a side of the other's
+       ring.
+     - Ring pieces that do not circle the spiral's own block go to the
+       nearer block and are noted as a neighbour's. Touching rings still
+       fail.
+     - ``tests/test_guard_ring.py`` (rings 1 µm apart with unequal
+       clearances in both orders, touching rings, three spirals in a row).
+   * - R4-7
+     - A layout without a substrate tie left the substrate floating.
+     - low
+     - With the ring's Activ, pSD and Cont removed, the netlist put the
+       windings and the inductor2's third terminal on a node sub that
+       reached VSS only through 143 fF, and the bench gave a resonance of
+       11.71 GHz against 10.49 GHz, with no error.
+     - ``kasol.extract`` stops when the substrate node is not a port of the
+       cell.
+     - ``tests/test_extract.py`` (a layout without a ptap, through Magic).
+   * - R4-8
+     - Capacitance inside the winding is in no netlist.
+     - low
+     - Magic sees the winding as one net. By hand, the facing turn walls and
+       about 900 µm² of TopMetal1 under TopMetal2 give 7 to 19 fF across the
+       winding, which would lower the resonance from 10.5 to about 8.9 to
+       9.8 GHz. The row still holds.
+     - None in this cell. The estimate is stated in *Load spiral cell*, and
+       the same EM run would give the figure.
+     - None yet (kasol:spiral_accuracy).
 
 Notes
 -----
@@ -374,7 +487,16 @@ Notes
 No case of the second review was found wrong. Two of them rest on estimates
 rather than runs on the kit. R2-1 uses a lumped ring with the coupling of the
 case and a filament estimate of it, and R2-5 uses a one-dimensional closed
-form. An EM run of one spiral with its ring would settle both.
+form, which R4-3 finds too large. An EM run of one spiral with its ring would
+settle both.
+
+The fourth review found no fault in these cases: the kit's DRC on nine legal
+table rows (w of 3 to 12 µm, 1 to 8 turns, both spaces) was clean, four
+rejected drawings failed it on off-grid and 45-degree rules, every one of
+the 935 rejected drawings has faults on layers that the deck checks, and the
+kit's LVS reported w and nr_r exactly and s and d within 0.17 % on the nine
+rows. Extraction of the cell rotated, mirrored and placed one level down
+gave the same netlist figures.
 
 The first review also closed these budgets: an input match with Rin ≈ 46 Ω
 at LS = 2.5 nH and Cgs + CEX = 0.4 pF, LG ≈ 8.5 nH within the legal spiral

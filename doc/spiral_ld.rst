@@ -164,7 +164,14 @@ cross the ring and end 4 µm below it.
 ``rules/guard_ring.py`` judges every spiral of a built layout: a ptap ring
 with Metal1 whose nearest edge lies 2.0 to 3.0 µm from the PWell:block,
 broken exactly once in both the Metal1 and the ptap, and on a net labelled
-VSS. ``make rules`` runs it on every GDS in ``build/gds``. The planted fault
+VSS. It also traces the nets of every conducting layer from Activ and
+GatPoly to TopMetal2, and fails any net that closes a loop around the
+spiral within 50 µm of the PWell:block, such as a ring whose gap is
+bridged on Metal2. Loops farther out (a power ring around the whole block,
+for example) still couple to the spiral and are left to the LNA's own
+study. Ring pieces of a neighbouring spiral are assigned to the nearer
+block, so rings 1 µm apart pass, while touching rings fail. ``make rules``
+runs the check on every GDS in ``build/gds``. The planted fault
 ``guard_ring`` deletes the ring in the layout script, and the check must
 then fail with "no guard ring".
 
@@ -184,6 +191,13 @@ Magic cannot extract ``inductor2``, so ``python -m kasol.extract``
 3. Each black-box call is replaced by an ``inductor2`` call with the drawn
    parameters, and the winding's capacitance is split equally between its
    two terminals.
+
+The script stops with an error when any conductor other than the spiral's
+own lies inside a spiral's IND area (only TopMetal1 over the PCell's own
+pins is allowed there), because a via from a lead to a turn shorts part of
+the winding and neither Magic nor the kit's LVS deck sees it. It also stops
+when the substrate node is not a port of the cell, which happens when no
+substrate tie reaches a port.
 
 For this cell the winding holds 93.92 fF and the wiring 1.72 fF, 95.63 fF in
 all, against 95.62 fF that Magic finds on the whole layout in the same run. The netlist has
@@ -214,8 +228,8 @@ Results
 -------
 
 The figures below are from the extracted netlist of ``signoff run
-signoff/spiral.toml``, which ``make test`` runs in CI. That run ends SIGNOFF
-PASS.
+signoff/spiral.toml``, which ``make test`` runs in CI. The binding rows
+pass at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -245,6 +259,35 @@ As a hand check at tt, the model's 5.015 nH with 47.8 fF at A gives
 5.015 / (1 − ω²LC) = 5.30 nH at 2.4 GHz, Q = 10.18 × (1 − ω²LC) = 9.63,
 and a resonance of 10.3 GHz with the Wheeler inductance.
 
+The kit's corner libraries carry no metal sheet resistance, so the three
+corners move the winding's resistance by temperature alone. The model
+therefore reads the sheet and via resistances from the parameters
+``rsh_tm2``, ``rsh_tm1`` and ``r_tv2``, which it sets to their targets, and
+``signoff/spiral.toml`` has a row of the project's own, quality_metal,
+which runs the bench again with all three at the maxima of the SG13G2
+Process Specification (14.5 mΩ/sq, 21 mΩ/sq and 2.2 Ω). The bench prints
+the values that it ran with (``tm2_mohm``, ``tm1_mohm``, ``tv2_ohm``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - q, metal at its maxima
+     - ≥ 8
+     - **7.61**
+     - 9.01
+     - **6.88**
+
+This row misses at tt and fast_hot and stands in ``signoff/pending``, so the
+cell's verdict is SIGNOFF OPEN. No legal spiral of 4.5 to 5.5 nH up to an
+outer size of 320 µm reaches a Q of 8 at 85 °C with the metal at its
+maxima. The miss lies within the uncertainty of the model (see Limits of
+the model).
+
 DRC with the kit's KLayout deck finds no violation, and LVS, which
 sign-off runs with the kit's KLayout deck for a cell with a spiral, matches
 one device and three ports.
@@ -259,9 +302,17 @@ skin-effect form is one-dimensional. A slab that carries current on both
 faces would give a much smaller factor, so the form may overstate the loss,
 while the omitted effects understate it.
 
-The kit's corner libraries carry no metal sheet resistance, so the corners
-move the winding's resistance by temperature alone. The process range of
-TopMetal2 is 7.5 to 14.5 mΩ/sq (section 2.13).
+A review of the cell (design review R4-2, R4-3 and R4-8) compared the model
+with a filament calculation of the drawn path. The filament sum gives
+4.64 nH at DC against the Wheeler value of 5.02 nH, and a PEEC solve of
+the four turns gives a resistance at 2.4 GHz of 1.50 times the DC value,
+against the model's 2.01. With both in place of the model's values, the
+bench gave L = 4.72 to 4.79 nH, a Q of 11.02 at fast_hot, and 8.68 with the
+metal at its maxima. The capacitance between turns and where the leads and
+underpasses cross them is in no netlist. By hand it is 7 to 19 fF across
+the winding, which would lower the resonance to 8.9 to 9.8 GHz. None of
+these figures comes from a field solver, and one EM run of the cell with its
+ring would settle them.
 
 Commands
 --------

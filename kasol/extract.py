@@ -22,6 +22,14 @@ TOPMETAL1 = (126, 0)
 TOPMETAL1_PIN = (126, 2)
 TOPMETAL1_TEXT = (126, 25)
 TERMINALS = ("LA", "LB")
+
+# Conductors that only the spiral's own shapes may put inside its IND area, from the top down. Metal5 and
+# below are kept out as well, because the cut-down copy can't couple them to the winding and the PCell marks
+# every one of these levels no-fill there.
+CONDUCTORS = [("TopMetal2", 134), ("TopVia2", 133), ("TopMetal1", 126), ("TopVia1", 125), ("Vmim", 129), ("MIM", 36),
+              ("Metal5", 67), ("Via4", 66), ("Metal4", 50), ("Via3", 49), ("Metal3", 30), ("Via2", 29), ("Metal2", 10),
+              ("Via1", 19), ("Metal1", 8), ("Cont", 6), ("GatPoly", 5), ("Activ", 1)]
+PURPOSES = (0, 2, 22)  # drawing, pin and fill, all of which Magic reads as the conductor
 MARKER = "KASOL MAGIC FINISHED"
 MAGICRC = "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
 
@@ -89,6 +97,70 @@ def find_spirals(layout, top):
         elif marker is not None and not cell.shapes(marker).is_empty():
             raise ExtractError(f"cell {cell.name} carries the IND layer ({IND[0]}/{IND[1]}) but is no inductor2 PCell variant")
     return found
+
+
+def placements(layout, top, spirals):
+    """(spiral, transformation into top) of every placement of a spiral cell under top."""
+    by_index = {layout.cell(spiral.name).cell_index(): spiral for spiral in spirals}
+    found = []
+    instances = top.begin_instances_rec()
+    while not instances.at_end():
+        index = instances.inst_cell().cell_index()
+        if index in by_index:
+            found.append((by_index[index], instances.trans() * instances.inst_trans()))
+        instances.next()
+    return found
+
+
+def intruders(layout, top, spirals):
+    """(layer, box in um, spiral, placement in um) of every piece of another cell's conductor inside a spiral's IND area.
+
+    TopMetal1 on the spiral's own pins is allowed, since the leads out of the spiral start there.
+    """
+    placed = placements(layout, top, spirals)
+    indexes = sorted({layout.cell(spiral.name).cell_index() for spiral in spirals})
+    areas, pins = [], []
+    for spiral, trans in placed:
+        cell = layout.cell(spiral.name)
+        area = db.Region(cell.shapes(layout.layer(*IND))).transformed(trans)
+        if area.is_empty():
+            raise ExtractError(f"cell {spiral.name} has no IND area ({IND[0]}/{IND[1]})")
+        areas.append(area)
+        pins.append(db.Region(cell.shapes(layout.layer(*TOPMETAL1_PIN))).transformed(trans))
+
+    found = []
+    for name, number in CONDUCTORS:
+        for purpose in PURPOSES:
+            layer = layout.find_layer(number, purpose)
+            if layer is None:
+                continue
+            others = top.begin_shapes_rec(layer)
+            others.unselect_cells(indexes)
+            foreign = db.Region(others)
+            own = [db.Region(layout.cell(spiral.name).shapes(layer)).transformed(trans) for spiral, trans in placed]
+
+            # charge each piece to the placement whose area it enters
+            for position, (spiral, trans) in enumerate(placed):
+                region = foreign.dup()
+                for other, shapes in enumerate(own):
+                    if other != position:
+                        region += shapes
+                if number == TOPMETAL1[0]:
+                    region -= pins[position]
+                for piece in (region & areas[position]).each():
+                    found.append((f"{name} ({number}/{purpose})", piece.bbox().to_dtype(layout.dbu), spiral.name,
+                                  db.DPoint(trans.disp.x * layout.dbu, trans.disp.y * layout.dbu)))
+    return found
+
+
+def check_clear(layout, top, spirals):
+    found = intruders(layout, top, spirals)
+    if found:
+        layer, box, name, place = found[0]
+        more = f" (and {len(found) - 1} more pieces)" if len(found) > 1 else ""
+        raise ExtractError(f"{layer} at ({box.left:g}, {box.bottom:g}; {box.right:g}, {box.top:g}) um lies inside the IND area "
+                           f"of {name} placed at ({place.x:g}, {place.y:g}) um{more}. Only the spiral's own shapes, "
+                           "and TopMetal1 on its pins, may be there.")
 
 
 def terminal_pads(layout, cell):
@@ -359,6 +431,9 @@ def assemble(cell, ports, found, substrate, spirals, heading, log=print):
                                f"{spiral.instances} of {spiral.name}")
     if substrate not in nodes:
         raise ExtractError(f"the substrate node {substrate} is on no element of Magic's netlist")
+    if substrate.lower() not in {port.lower() for port in ports}:
+        raise ExtractError(f"the substrate node {substrate} is no port of {cell} ({' '.join(ports)}), "
+                           "so the layout has no substrate tie to a port")
 
     # Magic joins a lead's far end to the pad cell's port, so the lead's resistance comes out from a node to itself.
     if loops:
@@ -393,6 +468,10 @@ def extract(gds, schematic, cell, out, work, command="python -m kasol.extract", 
     for spiral in spirals:
         shape = spiral.spiral
         log(f"extract: {spiral.name} w={shape.w:g} s={shape.s:g} d={shape.d:g} nr_r={shape.nr_r} (um)")
+
+    # refuse anything but the spiral inside its IND area
+    check_clear(layout, top, spirals)
+    log(f"extract: {len(placements(layout, top, spirals))} spiral placements clear of other shapes")
 
     # cut the spirals down to their pads
     work.mkdir(parents=True, exist_ok=True)

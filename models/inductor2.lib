@@ -45,6 +45,13 @@
 * with SUB left open at the top level as well, so SUB is not tied to anything. A spiral whose loss leaves no
 * room for LMAIN (Q at 2.4 GHz below about 0.5) makes LMAIN negative and is not in the table.
 
+* Sheet and via resistances, at target. The kit's corner libraries carry no metal, so a testbench that
+* judges the process range sets these after the include (section 2.13: RSTM2 7.5 to 14.5 mOhm/sq, RSTM1
+* 15 to 21 mOhm/sq; section 2.14: RTV2 0.5 to 2.2 Ohm).
+.param rsh_tm2 = 11e-3
+.param rsh_tm1 = 18e-3
+.param r_tv2 = 1.1
+
 .subckt inductor2 LA LB SUB w=5u s=2.1u d=84.8u nr_r=3
 
 * set the constants and their sources
@@ -52,9 +59,9 @@
 .param mu0 = {4e-7 * pival}
 .param k1 = 2.25 $ Mohan et al., modified Wheeler coefficients, octagonal
 .param k2 = 3.55 $ Mohan et al., modified Wheeler coefficients, octagonal
-.param rstm2 = 11e-3 $ SG13G2 Process Specification, section 2.13, RSTM2 target
-.param rstm1 = 18e-3 $ SG13G2 Process Specification, section 2.13, RSTM1 target
-.param rtv2 = 1.1 $ SG13G2 Process Specification, section 2.14, RTV2 target
+.param rstm2 = {rsh_tm2} $ SG13G2 Process Specification, section 2.13, RSTM2
+.param rstm1 = {rsh_tm1} $ SG13G2 Process Specification, section 2.13, RSTM1
+.param rtv2 = {r_tv2} $ SG13G2 Process Specification, section 2.14, RTV2
 .param tctm2 = 3800e-6 $ SG13G2 Process Specification, section 2.13, TC1RSTM2
 .param tctm1 = 3700e-6 $ SG13G2 Process Specification, section 2.13, TC1RSTM1, also taken for TopVia2
 .param ttm2 = 3.0e-6 $ SG13G2 Process Specification, section 2.16, TTM2

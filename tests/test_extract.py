@@ -11,6 +11,7 @@ import pytest
 
 from kasol import extract
 from kasol.inductor import Spiral, measure, winding_capacitance
+from kasol.layout import spiral_ld
 from kasol.layout.kit import Drawing, library
 from kasol.spice import number, read_subckt
 
@@ -24,14 +25,21 @@ SPIRALS = [
     ({"w": "5u", "s": "2.1u", "d": "60u", "nr_r": 3}, 0, ("A", "B")),
     ({"w": "6u", "s": "2.1u", "d": "80u", "nr_r": 5}, 250, ("C", "D")),
 ]
-PAD_X = 15.075  # the PCell's pins are centred at -15.075 (LA) and +15.075 (LB) um
+PAD_X = 15.075  # the first spiral's pins are centred at -15.075 (LA) and +15.075 (LB) um
 PAD_HALF = 2.5
 
 
-def draw_two_spirals(path):
+def pins(layout, cell):
+    """The boxes in um of a spiral's two TopMetal1 pins, LA first."""
+    found = db.Region(cell.shapes(layout.layer(126, 2))).each()
+    return sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in found), key=lambda box: box.center().x)
+
+
+def draw_two_spirals(path, tap=True):
     """Two spirals with TopMetal1 stubs from their pads to port labels, and a small ptap labelled VSS.
 
     The tap is kept small because Magic's resistance extraction of a full guard ring takes over a minute.
+    Without the tap, VSS is a bare Metal1 ring that reaches nothing.
     """
     drawing = Drawing(CELL)
     for key, layer in {"TopMetal1": (126, 0), "TopMetal1.pin": (126, 2), "TopMetal1.text": (126, 25)}.items():
@@ -39,10 +47,13 @@ def draw_two_spirals(path):
     for params, x, ports in SPIRALS:
         cell = drawing.layout.create_cell("inductor2", "SG13_dev", params)
         drawing.place(cell, x, 0)
-        for sign, port in zip((-1, 1), ports):
-            drawing.box("TopMetal1", x + sign * PAD_X - PAD_HALF, 1, x + sign * PAD_X + PAD_HALF, -20)
-            drawing.label("TopMetal1", port, x + sign * PAD_X, -18)
-    drawing.tap_ring("ptap", -60, -40, -50, -30, 1)
+        for pin, port in zip(pins(drawing.layout, cell), ports):
+            drawing.box("TopMetal1", x + pin.left, pin.top, x + pin.right, -20)
+            drawing.label("TopMetal1", port, x + pin.center().x, -18)
+    if tap:
+        drawing.tap_ring("ptap", -60, -40, -50, -30, 1)
+    else:
+        drawing.ring("Metal1", -60, -40, -50, -30, 1)
     drawing.label("Metal1", "VSS", -59.5, -35)
     return drawing.write(path)
 
@@ -173,6 +184,133 @@ def test_netlist_holds_half_of_what_magic_finds(extracted):
     assert held >= whole / 2
 
 
+# shapes over a spiral
+
+VIA = ((133, 0), db.DBox(-PAD_X - 0.45, 32.05, -PAD_X + 0.45, 32.95))  # TopVia2 from the LA lead up to the outer turn
+STUB_PAST_PIN = ((126, 0), db.DBox(-PAD_X - PAD_HALF, -20, -PAD_X + PAD_HALF, 1.005))
+ORIENTATIONS = [(1, False), (2, False), (0, True), (3, True)]
+
+
+def stubs():
+    """The project's TopMetal1 stubs, from the top of each pin down out of the IND area."""
+    return [((126, 0), db.DBox(x - PAD_HALF, -20, x + PAD_HALF, 1)) for x in (-PAD_X, PAD_X)]
+
+
+def spiral_layout(folder, shapes, rotation=0, mirror=False, origin=(0, 0)):
+    """The first spiral placed in the top cell, with shapes given in the spiral's own frame and drawn in the top cell."""
+    drawing = Drawing(CELL)
+    cell = drawing.layout.create_cell("inductor2", "SG13_dev", SPIRALS[0][0])
+    trans = db.DTrans(rotation, mirror, db.DVector(*origin))
+    drawing.top.insert(db.DCellInstArray(cell.cell_index(), trans))
+    for layer, box in shapes:
+        drawing.top.shapes(drawing.layout.layer(*layer)).insert(box.transformed(trans))
+    return drawing.write(Path(folder) / "intruded.gds"), trans
+
+
+def intruders_of(gds, cell=CELL):
+    """(layer, box, spiral, placement) of each shape found inside a spiral's IND area, boxes rounded to the nm."""
+    layout = extract.read_layout(gds)
+    top = extract.top_cell(layout, cell, gds)
+    found = extract.intruders(layout, top, extract.find_spirals(layout, top))
+    for layer, box, name, place in found:
+        print(f"  {layer} at {box} in {name} at {place}")
+    return [(layer, rounded(box), name, place) for layer, box, name, place in found]
+
+
+def rounded(box):
+    return tuple(round(value, 3) for value in (box.left, box.bottom, box.right, box.top))
+
+
+@pytest.mark.parametrize("shapes, hits", [
+    ([], []),
+    (stubs(), []),
+    (stubs() + [VIA], [("TopVia2 (133/0)", (-15.525, 32.05, -14.625, 32.95))]),
+    (stubs() + [((134, 0), db.DBox(-100, 88, -60, 92))], [("TopMetal2 (134/0)", (-91.61, 88, -60, 92))]),
+    (stubs() + [STUB_PAST_PIN], [("TopMetal1 (126/0)", (-17.575, 1, -12.575, 1.005))]),
+    (stubs() + [((126, 2), db.DBox(PAD_X - 1, 1, PAD_X + 1, 3))], [("TopMetal1 (126/2)", (14.075, 1, 16.075, 3))]),
+    (stubs() + [((125, 0), db.DBox(-15.285, 0.2, -14.865, 0.62))], [("TopVia1 (125/0)", (-15.285, 0.2, -14.865, 0.62))]),
+    (stubs() + [((67, 0), db.DBox(-10, 60, 10, 70))], [("Metal5 (67/0)", (-10, 60, 10, 70))]),
+    (stubs() + [((8, 0), db.DBox(-10, 60, 10, 70))], [("Metal1 (8/0)", (-10, 60, 10, 70))]),
+    ([((134, 0), db.DBox(-100, 80, -91.61, 90))], []),
+    ([((134, 0), db.DBox(-100, 80, -91.605, 90))], [("TopMetal2 (134/0)", (-91.61, 80, -91.605, 90))]),
+], ids=["bare", "stubs", "via", "strip", "stub past pin", "pin", "topvia1", "metal5", "metal1", "abutting", "one step in"])
+def test_shapes_inside_the_ind_area(tmp_path, shapes, hits):
+    gds, _trans = spiral_layout(tmp_path, shapes)
+    found = intruders_of(gds)
+    assert [(layer, box) for layer, box, *_ in found] == hits
+
+
+@pytest.mark.parametrize("rotation, mirror", ORIENTATIONS)
+def test_turned_spiral_with_stubs(tmp_path, rotation, mirror):
+    gds, _trans = spiral_layout(tmp_path, stubs(), rotation, mirror, (40, -25))
+    assert intruders_of(gds) == []
+    gds, trans = spiral_layout(tmp_path, stubs() + [VIA], rotation, mirror, (40, -25))
+    assert [(layer, box) for layer, box, *_ in intruders_of(gds)] == [("TopVia2 (133/0)", rounded(VIA[1].transformed(trans)))]
+
+
+def test_spiral_inside_a_subcell(tmp_path):
+    drawing = Drawing(CELL)
+    holder = drawing.layout.create_cell("holder")
+    cell = drawing.layout.create_cell("inductor2", "SG13_dev", SPIRALS[0][0])
+    inner, outer = db.DTrans(1, False, db.DVector(10, 5)), db.DTrans(0, True, db.DVector(100, 0))
+    holder.insert(db.DCellInstArray(cell.cell_index(), inner))
+    drawing.top.insert(db.DCellInstArray(holder.cell_index(), outer))
+    for layer, box in stubs():
+        holder.shapes(drawing.layout.layer(*layer)).insert(box.transformed(inner))
+    layer, box = VIA
+    drawing.top.shapes(drawing.layout.layer(*layer)).insert(box.transformed(outer * inner))
+    found = intruders_of(drawing.write(tmp_path / "nested.gds"))
+    assert [(layer, box) for layer, box, *_ in found] == [("TopVia2 (133/0)", rounded(VIA[1].transformed(outer * inner)))]
+
+
+def test_spiral_array_member(tmp_path):
+    drawing = Drawing(CELL)
+    cell = drawing.layout.create_cell("inductor2", "SG13_dev", SPIRALS[0][0])
+    drawing.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(), db.DVector(300, 0), db.DVector(0, 400), 2, 2))
+    drawing.top.shapes(drawing.layout.layer(*VIA[0])).insert(VIA[1].moved(300, 400))
+    found = intruders_of(drawing.write(tmp_path / "array.gds"))
+    assert [(box, place) for _layer, box, _name, place in found] == [(rounded(VIA[1].moved(300, 400)), db.DPoint(300, 400))]
+
+
+@pytest.mark.parametrize("intruded", [0, 1])
+def test_shape_is_charged_to_its_own_spiral(tmp_path, intruded):
+    drawing, names = Drawing(CELL), []
+    for index, (params, x, _ports) in enumerate(SPIRALS):
+        cell = drawing.layout.create_cell("inductor2", "SG13_dev", params)
+        names.append(cell.name)
+        drawing.place(cell, x, 0)
+        if index == intruded:
+            drawing.top.shapes(drawing.layout.layer(133, 0)).insert(VIA[1].moved(x, 0))
+    found = intruders_of(drawing.write(tmp_path / "two.gds"))
+    assert [(name, place) for _layer, _box, name, place in found] == [(names[intruded], db.DPoint(SPIRALS[intruded][1], 0))]
+
+
+def test_overlapping_spirals_fail(tmp_path):
+    drawing = Drawing(CELL)
+    cell = drawing.layout.create_cell("inductor2", "SG13_dev", SPIRALS[0][0])
+    drawing.place(cell, 0, 0)
+    drawing.place(cell, 150, 0)
+    found = intruders_of(drawing.write(tmp_path / "overlap.gds"))
+    assert {place for *_, place in found} == {db.DPoint(0, 0), db.DPoint(150, 0)}
+    assert "TopMetal2 (134/0)" in {layer for layer, *_ in found}
+
+
+def test_spiral_without_ind_area_fails(tmp_path):
+    gds, _trans = spiral_layout(tmp_path, stubs())
+    layout = extract.read_layout(gds)
+    top = extract.top_cell(layout, CELL, gds)
+    spirals = extract.find_spirals(layout, top)
+    layout.cell(spirals[0].name).shapes(layout.layer(27, 0)).clear()
+    with pytest.raises(extract.ExtractError, match=r"cell inductor2 has no IND area \(27/0\)"):
+        extract.intruders(layout, top, spirals)
+
+
+def test_project_cell_is_clear(tmp_path):
+    gds = tmp_path / "spiral_ld.gds"
+    spiral_ld.build(ROOT / "cells/spiral_ld.spice", gds)
+    assert intruders_of(gds, "spiral_ld") == []
+
+
 # netlist
 
 def test_netlist_heading_and_ports(extracted):
@@ -206,6 +344,21 @@ def test_every_placed_spiral_needs_a_call(placed, error):
     lines = extract.assemble("one_spiral", ["A", "B", "VSS"], found, "VSS", [spiral], "* heading")
     assert "Xinductor2_0 A B VSS inductor2 w=5u s=2.1u d=84.8u nr_r=3" in lines
     assert "R0 A A 0.06206" not in lines
+
+
+@pytest.mark.parametrize("substrate, error", [
+    ("VSS", None),
+    ("sub", "the substrate node sub is no port of one_spiral"),
+])
+def test_substrate_must_be_a_port(substrate, error):
+    found = extract.read_magic(CASES / "extract_floating_substrate.spice")
+    spiral = extract.SpiralCell("inductor2", Spiral(5, 2.1, 84.8, 3), "inductor2_pads", 1, 19.566e-15)
+    if error:
+        with pytest.raises(extract.ExtractError, match=error):
+            extract.assemble("one_spiral", ["A", "B", "VSS"], found, substrate, [spiral], "* heading")
+        return
+    lines = extract.assemble("one_spiral", ["A", "B", "VSS"], found, substrate, [spiral], "* heading")
+    assert f"Xinductor2_0 A B {substrate} inductor2 w=5u s=2.1u d=84.8u nr_r=3" in lines
 
 
 def test_substrate_must_be_in_the_netlist():
@@ -278,6 +431,19 @@ def test_ind_layer_outside_a_spiral_fails(tmp_path):
     drawing.place(marked, 0, 0)
     gds, out = drawing.write(tmp_path / "marked.gds"), tmp_path / "two_spirals.spice"
     check_failed(run(gds, out, tmp_path / "work"), out, "cell marked carries the IND layer")
+
+
+def test_via_from_lead_to_turn_fails(tmp_path):
+    gds, _trans = spiral_layout(tmp_path, stubs() + [VIA])
+    out = tmp_path / "two_spirals.spice"
+    check_failed(run(gds, out, tmp_path / "work"), out, "TopVia2 (133/0) at (-15.525, 32.05; -14.625, 32.95) um")
+    assert not (tmp_path / "work").exists(), "Magic ran on a layout that was refused"
+
+
+def test_layout_without_a_substrate_tie_fails(tmp_path):
+    gds = draw_two_spirals(tmp_path / "untied.gds", tap=False)
+    out = tmp_path / "two_spirals.spice"
+    check_failed(run(gds, out, tmp_path / "work"), out, "the substrate node sub is no port of two_spirals")
 
 
 def test_schematic_port_missing_from_the_layout_fails(extracted, tmp_path):

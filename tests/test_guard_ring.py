@@ -3,6 +3,7 @@
 import importlib.util
 import math
 import random
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -51,8 +52,8 @@ def gap_box(layout, x, y, half_y, clearance, side, width):
 
 
 def draw_ring(layout, top, x, y, half=HALF, corner=CORNER, clearance=2.0, shift=0.0, metal_gaps=("bottom",),
-              activ_gaps=("bottom",), gap=2.0, label="VSS", short=False, drawn=("Activ", "pSD", "Metal1", "Cont"),
-              rectangular=False):
+              activ_gaps=("bottom",), gap=2.0, activ_gap=None, label="VSS", short=False,
+              drawn=("Activ", "pSD", "Metal1", "Cont"), rectangular=False):
     """A ptap ring with Metal1 around an octagon centred at (x, y), clearance um outside it.
 
     The 45-degree sides are snapped outward, so the least clearance is the one on the straight sides.
@@ -69,7 +70,7 @@ def draw_ring(layout, top, x, y, half=HALF, corner=CORNER, clearance=2.0, shift=
         ring &= db.Region(db.DBox(x - 2 * half, y - half / 2, x - half / 2, y + half / 2).to_itype(layout.dbu))
     activ, metal1 = ring.dup(), ring.dup()
     for side in activ_gaps:
-        activ -= gap_box(layout, x + shift, y, half, clearance, side, gap)
+        activ -= gap_box(layout, x + shift, y, half, clearance, side, gap if activ_gap is None else activ_gap)
     for side in metal_gaps:
         metal1 -= gap_box(layout, x + shift, y, half, clearance, side, gap)
     if "Activ" in drawn:
@@ -269,6 +270,199 @@ def test_missing_block_fails(tmp_path):
     assert spiral.findings == ["no PWell:block (46/21) over the IND shape, so the ring clearance can't be measured"]
 
 
+# closed loops on other layers
+
+# Layer numbers as in the SG13G2 Layout Rules, section 2, typed out again rather than taken from the check
+KIT = {"GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal1.filler": (8, 22), "Metal1.text": (8, 25),
+       "Via1": (19, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal3.text": (30, 25), "TopMetal1": (126, 0),
+       "TopVia2": (133, 0), "TopMetal2": (134, 0)}
+GAP_Y = -(HALF + 2.0 + WIDTH / 2)
+
+
+def draw_box(layout, top, name, x1, y1, x2, y2):
+    top.shapes(layout.layer(*KIT[name])).insert(db.DBox(x1, y1, x2, y2))
+
+
+def draw_loop(layout, top, name, clearance, label=None):
+    """A closed square loop 1 um wide on one layer, clearance um outside the plain spiral's block."""
+    inner = HALF + clearance
+    loop = region(layout, db.DPolygon(db.DBox(-inner - WIDTH, -inner - WIDTH, inner + WIDTH, inner + WIDTH))) \
+        - region(layout, db.DPolygon(db.DBox(-inner, -inner, inner, inner)))
+    top.shapes(layout.layer(*KIT[name])).insert(loop)
+    if label:
+        top.shapes(layout.layer(*KIT[f"{name}.text"])).insert(db.DText(label, -inner - WIDTH / 2, 0))
+
+
+def loop_finding(net, layers, distance):
+    return (f"net {net} on {layers} is a closed loop around the spiral {distance} um from the PWell:block, "
+            "a shorted turn")
+
+
+def test_gap_bridged_on_metal2_fails(tmp_path):
+    layout, top = new_layout()
+    draw_spiral(layout, top, 0, 0)
+    for x in (-1.5, 1.5):
+        draw_box(layout, top, "Via1", x - 0.095, GAP_Y - 0.095, x + 0.095, GAP_Y + 0.095)
+    draw_box(layout, top, "Metal2", -2.0, GAP_Y - 0.3, 2.0, GAP_Y + 0.3)
+    spiral, = guard_ring.check(write(layout, tmp_path / "metal2.gds"))
+    print(spiral.summary(), spiral.findings)
+    assert spiral.gaps == 1
+    assert spiral.findings == [loop_finding("VSS", "Activ/Cont/Metal1/Via1/Metal2", "2.000")]
+
+
+def test_gap_bridged_by_contacted_gate_poly_fails(tmp_path):
+    layout, top = new_layout()
+    draw_spiral(layout, top, 0, 0, activ_gap=4.0)
+    draw_box(layout, top, "GatPoly", -1.8, GAP_Y - 0.2, 1.8, GAP_Y + 0.2)
+    for x in (-1.5, 1.5):
+        draw_box(layout, top, "Cont", x - 0.08, GAP_Y - 0.08, x + 0.08, GAP_Y + 0.08)
+    spiral, = guard_ring.check(write(layout, tmp_path / "poly.gds"))
+    print(spiral.summary(), spiral.findings)
+    assert spiral.gaps == 1
+    assert spiral.findings == [loop_finding("VSS", "Activ/GatPoly/Cont/Metal1", "2.000")]
+
+
+@pytest.mark.parametrize("label, net", [("SHIELD", "SHIELD"), (None, r"\$\d+")])
+def test_closed_metal3_loop_over_the_ring_fails(tmp_path, label, net):
+    layout, top = new_layout()
+    draw_spiral(layout, top, 0, 0)
+    draw_loop(layout, top, "Metal3", 2.0, label)
+    spiral, = guard_ring.check(write(layout, tmp_path / "metal3.gds"))
+    print(spiral.summary(), spiral.findings)
+    assert len(spiral.findings) == 1
+    assert re.fullmatch(re.escape(loop_finding("@", "Metal3", "2.000")).replace("@", net), spiral.findings[0])
+
+
+@pytest.mark.parametrize("clearance, findings", [
+    (10.0, [loop_finding("LOOP", "Metal1", "10.000")]),
+    (50.0, [loop_finding("LOOP", "Metal1", "50.000")]),
+    (50.005, []),
+])
+def test_closed_metal1_loop_outside_the_block_up_to_its_reach(tmp_path, clearance, findings):
+    layout, top = new_layout()
+    draw_spiral(layout, top, 0, 0)
+    draw_loop(layout, top, "Metal1", clearance, "LOOP")
+    spiral, = guard_ring.check(write(layout, tmp_path / "metal1.gds"))
+    print(spiral.summary(), spiral.findings)
+    assert spiral.findings == findings
+
+
+def test_gap_bridged_by_metal1_fill_fails(tmp_path):
+    layout, top = new_layout()
+    draw_spiral(layout, top, 0, 0)
+    draw_box(layout, top, "Metal1.filler", -1.5, GAP_Y - 0.5, 1.5, GAP_Y + 0.5)
+    spiral, = guard_ring.check(write(layout, tmp_path / "fill.gds"))
+    print(spiral.summary(), spiral.findings)
+    assert spiral.gaps == 1
+    assert spiral.findings == [loop_finding("VSS", "Activ/Cont/Metal1", "2.000")]
+
+
+def test_untraceable_net_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(guard_ring.Nets, "probe", lambda nets, name, point: None)
+    spiral = one_spiral(tmp_path)
+    assert "net of the Metal1 at (62.500, 0.000) can't be traced, so a loop there can't be ruled out" in spiral.findings
+
+
+def test_top_metal1_over_the_gap_without_via_passes(tmp_path):
+    layout, top = new_layout()
+    draw_spiral(layout, top, 0, 0)
+    draw_box(layout, top, "TopMetal1", -2.0, GAP_Y - 2.0, 2.0, GAP_Y + 2.0)
+    spiral, = guard_ring.check(write(layout, tmp_path / "topmetal1.gds"))
+    print(spiral.summary(), spiral.findings)
+    assert spiral.findings == []
+    assert (spiral.gaps, spiral.net) == (1, "VSS")
+
+
+def test_own_winding_and_lead_never_count(tmp_path):
+    layout, top = new_layout()
+    draw_spiral(layout, top, 0, 0)
+    winding = region(layout, octagon(0, 0, 50, 50, 20)) - region(layout, octagon(0, 0, 45, 45, 18))
+    top.shapes(layout.layer(*KIT["TopMetal2"])).insert(winding)
+    draw_box(layout, top, "TopVia2", -1.0, -49.0, 1.0, -46.0)
+    draw_box(layout, top, "TopMetal1", -1.5, -70.0, 1.5, -45.5)
+    spiral, = guard_ring.check(write(layout, tmp_path / "winding.gds"))
+    print(spiral.summary(), spiral.findings)
+    assert spiral.findings == []
+
+
+# neighbours
+
+def two_spirals(tmp_path, space, clearances=(2.0, 2.0), ring=(True, True), extra=None):
+    """Two plain spirals side by side whose rings are space um apart; returns them left to right.
+
+    extra is a box (x1, x2) on Metal1 between the rings, in um from the left block, over y from -0.2 to 0.2 um.
+    """
+    layout, top = new_layout()
+    right = 2 * HALF + clearances[0] + clearances[1] + 2 * WIDTH + space
+    draw_spiral(layout, top, 0, 0, ring=ring[0], clearance=clearances[0])
+    draw_spiral(layout, top, right, 0, ring=ring[1], clearance=clearances[1])
+    if extra:
+        draw_box(layout, top, "Metal1", HALF + extra[0], -0.2, HALF + extra[1], 0.2)
+    path = write(layout, tmp_path / "two.gds")
+    spirals = guard_ring.check(path)
+    for spiral in spirals:
+        print(spiral.summary(), spiral.findings)
+    return spirals
+
+
+# A ring 3 um out sees its neighbour's ring 5 um out, on the edge of its frame, so nothing of it is left out
+@pytest.mark.parametrize("clearances, seen", [
+    ((2.0, 2.0), (True, True)),
+    ((2.0, 3.0), (True, False)),
+    ((3.0, 2.0), (False, True)),
+])
+def test_rings_one_um_apart_pass(tmp_path, clearances, seen):
+    left, right = two_spirals(tmp_path, 1.0, clearances)
+    assert (left.findings, right.findings) == ([], [])
+    assert (left.gaps, right.gaps) == (1, 1)
+    assert (left.clearance, right.clearance) == pytest.approx(clearances)
+    assert left.neighbours == ([right.where] if seen[0] else [])
+    assert right.neighbours == ([left.where] if seen[1] else [])
+    if seen[0]:
+        assert left.summary() == f"{left.where}: clearance 2.000 um, 1 gap, net VSS, ring of {right.where} left out"
+
+
+# Rings that touch, or rings 1 um apart joined by a Metal1 strap
+@pytest.mark.parametrize("space, clearances, strap", [
+    (0.0, (2.0, 2.0), None),
+    (0.0, (2.0, 2.5), None),
+    (0.0, (2.5, 2.0), None),
+    (1.0, (2.0, 2.0), (2.5, 4.5)),
+])
+def test_touching_rings_fail(tmp_path, space, clearances, strap):
+    left, right = two_spirals(tmp_path, space, clearances, extra=strap)
+    assert left.findings == [f"guard ring is joined to the guard ring of {right.where}, expected a ring of its own"]
+    assert right.findings == [f"guard ring is joined to the guard ring of {left.where}, expected a ring of its own"]
+
+
+# A stray Metal1 box in the 2 um between the rings belongs to the nearer block, whose ring then has a second piece
+@pytest.mark.parametrize("box, owner", [((3.3, 3.7), 0), ((4.3, 4.7), 1)])
+def test_stray_shape_goes_to_the_nearer_block(tmp_path, box, owner):
+    spirals = two_spirals(tmp_path, 2.0, extra=box)
+    finding = "guard ring has 2 gaps in its Metal1 and 1 in its ptap, expected one in each"
+    assert [spiral.findings for spiral in spirals] == [[finding] if index == owner else [] for index in range(2)]
+    assert spirals[1 - owner].neighbours == [spirals[owner].where]
+
+
+def test_middle_of_three_spirals_leaves_out_both_neighbours(tmp_path):
+    layout, top = new_layout()
+    pitch = 2 * HALF + 2 * (2.0 + WIDTH) + 1.0
+    for index in range(3):
+        draw_spiral(layout, top, index * pitch, 0)
+    spirals = guard_ring.check(write(layout, tmp_path / "three.gds"))
+    for spiral in spirals:
+        print(spiral.summary(), spiral.findings)
+    assert [spiral.findings for spiral in spirals] == [[], [], []]
+    assert spirals[1].neighbours == [spirals[0].where, spirals[2].where]
+
+
+@pytest.mark.parametrize("ring", [(False, True), (True, False)])
+def test_ringless_spiral_next_to_a_ring_is_named(tmp_path, ring):
+    spirals = two_spirals(tmp_path, 1.0, ring=ring)
+    found = [spiral.findings for spiral in spirals]
+    assert found == [[] if drawn else ["no guard ring within 5.0 um of the PWell:block"] for drawn in ring]
+
+
 # files
 
 def test_missing_gds_fails(tmp_path):
@@ -340,6 +534,19 @@ def test_script_passes_and_fails(tmp_path):
     assert status == 1
     assert lines[-1] == (f"guard_ring: FAIL (1 finding in {bad}) "
                          "spiral at (0.000, 0.000): no guard ring within 5.0 um of the PWell:block")
+
+
+def test_script_fails_touching_rings(tmp_path):
+    layout, top = new_layout()
+    draw_spiral(layout, top, 0, 0)
+    draw_spiral(layout, top, 126, 0)
+    path = write(layout, tmp_path / "touching.gds")
+    status, lines = run(path)
+    assert status == 1
+    assert lines[-1] == (f"guard_ring: FAIL (2 findings in {path}) spiral at (0.000, 0.000): guard ring is joined to "
+                         "the guard ring of spiral at (126.000, 0.000), expected a ring of its own; spiral at "
+                         "(126.000, 0.000): guard ring is joined to the guard ring of spiral at (0.000, 0.000), "
+                         "expected a ring of its own")
 
 
 def test_script_reports_files_it_cannot_check(tmp_path):

@@ -54,11 +54,11 @@ def expected(temp=27.0):
     return {"low": (rdc, None), "high": (None, None)}
 
 
-def ngspice(folder, spiral, temp, sub="0"):
+def ngspice(folder, spiral, temp, sub="0", params=""):
     """Z of the model with 1 A into LA, LB grounded and SUB on the given node: {"low": (R, L), "high": (R, L)}."""
     deck = folder / f"z_{temp:g}.sp"
     deck.write_text("\n".join([
-        "* inductor2 impedance", f".include {MODEL}", f".temp {temp:g}",
+        "* inductor2 impedance", f".include {MODEL}", f".param {params}" if params else "", f".temp {temp:g}",
         "IIN 0 la dc 0 ac 1",
         f"XL la 0 {sub} inductor2 w={spiral.w:g}u s={spiral.s:g}u d={spiral.d:g}u nr_r={spiral.nr_r}",
         ".control", "set num_threads=1",
@@ -117,6 +117,15 @@ def test_model_and_twin_agree_over_the_range(tmp_path, spiral):
 def test_model_runs_with_sub_open(tmp_path):
     spice, grounded = ngspice(tmp_path, DEFAULT, 27.0, sub="open"), twin(DEFAULT, 27.0)
     assert close(spice["high"][0], grounded["high"][0], 1e-4) and close(spice["high"][1], grounded["high"][1], 1e-4)
+
+
+def test_model_takes_the_metal_from_the_testbench(tmp_path):
+    # at the process maxima: 2.27453 x 14.5 / 11 + 0.45080 x 21 / 18 + 1.65 x 2.2 / 1.1 = 6.82418 ohm
+    spice = ngspice(tmp_path, DEFAULT, 27.0, params="rsh_tm2=14.5e-3 rsh_tm1=21e-3 r_tv2=2.2")
+    by_hand = 2.27453 * 14.5 / 11 + 0.45080 * 21 / 18 + 1.65 * 2.2 / 1.1
+    print(f"  DC resistance {spice['low'][0]:.5f} ohm, hand {by_hand:.5f} ohm")
+    assert close(spice["low"][0], by_hand, 1e-4)
+    assert spice["low"][0] > 1.5 * hand()[0]
 
 
 def test_hand_numbers():
