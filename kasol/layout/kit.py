@@ -162,24 +162,17 @@ class Drawing:
 
     def tap_ring(self, kind, x1, y1, x2, y2, width):
         """A p+ (ptap) or n+ (ntap) diffusion ring with contacts all round and Metal1 over it."""
-        self.ring("Activ", x1, y1, x2, y2, width)
-        if kind == "ptap":
-            grow = PSD_OVER_ACTIV + 0.02
-            self.ring("pSD", x1 - grow, y1 - grow, x2 + grow, y2 + grow, width + 2 * grow)
-        inset = CONT_IN_ACTIV + 0.03
-        self.ring("Metal1", x1, y1, x2, y2, width)
-        for box in ((x1 + inset, y1 + inset, x2 - inset, y1 + width - inset),
-                    (x1 + inset, y2 - width + inset, x2 - inset, y2 - inset),
-                    (x1 + inset, y1 + width + inset, x1 + width - inset, y2 - width - inset),
-                    (x2 - width + inset, y1 + width + inset, x2 - inset, y2 - width - inset)):
-            self.contacts(*box)
+        for side in ((x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2),
+                     (x1, y1 + width, x1 + width, y2 - width), (x2 - width, y1 + width, x2, y2 - width)):
+            self.tap_strip(*side, kind=kind)
 
-    def tap_strip(self, x1, y1, x2, y2):
-        """One straight p+ substrate tie with a row of contacts and Metal1 over it."""
-        grow = PSD_OVER_ACTIV + 0.02
+    def tap_strip(self, x1, y1, x2, y2, kind="ptap"):
+        """One straight p+ (ptap) or n+ (ntap) tie with a row of contacts and Metal1 over it."""
         inset = CONT_IN_ACTIV + 0.03
         self.box("Activ", x1, y1, x2, y2)
-        self.box("pSD", x1 - grow, y1 - grow, x2 + grow, y2 + grow)
+        if kind == "ptap":
+            grow = PSD_OVER_ACTIV + 0.02
+            self.box("pSD", x1 - grow, y1 - grow, x2 + grow, y2 + grow)
         self.box("Metal1", x1, y1, x2, y2)
         self.contacts(x1 + inset, y1 + inset, x2 - inset, y2 - inset)
 
