@@ -14,7 +14,7 @@ import klayout.db as db
 
 from .inductor import Spiral, SpiralError, measure
 from .layout.kit import LayoutError, library
-from .spice import SpiceError, number, read_subckt
+from .spice import SpiceError, logical_lines, number, read_subckt
 
 IND = (27, 0)
 IND_TEXT = (27, 25)
@@ -291,15 +291,8 @@ def read_magic(path):
     path = Path(path)
     if not path.is_file():
         raise ExtractError(f"Magic wrote no netlist {path}")
-    lines = []
-    for raw in path.read_text(errors="replace").splitlines():
-        line = re.split(r"\s\$(?:\s|$)", raw)[0].strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        elif line and not line.startswith("*"):
-            lines.append(line)
     found, inside = {}, None
-    for line in lines:
+    for line in logical_lines(path):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt" and inside is None and len(words) > 1:
@@ -354,7 +347,7 @@ def winding_farads(subcircuit, substrate, name):
     return total
 
 
-def winding_capacitance(gds, spirals, folder, log=print):
+def measure_windings(gds, spirals, folder, log=print):
     """Extract each spiral cell alone, as drawn, and set its winding's capacitance to the substrate."""
     body = "drc off\ngds readonly true\n" f"gds read {tcl_word(Path(gds).resolve())}\n"
     body += "extract do local\next2spice lvs\next2spice hierarchy off\next2spice subcircuit top on\next2spice cthresh 0\n"
@@ -482,7 +475,7 @@ def extract(gds, schematic, cell, out, work, command="python -m kasol.extract", 
 
     # run Magic
     if spirals:
-        winding_capacitance(gds, spirals, work / "windings", log)
+        measure_windings(gds, spirals, work / "windings", log)
     found, substrate = wiring(copy, cell, spirals, work / "wiring", log)
     substrate = substrate_node(found, cell, substrate)
     log(f"extract: substrate node {substrate}")

@@ -8,6 +8,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .spice import SpiceError, number
+
 TOPMETAL2 = (134, 0)
 
 NOMINAL_TEMP = 27.0
@@ -94,16 +96,10 @@ class Spiral:
 
 
 def _micron(text, where):
-    text = str(text).strip().lower()
-    scale = 1.0
-    if text.endswith("u"):
-        text = text[:-1]
-    elif text.endswith("m") or text.endswith("n"):
-        raise SpiralError(f"{where}={text} is not in um")
     try:
-        return float(text) * scale
-    except ValueError:
-        raise SpiralError(f"{where}={text} is not a number") from None
+        return round(number(str(text), where) * 1e6, 6)
+    except SpiceError as error:
+        raise SpiralError(str(error)) from None
 
 
 def measure(layout, cell):

@@ -35,21 +35,29 @@ def number(text, where="value"):
     return float(match[1]) * scale
 
 
+def logical_lines(path):
+    """The lines of a SPICE file with continuations joined and comments dropped.
+
+    A '$' starts a comment only after white space, since extracted netlists can carry '$' in names.
+    """
+    lines = []
+    for raw in Path(path).read_text(errors="replace").splitlines():
+        line = re.split(r"\s\$(?:\s|$)", raw)[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    return lines
+
+
 def read_subckt(path, name):
     """The instances of one subcircuit: (ports, [Instance])."""
     path = Path(path)
     if not path.is_file():
         raise SpiceError(f"{path}: no such file")
-    lines = []
-    for raw in path.read_text().splitlines():
-        line = raw.split("$")[0].rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            lines.append(line.strip())
 
     ports, instances, inside = None, [], False
-    for line in lines:
+    for line in logical_lines(path):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
