@@ -1,28 +1,36 @@
 # KASOL build and test
 
 PYTHON ?= .venv/bin/python
+VENV := .venv/.stamp
 BASE_PYTHON ?= python3
 SIGNOFF ?= signoff
 GDS := build/gds
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: venv stage layout rules spiral spiral-layout spiral-extract spiral-rules spiral-table test test-placement crossings stage-mc stage-sweep nmos-l clean
+.PHONY: venv hand stage layout rules spiral spiral-layout spiral-extract spiral-rules spiral-table test test-placement crossings stage-mc stage-sweep nmos-l clean
 
-# the pins live in pyproject.toml; the package itself runs from the source tree
-venv:
-	rm -rf .venv
-	$(BASE_PYTHON) -m venv .venv
-	.venv/bin/pip install -q $$($(BASE_PYTHON) -c 'import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(" ".join(project["dependencies"] + project["optional-dependencies"]["test"]))')
+# The pins live in pyproject.toml, and a .pth file and the kasol command point at the source tree.
+# The stamp is a copy of pyproject.toml, so a copied tree with new file times keeps its environment.
+venv: $(VENV)
+
+$(VENV): pyproject.toml
+	@if cmp -s pyproject.toml $@; then touch $@; else \
+	  echo "venv: installing the packages of pyproject.toml into .venv"; \
+	  rm -rf .venv && $(BASE_PYTHON) -m venv .venv && \
+	  .venv/bin/pip install -q $$($(BASE_PYTHON) -c 'import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(" ".join(project["dependencies"] + project["optional-dependencies"]["test"]))') && \
+	  echo "$(CURDIR)" > $$(.venv/bin/python -c 'import sysconfig; print(sysconfig.get_paths()["purelib"])')/kasol.pth && \
+	  printf '#!/bin/sh\nexec "%s/.venv/bin/python" -m kasol "$$@"\n' "$(CURDIR)" > .venv/bin/kasol && chmod +x .venv/bin/kasol && \
+	  cp pyproject.toml $@; fi
 
 layout: $(GDS)/stage1.gds $(GDS)/spiral_ld.gds
 
-$(GDS)/stage1.gds: cells/stage1.spice kasol/spice.py $(wildcard kasol/layout/*.py)
+$(GDS)/stage1.gds: cells/stage1.spice kasol/spice.py $(wildcard kasol/layout/*.py) | $(VENV)
 	$(PYTHON) -m kasol.layout.stage1 --schematic $< --gds $@
 
-$(GDS)/spiral_ld.gds: cells/spiral_ld.spice models/inductor2_legal.csv kasol/inductor.py kasol/spice.py $(wildcard kasol/layout/*.py)
+$(GDS)/spiral_ld.gds: cells/spiral_ld.spice models/inductor2_legal.csv kasol/inductor.py kasol/spice.py $(wildcard kasol/layout/*.py) | $(VENV)
 	$(PYTHON) -m kasol.layout.spiral_ld --schematic $< --gds $@
 
-build/extracted/spiral_ld.spice: $(GDS)/spiral_ld.gds cells/spiral_ld.spice kasol/extract.py kasol/inductor.py
+build/extracted/spiral_ld.spice: $(GDS)/spiral_ld.gds cells/spiral_ld.spice kasol/extract.py kasol/inductor.py | $(VENV)
 	$(PYTHON) -m kasol.extract --gds $< --schematic cells/spiral_ld.spice --cell spiral_ld --out $@
 
 # the project's own layout checks, on every built layout
@@ -42,16 +50,23 @@ spiral-rules: spiral-layout
 spiral: spiral-extract rules
 	$(SIGNOFF) run signoff/spiral.toml
 
-test:
+# starting point and bounds of every configuration, written to designs/NAME/hand.toml
+CONFIGS := wsn-0v6-fbb wsn-1v2-nobias
+
+hand: $(VENV)
+	for name in $(CONFIGS); do $(PYTHON) -m kasol hand $$name || exit 1; done
+
+test: $(VENV)
 	$(PYTHON) -m pytest
+	$(MAKE) hand
 	$(MAKE) stage
 	$(MAKE) spiral
 
 # outside CI: redraw every candidate spiral, a few minutes
-spiral-table:
+spiral-table: $(VENV)
 	$(PYTHON) -m kasol.spiral_table --out models/inductor2_legal.csv
 
-test-placement:
+test-placement: $(VENV)
 	$(PYTHON) -m pytest tests/test_stage1_layout.py -k placement
 
 # one-off runs outside CI, written up in doc/stage1.rst
@@ -63,7 +78,7 @@ crossings: layout
 stage-mc: layout
 	$(SIGNOFF) sim signoff/stage.toml dc --corner tt --samples 300
 
-stage-sweep:
+stage-sweep: $(VENV)
 	$(PYTHON) -m kasol.study.stage1_sweep --workers 2
 
 # the kit's .spiceinit beside the deck finds the model libraries

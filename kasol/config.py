@@ -1,0 +1,278 @@
+"""Named LNA configurations"""
+
+import tomllib
+from dataclasses import dataclass, fields
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+DESIGN_VARIABLES = ("w1_um", "l1_um", "w2_um", "l2_um", "w3_um", "l3_um", "w4_um", "l4_um", "ratio",
+                    "lg_nh", "ls_nh", "ld1_nh", "ld2_nh", "cin_pf", "cex_pf", "cc_pf", "cout_pf", "csh_pf", "cd_pf",
+                    "rb_kohm", "rw_kohm")
+BINDING_TARGETS = ("s21", "nf", "s11", "power", "mu", "ip1db", "ibulk")
+
+TOP_KEYS = ("name", "vdd", "vb", "frequency_ghz", "ibias", "budget", "corner", "target", "bounds")
+IBIAS_KEYS = ("min_ua", "max_ua")
+CORNER_KEYS = ("name", "process", "vdd", "temp")
+CORNER_OPTIONS = ("res", "cap")
+TARGET_KEYS = ("name", "figure")
+TARGET_OPTIONS = ("min", "max", "unit", "samples", "stretch", "about")
+
+
+class ConfigError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Range:
+    min: float
+    max: float
+
+
+@dataclass(frozen=True)
+class Budget:
+    supply_ma: float
+    supply_3sigma_ma: float
+    replica_ratio_max: float
+    stage_sigma_pct: float
+    vds_margin_mv: float
+    ibias_room_mv: float
+    spiral_outer_max_um: float
+
+
+BUDGET_KEYS = tuple(item.name for item in fields(Budget))
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+
+
+@dataclass(frozen=True)
+class Target:
+    name: str
+    figure: str
+    min: float | None = None
+    max: float | None = None
+    unit: str = ""
+    samples: int = 0
+    stretch: bool = False
+    about: str = ""
+
+
+@dataclass(frozen=True)
+class Config:
+    name: str
+    path: Path
+    vdd: float
+    vb: float
+    frequency: float
+    ibias: Range
+    budget: Budget
+    corners: list
+    targets: list
+    bounds: dict
+
+    def target(self, name):
+        """The target row of that name."""
+        for row in self.targets:
+            if row.name == name:
+                return row
+        raise ConfigError(f"{shown(self.path)}: target.{name} is not in the file")
+
+
+def shown(path):
+    """The path relative to the working directory when it lies below it, else as it is."""
+    try:
+        return str(Path(path).resolve().relative_to(Path.cwd().resolve()))
+    except ValueError:
+        return str(path)
+
+
+def spelled(value):
+    """A value as TOML writes it, for messages."""
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, str):
+        return f'"{value}"'
+    if isinstance(value, dict):
+        return "a table"
+    if isinstance(value, list):
+        return "an array"
+    if isinstance(value, float):
+        return f"{value:g}"
+    return str(value)
+
+
+class Reader:
+    """Checks of one parsed file, each error prefixed with the file's path."""
+
+    def __init__(self, path):
+        self.path = path
+
+    def fail(self, message):
+        raise ConfigError(f"{shown(self.path)}: {message}")
+
+    def table(self, data, where, required, optional=()):
+        """Refuse a non-table, an unknown key and a missing key, in that order."""
+        if not isinstance(data, dict):
+            self.fail(f"{where} must be a table, not {spelled(data)}")
+        prefix = f"{where}." if where else ""
+        for key in data:
+            if key not in required and key not in optional:
+                self.fail(f"{prefix}{key} is an unknown key")
+        for key in required:
+            if key not in data:
+                self.fail(f"{prefix}{key} is missing")
+        return data
+
+    def number(self, data, key, where):
+        value = data[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            self.fail(f"{where} must be a number, not {spelled(value)}")
+        return float(value)
+
+    def positive(self, data, key, where):
+        value = self.number(data, key, where)
+        if value <= 0:
+            self.fail(f"{where} is {value:g}, and it must be above 0")
+        return value
+
+    def text(self, data, key, where):
+        value = data[key]
+        if not isinstance(value, str):
+            self.fail(f"{where} must be a string, not {spelled(value)}")
+        return value
+
+    def ordered(self, low, high, where, low_key="min", high_key="max"):
+        if low > high:
+            self.fail(f"{where} has {low_key} {low:g} above {high_key} {high:g}")
+        return Range(low, high)
+
+    def rows(self, data, key):
+        """An array of tables, which must hold at least one."""
+        value = data[key]
+        if not isinstance(value, list) or not all(isinstance(row, dict) for row in value):
+            self.fail(f"{key} must be an array of tables ([[{key}]]), not {spelled(value)}")
+        if not value:
+            self.fail(f"{key} has no entries")
+        return value
+
+    def label(self, row, section, index):
+        """The name of a corner or target row, which stands for the row in later messages."""
+        if "name" not in row:
+            self.fail(f"[[{section}]] number {index + 1}: name is missing")
+        if not isinstance(row["name"], str):
+            self.fail(f"[[{section}]] number {index + 1}: name must be a string, not {spelled(row['name'])}")
+        return f"{section}.{row['name']}"
+
+    def corner(self, row, index):
+        where = self.label(row, "corner", index)
+        self.table(row, where, CORNER_KEYS, CORNER_OPTIONS)
+        return Corner(name=row["name"],
+                      process=self.text(row, "process", f"{where}.process"),
+                      vdd=self.positive(row, "vdd", f"{where}.vdd"),
+                      temp=self.number(row, "temp", f"{where}.temp"),
+                      res=self.text(row, "res", f"{where}.res") if "res" in row else "typ",
+                      cap=self.text(row, "cap", f"{where}.cap") if "cap" in row else "typ")
+
+    def target(self, row, index):
+        where = self.label(row, "target", index)
+        self.table(row, where, TARGET_KEYS, TARGET_OPTIONS)
+        low = self.number(row, "min", f"{where}.min") if "min" in row else None
+        high = self.number(row, "max", f"{where}.max") if "max" in row else None
+        if low is None and high is None:
+            self.fail(f"{where} has neither min nor max")
+        if low is not None and high is not None:
+            self.ordered(low, high, where)
+
+        samples = row.get("samples", 0)
+        if isinstance(samples, bool) or not isinstance(samples, int) or samples < 0:
+            self.fail(f"{where}.samples must be a whole number of 0 or more, not {spelled(samples)}")
+        stretch = row.get("stretch", False)
+        if not isinstance(stretch, bool):
+            self.fail(f"{where}.stretch must be true or false, not {spelled(stretch)}")
+
+        return Target(name=row["name"],
+                      figure=self.text(row, "figure", f"{where}.figure"),
+                      min=low, max=high,
+                      unit=self.text(row, "unit", f"{where}.unit") if "unit" in row else "",
+                      samples=samples, stretch=stretch,
+                      about=self.text(row, "about", f"{where}.about") if "about" in row else "")
+
+    def unique(self, rows, section):
+        seen = set()
+        for row in rows:
+            if row.name in seen:
+                self.fail(f"{section}.{row.name} is given twice")
+            seen.add(row.name)
+
+    def config(self, data):
+        # read the top level
+        self.table(data, "", TOP_KEYS)
+        name = self.text(data, "name", "name")
+        if name != self.path.stem:
+            self.fail(f'name is "{name}", which differs from the file name {self.path.name}')
+        vdd = self.positive(data, "vdd", "vdd")
+        vb = self.number(data, "vb", "vb")
+        frequency = self.positive(data, "frequency_ghz", "frequency_ghz") * 1e9
+
+        # check the reference current and budget
+        ibias = self.table(data["ibias"], "ibias", IBIAS_KEYS)
+        ibias = self.ordered(self.number(ibias, "min_ua", "ibias.min_ua"), self.number(ibias, "max_ua", "ibias.max_ua"),
+                             "ibias", "min_ua", "max_ua")
+        budget = self.table(data["budget"], "budget", BUDGET_KEYS)
+        budget = Budget(**{key: self.number(budget, key, f"budget.{key}") for key in BUDGET_KEYS})
+
+        # check corners and targets
+        corners = [self.corner(row, index) for index, row in enumerate(self.rows(data, "corner"))]
+        self.unique(corners, "corner")
+        targets = [self.target(row, index) for index, row in enumerate(self.rows(data, "target"))]
+        self.unique(targets, "target")
+        names = {row.name for row in targets}
+        for key in BINDING_TARGETS:
+            if key not in names:
+                self.fail(f"target.{key} is missing, and every binding target ({', '.join(BINDING_TARGETS)}) must be given")
+
+        # check the design variable bounds
+        self.table(data["bounds"], "bounds", DESIGN_VARIABLES)
+        bounds = {}
+        for key in DESIGN_VARIABLES:
+            where = f"bounds.{key}"
+            bound = self.table(data["bounds"][key], where, ("min", "max"))
+            bounds[key] = self.ordered(self.number(bound, "min", f"{where}.min"), self.number(bound, "max", f"{where}.max"),
+                                       where)
+
+        return Config(name=name, path=self.path, vdd=vdd, vb=vb, frequency=frequency, ibias=ibias, budget=budget,
+                      corners=corners, targets=targets, bounds=bounds)
+
+
+def locate(config):
+    """The file of a configuration: a .toml path as given, or configs/NAME.toml under the project root."""
+    if str(config).endswith(".toml"):
+        return Path(config)
+    if isinstance(config, Path) or "/" in config or "\\" in config:
+        raise ConfigError(f"{config}: not a configuration name, and not a path ending in .toml")
+    return ROOT / "configs" / f"{config}.toml"
+
+
+def load(config):
+    """A configuration by bare name (wsn-0v6-fbb) or by the path of its .toml file."""
+    path = locate(config)
+    try:
+        with open(path, "rb") as file:
+            data = tomllib.load(file)
+    except FileNotFoundError:
+        raise ConfigError(f"{shown(path)}: no such file") from None
+    except OSError as error:
+        raise ConfigError(f"{shown(path)}: cannot be read ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise ConfigError(f"{shown(path)}: not valid TOML ({error})") from None
+    except UnicodeDecodeError:
+        raise ConfigError(f"{shown(path)}: not UTF-8 text") from None
+    return Reader(path).config(data)
