@@ -27,6 +27,16 @@ filament sum and a PEEC solve of the chosen spiral, the cell's sign-off in a
 scratch copy with the model or layout changed, and layouts drawn for the
 check and the extraction. No field solver was run.
 
+Rows R5-1 to R5-11 come from a review of the named configurations and the
+hand equations (``kasol.config``, ``kasol.hand``, ``kasol hand``) by a
+reviewer who had no part in them. It ran ``kasol hand`` on both
+configurations, the comparison decks of ``tests/cases/hand/``, an
+idealised LNA at the starting point, the stage-1 cell's dc bench with its
+PMOS mirror at reduced room, and 100-sample mismatch runs of the replica
+pair at L = 0.13 and 0.35 µm, and it fed the configuration loader values
+built for the review. The figures under *Fix* are those of the corrected
+hand equations (``make hand``, ``pytest tests/test_hand_ngspice.py -s``).
+
 .. list-table::
    :header-rows: 1
    :widths: 5 14 7 32 24 18
@@ -50,9 +60,14 @@ check and the extraction. No field solver was run.
        fast_hot in ``signoff run signoff/stage.toml`` (run by ``make test``
        in CI), 111.6 mV at slow_cold. The own row vds1_supply runs the same
        bench at 0.57 and 0.63 V and misses with 85.3 mV at slow_cold and
-       0.57 V, which stands in ``signoff/pending``. The LNA dc bench, the
-       search constraint and the hand-equation test are not built yet (LNA
-       benches, ``kasol.optimize``, ``kasol.hand``).
+       0.57 V, which stands in ``signoff/pending``. The hand equations bound
+       the cascode width by it, checked by ``test_headroom_by_hand`` and
+       ``test_wider_cascode_raises_vds`` in ``tests/test_hand.py`` and
+       against ngspice at slow_cold and 0.57 V by
+       ``test_vds_of_m1_at_slow_cold`` and
+       ``test_vds_margin_of_m1_at_slow_cold`` in
+       ``tests/test_hand_ngspice.py``. The LNA dc bench and the search
+       constraint are not built yet (LNA benches, ``kasol.optimize``).
    * - 2
      - A diode replica does not hold the stage current.
      - high
@@ -84,8 +99,13 @@ check and the extraction. No field solver was run.
        M1. With N = 8 the σ of the stage current is 3.32 % over the 30
        sign-off samples and 2.94 % over 300 (``make stage-mc``).
      - At cell level, the mirror_sigma row over 30 mismatch samples in
-       ``signoff run signoff/stage.toml``. The power_mc row and the unit test
-       of the screening step are not built yet (LNA sign-off,
+       ``signoff run signoff/stage.toml``. The hand equations' replica bound
+       is checked by ``test_pelgrom_spread_by_hand``,
+       ``test_sigma_takes_gm_over_id_at_tt`` and the
+       ``test_largest_ratio_*`` cases in ``tests/test_hand.py``, and against
+       100 mismatch samples by ``test_replica_spread`` in
+       ``tests/test_hand_ngspice.py``. The power_mc row and the unit test of
+       the screening step are not built yet (LNA sign-off,
        ``kasol.optimize``).
    * - 4
      - IBIAS has no room at slow_cold.
@@ -100,8 +120,13 @@ check and the extraction. No field solver was run.
        current counts in the mirror_error row at the three corners in
        ``signoff run signoff/stage.toml``. The bench also prints
        ibias_room_mv, 156.0 mV at slow_cold and 121.6 mV at 0.57 V
-       (``make crossings``). The LNA dc bench and the search variable are not
-       built yet (LNA benches, ``kasol.optimize``).
+       (``make crossings``). The hand equations bound the input width by the
+       room, checked by ``test_ibias_room_by_hand`` and
+       ``test_bias_supply_takes_the_lower`` in ``tests/test_hand.py`` and
+       against ngspice at slow_cold and 0.57 V by
+       ``test_ibias_room_at_slow_cold`` in ``tests/test_hand_ngspice.py``.
+       The LNA dc bench and the search variable are not built yet (LNA
+       benches, ``kasol.optimize``).
    * - 5
      - Planted faults change files that sign-off never reads.
      - high
@@ -480,6 +505,121 @@ check and the extraction. No field solver was run.
      - None in this cell. The estimate is stated in *Load spiral cell*, and
        the same EM run would give the figure.
      - None yet (kasol:spiral_accuracy).
+   * - R5-1
+     - The IP1dB bound judged the wrong node.
+     - high
+     - The bound took the swing of the drain of M4 as VGS(M4) − VDSsat(M4),
+       0.19 V at fast_hot, which limits the cascode node rather than the
+       drain, and judged no other drain. With the starting S21 of 26.0 dB of
+       that version it put IP1dB at −32.0 dBm.
+     - A drain sits at VDD and clips downward where both devices of its
+       stage leave saturation; a one-sided clip loses 1 dB at 1.5 times its
+       depth, so the swing is 1.5·(VDD − VDSsat1 − VDSsat2), judged at the
+       drains of M2 and M4, and IP1dB is the lower of the two. At 0.6 V the
+       drain of M4 sets it at −24.2 dBm, which is a listed miss.
+     - ``test_swing_by_hand`` and ``test_compression_point_by_hand`` in
+       ``tests/test_hand.py``; ``test_lna_compression_point`` in
+       ``tests/test_hand_ngspice.py``, where the idealised LNA loses less
+       than 1 dB at −27.2 dBm and 1.2 dB at −21.2 dBm.
+   * - R5-2
+     - S21 was estimated 5 to 6 dB high, and LD1 tuned off resonance.
+     - high
+     - The gate of M3 was loaded without the Miller capacitance of its Cgd,
+       and stage 2 was taken as gm·Rp, so LD1 resonated away from 2.4 GHz
+       and the estimate lay 5 to 6 dB above an idealised LNA at the same
+       sizes.
+     - The gate of M3 carries the Miller capacitance of its Cgd, and the
+       second stage is solved by the nodal circuit of the first without LS.
+       The estimate is 18.2 dB against 16.3 dB.
+     - ``test_lna_s21`` in ``tests/test_hand_ngspice.py`` (±3 dB).
+   * - R5-3
+     - 100 mV of IBIAS room does not hold the bench mirror.
+     - high
+     - At ss, −40 °C the kit PMOS mirror of the stage dc bench lost 8.4 % of
+       its current with 100 mV of room, and 4.2 % with 170 mV.
+     - ``ibias_room_mv`` is 150 mV in both configurations, held at
+       ``vdd_min`` = 0.57 V. The starting point keeps 153.6 mV at slow_cold
+       by hand and 161.9 mV in ngspice.
+     - ``test_ibias_room_at_slow_cold`` in ``tests/test_hand_ngspice.py``;
+       the configuration test of the budget in ``tests/test_config.py``.
+   * - R5-4
+     - The replica bound cut the search, and took the wrong corner.
+     - medium
+     - The hand set the upper bound of N to the ratio of its starting point,
+       so the optimiser could not reach a wider M1 with a larger N. The
+       spread took gm/Id of slow_cold, while the mismatch rows are judged at
+       tt, which made N smaller than it needs to be.
+     - The bound of N stays the configuration's (4 to 12), N must divide the
+       fingers of M1, and the spread takes gm/Id at tt: 3.37 % by hand
+       against 3.42 % over 100 samples for the stage-1 cell's sizes.
+     - ``test_sigma_takes_gm_over_id_at_tt``,
+       ``test_largest_ratio_divides_the_fingers`` in ``tests/test_hand.py``;
+       ``test_replica_spread`` in ``tests/test_hand_ngspice.py``.
+   * - R5-5
+     - Pelgrom scaling fails at the shortest input length.
+     - medium
+     - With L(M1) = 0.13 µm the mismatch runs gave a spread of 9.54 % where
+       the hand gave 5.79 %, because the kit's L mismatch per device makes
+       the current far more sensitive at short L than the area law says.
+     - The input lengths l1 and l3 start at 0.35 µm in both
+       configurations, where the hand and the samples agree.
+     - The configuration test of the bounds in ``tests/test_config.py``;
+       ``test_replica_spread`` at L = 0.35 µm.
+   * - R5-6
+     - The corners' supply was read but not used.
+     - medium
+     - The bias bounds were judged at the configuration's VDD at every
+       corner, while the specification's supply rows run the stack at
+       0.57 V.
+     - The bounds hold at the corner's supply or the budget's ``vdd_min``,
+       whichever is lower, and the table prints that supply per corner.
+     - ``test_bias_supply_takes_the_lower`` in ``tests/test_hand.py``; the
+       slow_cold runs of ``tests/test_hand_ngspice.py`` at 0.57 V.
+   * - R5-7
+     - The loader took values that no circuit can have.
+     - medium
+     - NaN and infinite values, negative currents and widths, a fractional
+       replica ratio, an unknown process corner and a temperature outside
+       the kit's range loaded without an error.
+     - Every value is checked for being finite, its sign and its range, and
+       the error names the file and the key.
+     - The value cases of ``tests/test_config.py``.
+   * - R5-8
+     - The hand VDSsat lay 16 mV below the model's at slow_cold.
+     - medium
+     - The EKV form 2UT√(IC + ¼) + 3UT gave too little VDSsat, so the
+       headroom bound passed cascode widths that leave M1 in triode in
+       ngspice.
+     - The bounds read the model's VDSsat from the small-signal sweeps of
+       every corner: 112.4 mV by hand against 111.3 mV in ngspice at the
+       starting point.
+     - ``test_vds_margin_of_m1_at_slow_cold`` in
+       ``tests/test_hand_ngspice.py``.
+   * - R5-9
+     - The winding capacitance of LG and LS was left out of the match.
+     - medium
+     - Half of each winding's capacitance sits at the gate and at the source
+       in the extracted LNA, which detunes a match solved without it.
+     - The match adds half of LG's winding capacitance at the gate and half
+       of LS's at the source, and the comparison decks hold the same.
+     - ``test_input_resistance`` and ``test_input_resonance`` in
+       ``tests/test_hand_ngspice.py``.
+   * - R5-10
+     - The spirals alone could fill the block's area.
+     - low
+     - The outer-size budget of 320 µm let each of the four spirals reach
+       0.10 mm², 0.41 mm² in all, against the plan's block area of 0.3 to
+       0.4 mm².
+     - ``spiral_outer_max_um`` is 230 µm, at most 0.21 mm² for four
+       spirals.
+     - The configuration test of the budget in ``tests/test_config.py``.
+   * - R5-11
+     - The table gave no power figure for the budget.
+     - low
+     - The table printed the supply current budget only, so the reader had
+       to multiply it by VDD to compare it with the power row.
+     - The table prints ``power_budget_mw``, the supply budget times VDD.
+     - ``kasol hand`` output, ``designs/NAME/hand.toml``.
 
 Notes
 -----

@@ -1,5 +1,6 @@
 """Named LNA configurations"""
 
+import math
 import tomllib
 from dataclasses import dataclass, fields
 from pathlib import Path
@@ -9,7 +10,9 @@ ROOT = Path(__file__).resolve().parents[1]
 DESIGN_VARIABLES = ("w1_um", "l1_um", "w2_um", "l2_um", "w3_um", "l3_um", "w4_um", "l4_um", "ratio",
                     "lg_nh", "ls_nh", "ld1_nh", "ld2_nh", "cin_pf", "cex_pf", "cc_pf", "cout_pf", "csh_pf", "cd_pf",
                     "rb_kohm", "rw_kohm")
-BINDING_TARGETS = ("s21", "nf", "s11", "power", "mu", "ip1db", "ibulk")
+BINDING_SENSE = {"s21": "min", "nf": "max", "s11": "max", "power": "max", "mu": "min", "ip1db": "min", "ibulk": "max"}
+BINDING_TARGETS = tuple(BINDING_SENSE)
+ZERO_BOUNDS = ("cex_pf", "csh_pf")
 
 TOP_KEYS = ("name", "vdd", "vb", "frequency_ghz", "ibias", "budget", "corner", "target", "bounds")
 IBIAS_KEYS = ("min_ua", "max_ua")
@@ -17,6 +20,12 @@ CORNER_KEYS = ("name", "process", "vdd", "temp")
 CORNER_OPTIONS = ("res", "cap")
 TARGET_KEYS = ("name", "figure")
 TARGET_OPTIONS = ("min", "max", "unit", "samples", "stretch", "about")
+
+# corner names of cornerMOSlv.lib, cornerRES.lib and cornerCAP.lib
+PROCESS_CORNERS = ("tt", "ss", "ff", "sf", "fs")
+PASSIVE_CORNERS = ("typ", "wcs", "bcs")
+TEMPERATURE_C = (-55, 150)
+FREQUENCY_GHZ = (0.1, 100)
 
 
 class ConfigError(ValueError):
@@ -33,6 +42,7 @@ class Range:
 class Budget:
     supply_ma: float
     supply_3sigma_ma: float
+    vdd_min: float
     replica_ratio_max: float
     stage_sigma_pct: float
     vds_margin_mv: float
@@ -135,6 +145,8 @@ class Reader:
         value = data[key]
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             self.fail(f"{where} must be a number, not {spelled(value)}")
+        if not math.isfinite(value):
+            self.fail(f"{where} is {spelled(value)}, and it must be a finite number")
         return float(value)
 
     def positive(self, data, key, where):
@@ -143,10 +155,35 @@ class Reader:
             self.fail(f"{where} is {value:g}, and it must be above 0")
         return value
 
+    def unsigned(self, data, key, where):
+        value = self.number(data, key, where)
+        if value < 0:
+            self.fail(f"{where} is {value:g}, and it must be 0 or more")
+        return value
+
+    def whole(self, data, key, where):
+        value = self.number(data, key, where)
+        if value < 1 or not value.is_integer():
+            self.fail(f"{where} is {value:g}, and it must be a whole number of 1 or more")
+        return value
+
+    def within(self, data, key, where, limits):
+        value = self.number(data, key, where)
+        low, high = limits
+        if not low <= value <= high:
+            self.fail(f"{where} is {value:g}, and it must lie from {low:g} to {high:g}")
+        return value
+
     def text(self, data, key, where):
         value = data[key]
         if not isinstance(value, str):
             self.fail(f"{where} must be a string, not {spelled(value)}")
+        return value
+
+    def choice(self, data, key, where, options):
+        value = self.text(data, key, where)
+        if value not in options:
+            self.fail(f"{where} is {spelled(value)}, and it must be one of {', '.join(options)}")
         return value
 
     def ordered(self, low, high, where, low_key="min", high_key="max"):
@@ -175,11 +212,11 @@ class Reader:
         where = self.label(row, "corner", index)
         self.table(row, where, CORNER_KEYS, CORNER_OPTIONS)
         return Corner(name=row["name"],
-                      process=self.text(row, "process", f"{where}.process"),
+                      process=self.choice(row, "process", f"{where}.process", PROCESS_CORNERS),
                       vdd=self.positive(row, "vdd", f"{where}.vdd"),
-                      temp=self.number(row, "temp", f"{where}.temp"),
-                      res=self.text(row, "res", f"{where}.res") if "res" in row else "typ",
-                      cap=self.text(row, "cap", f"{where}.cap") if "cap" in row else "typ")
+                      temp=self.within(row, "temp", f"{where}.temp", TEMPERATURE_C),
+                      res=self.choice(row, "res", f"{where}.res", PASSIVE_CORNERS) if "res" in row else "typ",
+                      cap=self.choice(row, "cap", f"{where}.cap", PASSIVE_CORNERS) if "cap" in row else "typ")
 
     def target(self, row, index):
         where = self.label(row, "target", index)
@@ -190,6 +227,16 @@ class Reader:
             self.fail(f"{where} has neither min nor max")
         if low is not None and high is not None:
             self.ordered(low, high, where)
+
+        # hold a binding row to the sense of its specification row
+        sense = BINDING_SENSE.get(row["name"])
+        if sense:
+            other = "max" if sense == "min" else "min"
+            rule = f"and a binding {row['name']} row takes a {sense} and no {other}"
+            if sense not in row:
+                self.fail(f"{where}.{sense} is missing, {rule}")
+            if other in row:
+                self.fail(f"{where}.{other} is given, {rule}")
 
         samples = row.get("samples", 0)
         if isinstance(samples, bool) or not isinstance(samples, int) or samples < 0:
@@ -204,6 +251,26 @@ class Reader:
                       unit=self.text(row, "unit", f"{where}.unit") if "unit" in row else "",
                       samples=samples, stretch=stretch,
                       about=self.text(row, "about", f"{where}.about") if "about" in row else "")
+
+    def budget(self, data, vdd):
+        data = self.table(data, "budget", BUDGET_KEYS)
+        checks = {"supply_ma": self.positive, "supply_3sigma_ma": self.positive, "vdd_min": self.positive,
+                  "replica_ratio_max": self.whole, "stage_sigma_pct": self.positive, "vds_margin_mv": self.unsigned,
+                  "ibias_room_mv": self.unsigned, "spiral_outer_max_um": self.positive}
+        budget = Budget(**{key: checks[key](data, key, f"budget.{key}") for key in BUDGET_KEYS})
+        if budget.vdd_min > vdd:
+            self.fail(f"budget.vdd_min is {budget.vdd_min:g}, and it must not exceed vdd {vdd:g}")
+        return budget
+
+    def bound(self, data, key):
+        where = f"bounds.{key}"
+        bound = self.table(data, where, ("min", "max"))
+        if key == "ratio":
+            low, high = self.whole(bound, "min", f"{where}.min"), self.whole(bound, "max", f"{where}.max")
+        else:
+            least = self.unsigned if key in ZERO_BOUNDS else self.positive
+            low, high = least(bound, "min", f"{where}.min"), self.number(bound, "max", f"{where}.max")
+        return self.ordered(low, high, where)
 
     def unique(self, rows, section):
         seen = set()
@@ -220,14 +287,13 @@ class Reader:
             self.fail(f'name is "{name}", which differs from the file name {self.path.name}')
         vdd = self.positive(data, "vdd", "vdd")
         vb = self.number(data, "vb", "vb")
-        frequency = self.positive(data, "frequency_ghz", "frequency_ghz") * 1e9
+        frequency = self.within(data, "frequency_ghz", "frequency_ghz", FREQUENCY_GHZ) * 1e9
 
         # check the reference current and budget
         ibias = self.table(data["ibias"], "ibias", IBIAS_KEYS)
-        ibias = self.ordered(self.number(ibias, "min_ua", "ibias.min_ua"), self.number(ibias, "max_ua", "ibias.max_ua"),
-                             "ibias", "min_ua", "max_ua")
-        budget = self.table(data["budget"], "budget", BUDGET_KEYS)
-        budget = Budget(**{key: self.number(budget, key, f"budget.{key}") for key in BUDGET_KEYS})
+        ibias = self.ordered(self.positive(ibias, "min_ua", "ibias.min_ua"),
+                             self.number(ibias, "max_ua", "ibias.max_ua"), "ibias", "min_ua", "max_ua")
+        budget = self.budget(data["budget"], vdd)
 
         # check corners and targets
         corners = [self.corner(row, index) for index, row in enumerate(self.rows(data, "corner"))]
@@ -241,12 +307,7 @@ class Reader:
 
         # check the design variable bounds
         self.table(data["bounds"], "bounds", DESIGN_VARIABLES)
-        bounds = {}
-        for key in DESIGN_VARIABLES:
-            where = f"bounds.{key}"
-            bound = self.table(data["bounds"][key], where, ("min", "max"))
-            bounds[key] = self.ordered(self.number(bound, "min", f"{where}.min"), self.number(bound, "max", f"{where}.max"),
-                                       where)
+        bounds = {key: self.bound(data["bounds"][key], key) for key in DESIGN_VARIABLES}
 
         return Config(name=name, path=self.path, vdd=vdd, vb=vb, frequency=frequency, ibias=ibias, budget=budget,
                       corners=corners, targets=targets, bounds=bounds)

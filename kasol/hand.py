@@ -48,7 +48,6 @@ threshold = VTH0 + GAMMA * (sp.sqrt(PHI2 - VBS) - sp.sqrt(PHI2))
 drain_current = ISPEC * ASPECT * sp.log(1 + sp.exp((VGS - VTH) / (2 * SLOPE * UT))) ** 2
 overdrive = 2 * SLOPE * UT * sp.log(sp.exp(sp.sqrt(IC)) - 1)
 gm_over_id = (1 - sp.exp(-sp.sqrt(IC))) / (SLOPE * UT * sp.sqrt(IC))
-saturation_voltage = 2 * UT * sp.sqrt(IC + sp.Rational(1, 4)) + 3 * UT
 
 # the classic match of the degenerated stage: real part gm LS / Ct to the source with the losses of LG and LS,
 # and LG + LS resonating with Ct in series with CIN; the first guess of the search
@@ -182,12 +181,13 @@ stage_gain = GM * RP
 stage_sigma = sp.sqrt(((GM_ID * MISMATCH_VTH) ** 2 + MISMATCH_MOBILITY ** 2) * (1 / AREA_REPLICA + 1 / AREA_INPUT)
                       + 2 * (MISMATCH_LENGTH / LENGTH) ** 2)
 
-# output swing: the largest power gain that still puts the input 1 dB point at P_in
-swing_gain = VSW ** 2 / (2 * RLOAD) / PIN * sp.Rational(10) ** sp.Rational(1, 10)
+# output swing: the largest power gain that puts the input 1 dB point at P_in, where Vsw is the drain amplitude at
+# 1 dB compression and RL the load that the tap presents at the drain
+swing_gain = VSW ** 2 / (2 * RLOAD) / PIN
 
 EQUATIONS = {
     "threshold": threshold, "drain_current": drain_current, "overdrive": overdrive, "gm_over_id": gm_over_id,
-    "saturation_voltage": saturation_voltage, "match_ls": match_ls,
+    "match_ls": match_ls,
     "stage_gain": stage_gain, "swing_gain": swing_gain, "stage_sigma": stage_sigma,
 }
 
@@ -199,7 +199,6 @@ def numeric(expression, *symbols):
 threshold_at = numeric(threshold, VTH0, GAMMA, PHI2, VBS)
 overdrive_at = numeric(overdrive, SLOPE, UT, IC)
 gm_over_id_at = numeric(gm_over_id, SLOPE, UT, IC)
-saturation_at = numeric(saturation_voltage, UT, IC)
 stage_sigma_at = numeric(stage_sigma, GM_ID, AREA_REPLICA, AREA_INPUT, LENGTH)
 match_ls_at = numeric(match_ls, GM, CT, RLG, RLS, RS)
 swing_gain_at = numeric(swing_gain, VSW, RLOAD, PIN)
@@ -315,28 +314,37 @@ class Transistor:
         coefficient = self.inversion(current, width_um, length_um)
         return current * gm_over_id_at(self.slope.slope, self.slope.ut, coefficient)
 
-    def vdsat(self, current, width_um, length_um):
-        return saturation_at(self.slope.ut, self.inversion(current, width_um, length_um))
-
 
 # Kit characterisation
 
 @dataclass
 class Kit:
-    """Fits of every corner at both starting lengths, and the small-signal sweep of the input device at tt."""
+    """Fits of every corner at both starting lengths, and small-signal sweeps of both devices at every corner."""
 
     bodies: dict
     slopes: dict
-    small_signal: list
-    cascode_signal: list
+    signals: dict
+    cascode_signals: dict
     check_vth: float
     corners: dict
 
     def transistor(self, corner, length_um):
         return Transistor(self.bodies[corner, length_um], self.slopes[corner, length_um])
 
+    @property
+    def typical(self):
+        return "tt" if "tt" in self.corners else next(iter(self.corners))
 
-SMALL_SIGNAL_VGS = [0.2 + 0.02 * index for index in range(24)]
+    @property
+    def small_signal(self):
+        return self.signals[self.typical]
+
+    @property
+    def cascode_signal(self):
+        return self.cascode_signals[self.typical]
+
+
+SMALL_SIGNAL_VGS = [0.08 + 0.02 * index for index in range(39)]
 
 # The capacitances per um of a 10 um device in two fingers are up to 17 % above those of 20 fingers (the outer
 # diffusion edges), so the small-signal sweeps use a device of the LNA's size.
@@ -344,13 +352,14 @@ SWEEP_WIDTH_UM = 100.0
 
 
 def characterise(config, folder, progress=print):
-    """Fit eq. (1) and the EKV current at every corner, and sweep the input device's small-signal figures at tt."""
+    """Fit eq. (1) and the EKV current, and sweep both devices' small-signal figures, at every corner."""
     folder = Path(folder)
     corners = {corner.name: device.Corner(corner.name, corner.process, corner.temp) for corner in config.corners}
-    bodies, slopes, check = {}, {}, None
+    supplies = {corner.name: corner.vdd for corner in config.corners}
+    bodies, slopes, signals, cascode_signals, check = {}, {}, {}, {}, None
     for name, corner in corners.items():
         for length_um, vds in ((LENGTH_INPUT_UM, device.VDS_SATURATION),
-                               (LENGTH_CASCODE_UM, config.vdd - device.VDS_SATURATION)):
+                               (LENGTH_CASCODE_UM, supplies[name] - device.VDS_SATURATION)):
             where = folder / f"{name}_l{length_um:g}"
             progress(f"hand: thresholds and saturation sweep of sg13_lv_nmos L = {length_um:g} um at {name}")
             vbs_values = list(device.FIT_VBS) + [device.CHECK_VBS]
@@ -361,18 +370,19 @@ def characterise(config, folder, progress=print):
             vgs, density = device.saturation(corner, length_um, config.vb, where, vds=vds)
             bodies[name, length_um] = body
             slopes[name, length_um] = fit_slope(vgs, density, body.vth(config.vb), length_um, corner.temp)
-    # sweep both devices at tt near the drain voltages of the stack
-    typical = corners.get("tt") or next(iter(corners.values()))
-    body = bodies[typical.name, LENGTH_CASCODE_UM]
-    vds = 0.15
-    for _ in range(50):
-        vds = min(max(config.vdd - body.vth(config.vb - vds), 0.1), config.vdd - 0.1)
-    progress(f"hand: small-signal sweeps of the input device and the cascode at {typical.name}, VDS(M1) {vds:.3f} V")
-    sweep = device.small_signal(typical, LENGTH_INPUT_UM, config.vb, vds, config.frequency, SMALL_SIGNAL_VGS,
-                                folder / "small_signal", width_um=SWEEP_WIDTH_UM)
-    cascode = device.small_signal(typical, LENGTH_CASCODE_UM, config.vb - vds, config.vdd - vds, config.frequency,
-                                  SMALL_SIGNAL_VGS, folder / "cascode_signal", width_um=SWEEP_WIDTH_UM)
-    return Kit(bodies, slopes, sweep, cascode, check, corners)
+
+        # sweep both devices near the drain voltages of the stack: VDS of M1 is VDD less the cascode's Vth
+        body = bodies[name, LENGTH_CASCODE_UM]
+        vds = 0.15
+        for _ in range(50):
+            vds = min(max(supplies[name] - body.vth(config.vb - vds), 0.1), supplies[name] - 0.1)
+        progress(f"hand: small-signal sweeps of the input device and the cascode at {name}, VDS(M1) {vds:.3f} V")
+        signals[name] = device.small_signal(corner, LENGTH_INPUT_UM, config.vb, vds, config.frequency,
+                                            SMALL_SIGNAL_VGS, folder / f"{name}_signal", width_um=SWEEP_WIDTH_UM)
+        cascode_signals[name] = device.small_signal(corner, LENGTH_CASCODE_UM, config.vb - vds, supplies[name] - vds,
+                                                    config.frequency, SMALL_SIGNAL_VGS,
+                                                    folder / f"{name}_cascode_signal", width_um=SWEEP_WIDTH_UM)
+    return Kit(bodies, slopes, signals, cascode_signals, check, corners)
 
 
 def at_density(sweep, density, name):
@@ -476,41 +486,60 @@ def stage_current(config, ratio):
     return config.budget.supply_ma * 1e-3 / (2 * (1 + 2 / ratio))
 
 
+def supply(config, corner):
+    return next(row.vdd for row in config.corners if row.name == corner)
+
+
+def bias_supply(config, corner):
+    """The supply at which the bias bounds hold at a corner: its own, or the budget's lowest if that is lower."""
+    return min(supply(config, corner), config.budget.vdd_min)
+
+
+def vdsat(kit, corner, current, width_um, cascode=False):
+    """The model's VDSsat of the input device (or the cascode) at a corner and current."""
+    sweep = (kit.cascode_signals if cascode else kit.signals)[corner]
+    return at_density(sweep, current / width_um, "vdsat")
+
+
 def ibias_room(config, kit, corner, current, width_um):
-    """VDD - V(IBIAS); the IBIAS node sits at VGS of MR1, which runs at the current density of M1."""
-    return config.vdd - kit.transistor(corner, LENGTH_INPUT_UM).vgs(current, width_um, LENGTH_INPUT_UM, config.vb)
+    """VDD - V(IBIAS) at the bias supply; the IBIAS node sits at VGS of MR1, at the current density of M1."""
+    return (bias_supply(config, corner)
+            - kit.transistor(corner, LENGTH_INPUT_UM).vgs(current, width_um, LENGTH_INPUT_UM, config.vb))
 
 
-def headroom(config, kit, corner, current, width_input, width_cascode):
-    """VDS of the input device, VDD - VGS of its cascode, and its margin over VDSsat."""
+def headroom(config, kit, corner, current, width_input, width_cascode, vdd=None):
+    """VDS of the input device, VDD - VGS of its cascode at the bias supply, and its margin over the model's VDSsat.
+
+    MR1 sits at the same VDS, because MR2 runs at the density of M2 with its gate on VDD as well.
+    """
+    vdd = bias_supply(config, corner) if vdd is None else vdd
     cascode = kit.transistor(corner, LENGTH_CASCODE_UM)
     vds = 0.1
     for _ in range(100):
         before = vds
-        vds = config.vdd - cascode.vgs(current, width_cascode, LENGTH_CASCODE_UM, config.vb - vds)
+        vds = vdd - cascode.vgs(current, width_cascode, LENGTH_CASCODE_UM, config.vb - vds)
         if abs(vds - before) < 1e-7:
             break
     else:
         raise HandError(f"VDS of M1 did not settle at {corner} (W2 = {width_cascode:g} um)")
-    return vds, vds - kit.transistor(corner, LENGTH_INPUT_UM).vdsat(current, width_input, LENGTH_INPUT_UM)
-
-
-def worst_gm_over_id(kit, current, width_um):
-    return max(kit.transistor(corner, LENGTH_INPUT_UM).gm(current, width_um, LENGTH_INPUT_UM) / current
-               for corner in kit.corners)
+    return vds, vds - vdsat(kit, corner, current, width_input)
 
 
 def sigma(kit, current, width_um, ratio):
-    """Spread of the stage current against N times the replica's, as a fraction."""
-    return stage_sigma_at(worst_gm_over_id(kit, current, width_um), width_um / ratio * LENGTH_INPUT_UM,
-                          width_um * LENGTH_INPUT_UM, LENGTH_INPUT_UM * 1e-6)
+    """Spread of the stage current against N times the replica's at tt, the corner of the mismatch rows."""
+    gm_over_id = kit.transistor(kit.typical, LENGTH_INPUT_UM).gm(current, width_um, LENGTH_INPUT_UM) / current
+    return stage_sigma_at(gm_over_id, width_um / ratio * LENGTH_INPUT_UM, width_um * LENGTH_INPUT_UM,
+                          LENGTH_INPUT_UM * 1e-6)
 
 
 def largest_ratio(config, kit, width_um):
-    """The largest replica ratio within the bounds and the budget whose stage current spread holds."""
+    """The largest replica ratio within the bounds and the budget whose spread holds and that divides the fingers."""
     bound = config.bounds["ratio"]
     top = int(min(bound.max, config.budget.replica_ratio_max))
+    count = round(width_um / FINGER_UM)
     for ratio in range(top, int(math.ceil(bound.min)) - 1, -1):
+        if count % ratio:
+            continue
         if sigma(kit, stage_current(config, ratio), width_um, ratio) * 100 <= config.budget.stage_sigma_pct:
             return ratio
     return None
@@ -599,8 +628,8 @@ def small_signal_at(kit, current, width_um, sweep=None):
 
 
 def stage_devices(kit, current, width_input, width_cascode):
-    """Small-signal elements of M1 and its cascode at the typical corner; gm of M1 by the EKV equations."""
-    typical = "tt" if "tt" in kit.corners else next(iter(kit.corners))
+    """Small-signal elements of a stage's input device and cascode at tt; gm of the input device by EKV."""
+    typical = kit.typical
     first = small_signal_at(kit, current, width_input)
     second = small_signal_at(kit, current, width_cascode, kit.cascode_signal)
     cgs = first["cgg"] - first["cgd"] - first["cgb"]
@@ -627,6 +656,13 @@ def tune(stage, omega, low, high):
     return replace(stage, ct=(low + high) / 2)
 
 
+def with_spirals(stage, devices, lg, ls):
+    """The stage with LG and LS, each with half its winding capacitance at the gate and at the source."""
+    return replace(stage, lg=lg.inductance, rlg=lg.resistance, ls=ls.inductance, rls=ls.resistance,
+                   cgb=devices["cgb"] + WINDING_SHARE * lg.capacitance,
+                   csb=devices["csb"] + WINDING_SHARE * ls.capacitance)
+
+
 def match(config, kit, current, width_input, width_cascode, lg_coils, ls_coils, load):
     """LG from the legal table, LS for the real part and CEX for a real input impedance, for the lowest noise."""
     omega = 2 * math.pi * config.frequency
@@ -634,7 +670,7 @@ def match(config, kit, current, width_input, width_cascode, lg_coils, ls_coils, 
     gm, cgs = devices["gm"], devices["cgs"]
     cin = config.bounds["cin_pf"].max * 1e-12
     rb = start_rb(config) * 1e3
-    cex_bound = config.bounds["cex_pf"]
+    low, high = cgs + config.bounds["cex_pf"].min * 1e-12, cgs + config.bounds["cex_pf"].max * 1e-12
     elements = {name: devices[name] for name in ("gm", "gmb", "gds", "cgd", "cgb", "csb", "cx", "gm2b", "gds2",
                                                  "gamma1", "gamma2", "temp")}
 
@@ -649,32 +685,31 @@ def match(config, kit, current, width_input, width_cascode, lg_coils, ls_coils, 
         b = lg.inductance - 1 / (omega ** 2 * cin)
         ct = (-b + math.sqrt(b * b + 4 * slope / omega ** 2)) / (2 * slope)
         ls = best_coil(ls_coils, match_ls_at(gm, ct, lg.resistance, 0.0, SOURCE_OHM))
-        stage = Stage(ct=ct, gl=1 / load, rb=rb, ls=ls.inductance, rls=ls.resistance, lg=lg.inductance,
-                      rlg=lg.resistance, cin=cin, **elements)
+        stage = with_spirals(Stage(ct=ct, gl=1 / load, rb=rb, ls=0.0, rls=0.0, lg=0.0, rlg=0.0, cin=cin,
+                                   **elements), devices, lg, ls)
 
-        # tune Ct for a real input impedance, then move LS by the real part's error and tune again
+        # tune Ct for a real input impedance, move LS by the real part's error, and tune again
         for _ in range(3):
-            stage = tune(stage, omega, cgs + cex_bound.min * 1e-12, cgs + cex_bound.max * 1e-12)
+            stage = tune(stage, omega, low, high)
             if stage is None:
                 break
             zin = input_impedance_at(stage, omega)
-            aim = stage.ls * (SOURCE_OHM - lg.resistance) / max(zin.real - lg.resistance, 1e-3)
-            moved = best_coil(ls_coils, aim)
+            moved = best_coil(ls_coils, stage.ls * (SOURCE_OHM - lg.resistance) / max(zin.real - lg.resistance, 1e-3))
             if moved is ls:
                 break
             ls = moved
-            stage = replace(stage, ls=ls.inductance, rls=ls.resistance)
-        stage = stage and tune(stage, omega, cgs + cex_bound.min * 1e-12, cgs + cex_bound.max * 1e-12)
+            stage = with_spirals(stage, devices, lg, ls)
+        stage = stage and tune(stage, omega, low, high)
         if stage is None:
             continue
+
         zin = input_impedance_at(stage, omega)
         factor, shares = noise_factor_at(stage, omega, SOURCE_OHM)
         reflection = abs((zin - SOURCE_OHM) / (zin + SOURCE_OHM))
         score = (reflection > 10 ** (-15 / 20), factor)
         if best is None or score < best[0]:
             best = (score, dict(lg=lg, ls=ls, stage=stage, cex=stage.ct - cgs, cgs=cgs, gm=gm, zin=zin, cin=cin,
-                                rb=rb, factor=factor, shares=shares, reflection=reflection, devices=devices,
-                                figures=devices["first"]))
+                                rb=rb, factor=factor, shares=shares, reflection=reflection, devices=devices))
     return None if best is None else best[1]
 
 
@@ -684,16 +719,58 @@ def start_rb(config):
     return min(max(50.0, bound.min), bound.max)
 
 
-def stage_load(config, kit, current, width_input, width_cascode, coupling, ld_coils):
-    """LD1 resonating with the cascode drain, CC in series with the gate of M3 and its winding's share."""
+def second_gate(devices):
+    """Capacitance at the gate of M3, whose cascode node follows its gate by gm3 / (gm4 + gmb4)."""
+    return devices["cgs"] + devices["cgb"] + devices["cgd"] * (1 + devices["gm"] / devices["gm2b"])
+
+
+def stage_load(config, devices, coupling, ld_coils):
+    """LD1 tuning the cascode's drain with CC in series with the gate of M3, and its winding's share."""
     omega = 2 * math.pi * config.frequency
-    gate = small_signal_at(kit, current, width_input)["cgg"]
-    drain = small_signal_at(kit, current, width_cascode, kit.cascode_signal)["cdd"]
-    capacitance = drain + coupling * gate / (coupling + gate)
+    gate = second_gate(devices)
+    capacitance = devices["second"]["cdd"] + coupling * gate / (coupling + gate)
     coil = best_coil(ld_coils, 1 / (omega ** 2 * capacitance))
     for _ in range(3):
         coil = best_coil(ld_coils, 1 / (omega ** 2 * (capacitance + WINDING_SHARE * coil.capacitance)))
     return coil, capacitance + WINDING_SHARE * coil.capacitance
+
+
+def output_tap(config, devices, ld2_coils, load_most):
+    """LD2 with the highest Q whose tank COUT and CSH tune while presenting at most load_most at the drain."""
+    omega = 2 * math.pi * config.frequency
+    for coil in sorted(ld2_coils, key=lambda item: -item.quality):
+        load = min(coil.parallel_resistance, load_most)
+        capacitance = 1 / (omega ** 2 * coil.inductance) - devices["second"]["cdd"] - WINDING_SHARE * coil.capacitance
+        if capacitance <= 0:
+            continue
+        solved = solve_tap(omega, load, capacitance, config.bounds["cout_pf"], config.bounds["csh_pf"])
+        if solved is not None:
+            return coil, load, solved
+    raise HandError(f"{config.path}: no legal LD2 within the bounds is tuned by a COUT and CSH within theirs")
+
+
+def second_stage(devices, rb, load):
+    """Stage 2 as the nodal circuit driven at its gate: no degeneration, and the tank and tap as its load."""
+    elements = {name: devices[name] for name in ("gm", "gmb", "gds", "cgd", "cgb", "csb", "cx", "gm2b", "gds2",
+                                                 "gamma1", "gamma2", "temp")}
+    return Stage(ct=devices["cgs"], gl=1 / load, rb=rb, ls=1e-15, rls=0.0, lg=0.0, rlg=0.0, cin=1.0, **elements)
+
+
+# A sine clipped on one side loses 1 dB of its fundamental at 1.5 times the clipping depth.
+CLIP_1DB = 1.5
+
+
+def swing(config, kit, corner, current, width_input, width_cascode):
+    """Amplitude of a stage's drain at 1 dB compression. The drain sits at VDD and clips downward where both devices
+    leave saturation, VDD less both VDSsat of the model below it; upward the tank lets it swing freely."""
+    depth = (supply(config, corner) - vdsat(kit, corner, current, width_input)
+             - vdsat(kit, corner, current, width_cascode, cascode=True))
+    return CLIP_1DB * depth
+
+
+def compression_point(swing_v, gain):
+    """Available input power in dBm at which a node of the gain (over the source voltage) reaches its swing."""
+    return 10 * math.log10((swing_v / gain) ** 2 / (8 * SOURCE_OHM) * 1e3)
 
 
 def design(config, kit, table=None, progress=print):
@@ -707,88 +784,83 @@ def design(config, kit, table=None, progress=print):
     ld1_coils = coils(config, bounds["ld1_nh"], table)
     ld2_coils = coils(config, bounds["ld2_nh"], table)
     coupling = min(max(2.0, bounds["cc_pf"].min), bounds["cc_pf"].max) * 1e-12
-    typical = "tt" if "tt" in kit.corners else next(iter(kit.corners))
+    margin = config.budget.vds_margin_mv / 1000
+
+    def headroom_met(current, width, cascode):
+        return all(headroom(config, kit, corner, current, width, cascode)[1] >= margin for corner in kit.corners)
+
+    def room_met(current, width):
+        return min(ibias_room(config, kit, corner, current, width) for corner in kit.corners) * 1000 \
+            >= config.budget.ibias_room_mv
 
     # search the input width for the lowest noise factor, preferring the headroom, the IBIAS range and the match
     progress("hand: input width, replica ratio and cascode width")
     candidates = []
+    cascodes = fingers(bounds["w2_um"].min, bounds["w2_um"].max)
     for width in fingers(bounds["w1_um"].min, bounds["w1_um"].max):
         ratio = largest_ratio(config, kit, width)
         if ratio is None:
             continue
         current = stage_current(config, ratio)
-        rooms = {corner: ibias_room(config, kit, corner, current, width) for corner in kit.corners}
-        if min(rooms.values()) * 1000 < config.budget.ibias_room_mv:
+        if not room_met(current, width):
             continue
-        cascodes = [cascode for cascode in fingers(bounds["w2_um"].min, bounds["w2_um"].max)
-                    if all(headroom(config, kit, corner, current, width, cascode)[1] * 1000
-                           >= config.budget.vds_margin_mv for corner in kit.corners)]
-        cascode = cascodes[0] if cascodes else fingers(bounds["w2_um"].min, bounds["w2_um"].max)[-1]
+        fitting = [cascode for cascode in cascodes if headroom_met(current, width, cascode)]
+        cascode = fitting[0] if fitting else cascodes[-1]
         try:
-            coil, _ = stage_load(config, kit, current, width, cascode, coupling, ld1_coils)
+            devices = stage_devices(kit, current, width, cascode)
+            coil, _ = stage_load(config, devices, coupling, ld1_coils)
             found = match(config, kit, current, width, cascode, lg_coils, ls_coils, coil.parallel_resistance)
         except HandError:
             continue
         if found is not None:
             outside = not config.ibias.min <= 2 * current / ratio * 1e6 <= config.ibias.max
-            candidates.append(((not cascodes, outside, found["reflection"] > 10 ** (-10 / 20), found["factor"]),
-                               width, ratio, current, cascode, bool(cascodes), found))
+            candidates.append(((not fitting, outside, found["reflection"] > 10 ** (-10 / 20), found["factor"]),
+                               width, ratio, current, cascode, bool(fitting), found))
     if not candidates:
         raise HandError(f"{config.path}: no input width within the bounds meets the IBIAS room, the replica spread "
                         "and the match")
-    _, width, ratio, current, cascode, headroom_met, found = min(candidates, key=lambda item: item[0])
-    if not headroom_met:
+    _, width, ratio, current, cascode, fits, found = min(candidates, key=lambda item: item[0])
+    devices = found["devices"]
+    if not fits:
         hand.misses.append(f"no cascode width up to {bounds['w2_um'].max:g} um keeps VDS - VDSsat of M1 at "
                            f"{config.budget.vds_margin_mv:g} mV or more at every corner")
 
     # bias figures at every corner
     for corner in kit.corners:
-        vds, margin = headroom(config, kit, corner, current, width, cascode)
+        vds, headroom_margin = headroom(config, kit, corner, current, width, cascode)
         hand.corners[corner] = {
+            "bias_vdd_v": bias_supply(config, corner),
             "vth_v": kit.bodies[corner, LENGTH_INPUT_UM].vth(config.vb),
             "vgs1_v": kit.transistor(corner, LENGTH_INPUT_UM).vgs(current, width, LENGTH_INPUT_UM, config.vb),
-            "vds1_mv": vds * 1000, "vds_margin_mv": margin * 1000,
+            "vds1_mv": vds * 1000, "vdsat1_mv": vdsat(kit, corner, current, width) * 1000,
+            "vds_margin_mv": headroom_margin * 1000,
             "ibias_room_mv": ibias_room(config, kit, corner, current, width) * 1000,
             "gm1_ms": kit.transistor(corner, LENGTH_INPUT_UM).gm(current, width, LENGTH_INPUT_UM) * 1000,
             "swing_v": swing(config, kit, corner, current, width, cascode),
         }
-
-    # bounds that the hand equations set
-    least_width = next((candidate for candidate in fingers(bounds["w1_um"].min, bounds["w1_um"].max)
-                        if min(ibias_room(config, kit, corner, current, candidate) for corner in kit.corners) * 1000
-                        >= config.budget.ibias_room_mv), None)
-    replica_least = next((width / candidate for candidate in range(int(bounds["ratio"].max), 0, -1)
-                          if sigma(kit, current, width, candidate) * 100 <= config.budget.stage_sigma_pct), None)
-
-    # stage loads and the output tap
-    ld1, node1 = stage_load(config, kit, current, width, cascode, coupling, ld1_coils)
-    gain1 = stage_gain_at(found["gm"], parallel(ld1.parallel_resistance, found["rb"]))
     worst_swing = min(values["swing_v"] for values in hand.corners.values())
-    ip1db = config.target("ip1db").min
-    s21_goal = config.target("s21").min + 2
-    power_in = 10 ** (ip1db / 10) * 1e-3
-    swing_load = swing_gain_at(worst_swing, 1.0, power_in) / 10 ** (s21_goal / 10)
-    drain2 = found["devices"]["second"]["cdd"]
-    tap = None
-    for coil in sorted(ld2_coils, key=lambda item: -item.quality):
-        load = min(coil.parallel_resistance, swing_load)
-        capacitance = 1 / (omega ** 2 * coil.inductance) - drain2 - WINDING_SHARE * coil.capacitance
-        if capacitance <= 0:
-            continue
-        solved = solve_tap(omega, load, capacitance, bounds["cout_pf"], bounds["csh_pf"])
-        if solved is not None:
-            tap = coil, load, solved
-            break
-    if tap is None:
-        raise HandError(f"{config.path}: no legal LD2 within the bounds is tuned by a COUT and CSH within theirs")
-    ld2, load, (cout, csh) = tap
-    gate3 = found["figures"]["cgg"]
+
+    # stage 1 into LD1 and the gate of M3
+    ld1, node1 = stage_load(config, devices, coupling, ld1_coils)
+    rb = found["rb"]
+    gate3 = second_gate(devices)
+    first = replace(found["stage"], gl=1 / parallel(ld1.parallel_resistance, rb) + devices["first"]["g11"])
+    gain1 = voltage_gain_at(first, omega)
     share = coupling / (coupling + gate3)
-    drain_load2 = parallel(ld2.parallel_resistance, load)
-    first_stage = replace(found["stage"], gl=1 / parallel(ld1.parallel_resistance, found["rb"]))
-    s21 = (2 * math.sqrt(SOURCE_OHM / load) * voltage_gain_at(first_stage, omega) * share * found["gm"]
-           * drain_load2)
+
+    # output tap: the largest load at the drain of M4 with which S21 of the row plus 2 dB keeps IP1dB
+    ip1db = config.target("ip1db").min
+    power_in = 10 ** (ip1db / 10) * 1e-3
+    load_most = swing_gain_at(worst_swing, 1.0, power_in) / 10 ** ((config.target("s21").min + 2) / 10)
+    ld2, load, (cout, csh) = output_tap(config, devices, ld2_coils, load_most)
+    stage2 = second_stage(devices, 1e12, parallel(ld2.parallel_resistance, load))
+    gain2 = voltage_gain_at(stage2, omega, 1e-9)
+    s21 = 2 * math.sqrt(SOURCE_OHM / load) * gain1 * share * gain2
+    compression = {"drain1": compression_point(worst_swing, gain1),
+                   "drain2": compression_point(worst_swing, gain1 * share * gain2)}
+    ip1db_start = min(compression.values())
     s21_max = 10 * math.log10(swing_gain_at(worst_swing, load, power_in))
+    gain1_max = 20 * math.log10(worst_swing / math.sqrt(8 * SOURCE_OHM * power_in))
 
     hand.start = {
         "w1_um": width, "l1_um": LENGTH_INPUT_UM, "w2_um": cascode, "l2_um": LENGTH_CASCODE_UM,
@@ -797,51 +869,59 @@ def design(config, kit, table=None, progress=print):
         "ld1_nh": ld1.inductance * 1e9, "ld2_nh": ld2.inductance * 1e9,
         "cin_pf": found["cin"] * 1e12, "cex_pf": found["cex"] * 1e12, "cc_pf": coupling * 1e12,
         "cout_pf": cout * 1e12, "csh_pf": csh * 1e12, "cd_pf": (bounds["cd_pf"].min + bounds["cd_pf"].max) / 2,
-        "rb_kohm": found["rb"] / 1e3, "rw_kohm": min(max(20.0, bounds["rw_kohm"].min), bounds["rw_kohm"].max),
+        "rb_kohm": rb / 1e3, "rw_kohm": min(max(20.0, bounds["rw_kohm"].min), bounds["rw_kohm"].max),
     }
     hand.spirals = {"lg": found["lg"], "ls": found["ls"], "ld1": ld1, "ld2": ld2}
+
+    # misses of the bounds at the starting point
     ibias = 2 * current / ratio * 1e6
     if not config.ibias.min <= ibias <= config.ibias.max:
         hand.misses.append(f"IBIAS of {ibias:.1f} uA lies outside the configuration's {config.ibias.min:g} to "
                            f"{config.ibias.max:g} uA")
-    ip1db_start = 10 * math.log10(1.0e3 * worst_swing ** 2 / (2 * load) * 10 ** 0.1 / s21 ** 2)
     if ip1db_start < ip1db:
-        hand.misses.append(f"the starting S21 of {20 * math.log10(s21):.1f} dB puts IP1dB at {ip1db_start:.1f} dBm by "
-                           f"the output swing, below {ip1db:g} dBm")
+        node = min(compression, key=compression.get)
+        hand.misses.append(f"the drain of stage {node[-1]} reaches its {worst_swing:.2f} V swing at "
+                           f"{ip1db_start:.1f} dBm, so IP1dB lies below {ip1db:g} dBm")
     if s21_max < config.target("s21").min:
         hand.misses.append(f"the output swing allows at most {s21_max:.1f} dB of S21 with IP1dB at {ip1db:g} dBm")
+
+    # bounds that the hand equations set
     hand.bounds = {name: (bound.min, bound.max) for name, bound in bounds.items()}
+    least_width = next((candidate for candidate in fingers(bounds["w1_um"].min, bounds["w1_um"].max)
+                        if room_met(current, candidate)), None)
+    least_cascode = next((candidate for candidate in cascodes if headroom_met(current, width, candidate)), None)
+    replica_least = next((width / candidate for candidate in range(int(bounds["ratio"].max), 0, -1)
+                          if sigma(kit, current, width, candidate) * 100 <= config.budget.stage_sigma_pct), None)
     if least_width is not None:
-        hand.bounds["w1_um"] = (max(bounds["w1_um"].min, least_width), bounds["w1_um"].max)
-    least_cascode = next((candidate for candidate in fingers(bounds["w2_um"].min, bounds["w2_um"].max)
-                          if all(headroom(config, kit, corner, current, width, candidate)[1] * 1000
-                                 >= config.budget.vds_margin_mv for corner in kit.corners)), None)
-    if least_width is not None:
-        hand.bounds["w3_um"] = (max(bounds["w3_um"].min, least_width), bounds["w3_um"].max)
+        for name in ("w1_um", "w3_um"):
+            hand.bounds[name] = (max(bounds[name].min, least_width), bounds[name].max)
     if least_cascode is not None:
         for name in ("w2_um", "w4_um"):
             hand.bounds[name] = (max(bounds[name].min, least_cascode), bounds[name].max)
-    if replica_least is not None:
-        hand.bounds["ratio"] = (bounds["ratio"].min, min(bounds["ratio"].max, math.floor(width / replica_least + 1e-9)))
-    hand.bounds["lg_nh"] = (bounds["lg_nh"].min, min(bounds["lg_nh"].max, max(coil.inductance for coil in lg_coils) * 1e9))
+    hand.bounds["lg_nh"] = (bounds["lg_nh"].min,
+                            min(bounds["lg_nh"].max, max(coil.inductance for coil in lg_coils) * 1e9))
+
+    stage = found["stage"]
     zin = found["zin"]
     hand.figures = {
         "stage_current_ua": current * 1e6, "ibias_ua": ibias, "supply_ma": config.budget.supply_ma,
-        "power_mw": config.budget.supply_ma * config.vdd,
+        "power_budget_mw": config.budget.supply_ma * config.vdd,
         "sigma_pct": sigma(kit, current, width, ratio) * 100,
         "replica_width_min_um": replica_least if replica_least is not None else float("nan"),
         "input_width_min_um": least_width if least_width is not None else float("nan"),
         "cascode_width_min_um": least_cascode if least_cascode is not None else float("nan"),
-        "gm1_ms": found["gm"] * 1e3, "cgs1_ff": found["cgs"] * 1e15, "cgd1_ff": found["stage"].cgd * 1e15,
-        "cgb1_ff": found["stage"].cgb * 1e15, "cascode_node_ff": found["stage"].cx * 1e15,
-        "gamma1": found["stage"].gamma1, "gamma2": found["stage"].gamma2,
-        "ft_match_ghz": found["gm"] / found["stage"].ct / (2 * math.pi) / 1e9,
+        "gm1_ms": found["gm"] * 1e3, "cgs1_ff": found["cgs"] * 1e15, "cgd1_ff": stage.cgd * 1e15,
+        "cgb1_ff": devices["cgb"] * 1e15, "cascode_node_ff": stage.cx * 1e15,
+        "gamma1": stage.gamma1, "gamma2": stage.gamma2,
+        "ft_match_ghz": found["gm"] / stage.ct / (2 * math.pi) / 1e9,
         "rin_ohm": zin.real, "xin_ohm": zin.imag, "s11_db": 20 * math.log10(found["reflection"]),
         "lg_q": found["lg"].quality, "ls_q": found["ls"].quality,
         "nf_db": 10 * math.log10(found["factor"]),
         **{f"nf_share_{name}": value for name, value in found["shares"].items()},
-        "rp1_ohm": ld1.parallel_resistance, "rp2_ohm": ld2.parallel_resistance, "stage_gain1": gain1,
-        "node1_ff": node1 * 1e15, "load2_ohm": load, "swing_v": worst_swing,
+        "rp1_ohm": ld1.parallel_resistance, "rp2_ohm": ld2.parallel_resistance,
+        "stage_gain1": stage_gain_at(found["gm"], ld1.parallel_resistance),
+        "node1_ff": node1 * 1e15, "gate3_ff": gate3 * 1e15, "load2_ohm": load, "swing_v": worst_swing,
+        "drain1_gain_db": 20 * math.log10(gain1), "drain1_gain_max_db": gain1_max,
         "s21_db": 20 * math.log10(s21), "s21_max_db": s21_max, "ip1db_dbm": ip1db_start,
     }
     return hand
@@ -852,11 +932,3 @@ def parallel(*resistances):
 
 
 stage_gain_at = numeric(stage_gain, GM, RP)
-
-
-def swing(config, kit, corner, current, width_input, width_cascode):
-    """Downward swing at the drain of M4 before it leaves saturation: VGS - VDSsat of the cascode."""
-    vds, _ = headroom(config, kit, corner, current, width_input, width_cascode)
-    cascode = kit.transistor(corner, LENGTH_CASCODE_UM)
-    return (cascode.vgs(current, width_cascode, LENGTH_CASCODE_UM, config.vb - vds)
-            - cascode.vdsat(current, width_cascode, LENGTH_CASCODE_UM))

@@ -15,6 +15,9 @@ NOBIAS = "wsn-1v2-nobias"
 
 TARGET_DEFAULTS = {"min": None, "max": None, "unit": "", "samples": 0, "stretch": False, "about": ""}
 CORNER_DEFAULTS = {"res": "typ", "cap": "typ"}
+SENSES = {"s21": "min", "nf": "max", "s11": "max", "power": "max", "mu": "min", "ip1db": "min", "ibulk": "max"}
+S21_MIN = 'min = 12\nunit = "dB"\nabout = "forward gain at 2.4 GHz"'
+NF_MAX = 'max = 6\nunit = "dB"\nabout = "noise figure at 2.4 GHz'
 
 IP1DB_ROW = '''[[target]]
 name = "ip1db"
@@ -100,6 +103,19 @@ def test_nobias_runs_at_1v2_without_bulk_bias():
     assert [corner.vdd for corner in nobias.corners] == [1.2] * len(fbb.corners)
 
 
+@pytest.mark.parametrize("name, vdd_min", [(FBB, 0.57), (NOBIAS, 1.14)])
+def test_real_budget_and_input_lengths(name, vdd_min):
+    config = load(name)
+    budget = config.budget
+    print(f"  {name}: vdd_min {budget.vdd_min} V, IBIAS room {budget.ibias_room_mv} mV, "
+          f"spiral up to {budget.spiral_outer_max_um} um, l1 {config.bounds['l1_um']}, l3 {config.bounds['l3_um']}")
+    assert budget.vdd_min == vdd_min
+    assert budget.vdd_min == pytest.approx(0.95 * config.vdd)
+    assert budget.ibias_room_mv == 150
+    assert budget.spiral_outer_max_um == 230
+    assert config.bounds["l1_um"] == config.bounds["l3_um"] == Range(0.35, 0.7)
+
+
 def test_bare_name_and_path_load_alike(monkeypatch):
     monkeypatch.chdir(ROOT / "kasol")
     by_name = load(FBB)
@@ -132,6 +148,126 @@ def test_bound_at_its_limit(draft, low, legal):
         refused(path, "bounds.w1_um has min 20.001 above max 20")
 
 
+# values at their limits
+
+EDGES = [
+    # budget
+    pytest.param("vdd_min = 0.57\n", "vdd_min = {}\n", 0.6, 0.601, lambda config: config.budget.vdd_min,
+                 "budget.vdd_min is 0.601, and it must not exceed vdd 0.6", id="vdd_min at vdd"),
+    pytest.param("vdd_min = 0.57\n", "vdd_min = {}\n", 0.001, 0, lambda config: config.budget.vdd_min,
+                 "budget.vdd_min is 0, and it must be above 0", id="vdd_min above 0"),
+    pytest.param("supply_ma = 0.85\n", "supply_ma = {}\n", 0.001, 0, lambda config: config.budget.supply_ma,
+                 "budget.supply_ma is 0, and it must be above 0", id="supply_ma above 0"),
+    pytest.param("supply_3sigma_ma = 0.95\n", "supply_3sigma_ma = {}\n", 0.001, 0,
+                 lambda config: config.budget.supply_3sigma_ma, "budget.supply_3sigma_ma is 0, and it must be above 0",
+                 id="supply_3sigma_ma above 0"),
+    pytest.param("replica_ratio_max = 12\n", "replica_ratio_max = {}\n", 1, 0,
+                 lambda config: config.budget.replica_ratio_max,
+                 "budget.replica_ratio_max is 0, and it must be a whole number of 1 or more",
+                 id="replica_ratio_max at 1"),
+    pytest.param("replica_ratio_max = 12\n", "replica_ratio_max = {}\n", 12, 11.5,
+                 lambda config: config.budget.replica_ratio_max,
+                 "budget.replica_ratio_max is 11.5, and it must be a whole number", id="replica_ratio_max whole"),
+    pytest.param("stage_sigma_pct = 4\n", "stage_sigma_pct = {}\n", 0.001, 0,
+                 lambda config: config.budget.stage_sigma_pct,
+                 "budget.stage_sigma_pct is 0, and it must be above 0", id="stage_sigma_pct above 0"),
+    pytest.param("vds_margin_mv = 0\n", "vds_margin_mv = {}\n", 0, -0.001, lambda config: config.budget.vds_margin_mv,
+                 "budget.vds_margin_mv is -0.001, and it must be 0 or more", id="vds_margin_mv at 0"),
+    pytest.param("ibias_room_mv = 150\n", "ibias_room_mv = {}\n", 0, -0.001, lambda config: config.budget.ibias_room_mv,
+                 "budget.ibias_room_mv is -0.001, and it must be 0 or more", id="ibias_room_mv at 0"),
+    pytest.param("spiral_outer_max_um = 230\n", "spiral_outer_max_um = {}\n", 0.001, 0,
+                 lambda config: config.budget.spiral_outer_max_um,
+                 "budget.spiral_outer_max_um is 0, and it must be above 0",
+                 id="spiral_outer_max_um above 0"),
+    pytest.param("min_ua = 40\n", "min_ua = {}\n", 0.001, 0, lambda config: config.ibias.min,
+                 "ibias.min_ua is 0, and it must be above 0", id="ibias min above 0"),
+
+    # frequency and corners
+    pytest.param("frequency_ghz = 2.4\n", "frequency_ghz = {}\n", 0.1, 0.099, lambda config: config.frequency / 1e9,
+                 "frequency_ghz is 0.099, and it must lie from 0.1 to 100", id="frequency at 0.1 GHz"),
+    pytest.param("frequency_ghz = 2.4\n", "frequency_ghz = {}\n", 100, 100.1, lambda config: config.frequency / 1e9,
+                 "frequency_ghz is 100.1, and it must lie from 0.1 to 100", id="frequency at 100 GHz"),
+    pytest.param("temp = -40\n", "temp = {}\n", -55, -55.1, lambda config: config.corners[1].temp,
+                 "corner.slow_cold.temp is -55.1, and it must lie from -55 to 150", id="temp at -55 C"),
+    pytest.param("temp = 85\n", "temp = {}\n", 150, 150.1, lambda config: config.corners[2].temp,
+                 "corner.fast_hot.temp is 150.1, and it must lie from -55 to 150", id="temp at 150 C"),
+
+    # ratio and capacitor bounds
+    pytest.param("ratio = {min = 4, max = 12}", "ratio = {{min = {}, max = 12}}", 1, 0,
+                 lambda config: config.bounds["ratio"].min,
+                 "bounds.ratio.min is 0, and it must be a whole number of 1 or more", id="ratio min at 1"),
+    pytest.param("ratio = {min = 4, max = 12}", "ratio = {{min = {}, max = 12}}", 4, 4.5,
+                 lambda config: config.bounds["ratio"].min, "bounds.ratio.min is 4.5, and it must be a whole number",
+                 id="ratio min whole"),
+    pytest.param("ratio = {min = 4, max = 12}", "ratio = {{min = 4, max = {}}}", 12, 12.5,
+                 lambda config: config.bounds["ratio"].max, "bounds.ratio.max is 12.5, and it must be a whole number",
+                 id="ratio max whole"),
+    pytest.param("cex_pf = {min = 0, max = 1}", "cex_pf = {{min = {}, max = 1}}", 0, -0.001,
+                 lambda config: config.bounds["cex_pf"].min, "bounds.cex_pf.min is -0.001, and it must be 0 or more",
+                 id="cex_pf min at 0"),
+    pytest.param("csh_pf = {min = 0, max = 3}", "csh_pf = {{min = {}, max = 3}}", 0, -0.001,
+                 lambda config: config.bounds["csh_pf"].min, "bounds.csh_pf.min is -0.001, and it must be 0 or more",
+                 id="csh_pf min at 0"),
+]
+
+
+@pytest.mark.parametrize("old, new, legal, illegal, read, words", EDGES)
+def test_value_at_its_limit(draft, old, new, legal, illegal, read, words):
+    # load the value at the limit
+    config = load(draft((old, new.format(legal))))
+    print(f"  {new.format(legal).strip()} loads")
+    assert read(config) == pytest.approx(legal)
+
+    # refuse the value just past it
+    refused(draft((old, new.format(illegal))), words)
+
+
+POSITIVE_BOUNDS = [key for key in DESIGN_VARIABLES if key not in ("ratio", "cex_pf", "csh_pf")]
+
+
+@pytest.mark.parametrize("key", POSITIVE_BOUNDS)
+def test_bound_min_above_zero(draft, key):
+    bound = tomllib.loads((ROOT / "configs" / f"{FBB}.toml").read_text())["bounds"][key]
+    old = f"{key} = {{min = {bound['min']:g}, max = {bound['max']:g}}}"
+
+    # load a small positive min
+    config = load(draft((old, f"{key} = {{min = 0.001, max = {bound['max']:g}}}")))
+    print(f"  {key}: min 0.001 loads")
+    assert config.bounds[key].min == 0.001
+
+    # refuse a min of 0
+    refused(draft((old, f"{key} = {{min = 0, max = {bound['max']:g}}}")),
+            f"bounds.{key}.min is 0, and it must be above 0")
+
+
+@pytest.mark.parametrize("process", ["tt", "ss", "ff", "sf", "fs"])
+def test_every_process_corner_loads(draft, process):
+    config = load(draft(('process = "ss"', f'process = "{process}"')))
+    print(f"  process {process} loads")
+    assert config.corners[1].process == process
+
+
+@pytest.mark.parametrize("spread", ["typ", "wcs", "bcs"])
+def test_every_passive_corner_loads(draft, spread):
+    config = load(draft(('res = "wcs"\ncap = "wcs"', f'res = "{spread}"\ncap = "{spread}"')))
+    print(f"  res and cap {spread} load")
+    assert (config.corners[1].res, config.corners[1].cap) == (spread, spread)
+
+
+@pytest.mark.parametrize("name, sense", SENSES.items())
+def test_binding_target_of_both_senses_is_refused(draft, name, sense):
+    other, value = ("max", 1000) if sense == "min" else ("min", -1000)
+    refused(draft((f'name = "{name}"\n', f'name = "{name}"\n{other} = {value}\n')),
+            f"target.{name}.{other} is given, and a binding {name} row takes a {sense} and no {other}")
+
+
+def test_mismatch_row_may_have_both_senses(draft):
+    config = load(draft(('name = "s21_mc"\n', 'name = "s21_mc"\nmax = 1000\n')))
+    row = config.target("s21_mc")
+    print(f"  s21_mc: min {row.min}, max {row.max}")
+    assert (row.min, row.max) == (12, 1000)
+
+
 # faulty files
 
 FAULTS = [
@@ -154,7 +290,8 @@ FAULTS = [
     # missing keys
     pytest.param([("vb = 0.3\n", "")], "vb is missing", id="missing vb"),
     pytest.param([("min_ua = 40\n", "")], "ibias.min_ua is missing", id="missing ibias min"),
-    pytest.param([("ibias_room_mv = 100\n", "")], "budget.ibias_room_mv is missing", id="missing budget key"),
+    pytest.param([("ibias_room_mv = 150\n", "")], "budget.ibias_room_mv is missing", id="missing budget key"),
+    pytest.param([("vdd_min = 0.57\n", "")], "budget.vdd_min is missing", id="missing vdd_min"),
     pytest.param([("temp = 85\n", "")], "corner.fast_hot.temp is missing", id="missing corner temp"),
     pytest.param([('name = "ibulk"\n', "")], "[[target]] number 7: name is missing", id="missing target name"),
     pytest.param([('figure = "p1db.ip1db_dbm"\n', "")], "target.ip1db.figure is missing",
@@ -193,6 +330,41 @@ FAULTS = [
                  id="negative corner vdd"),
     pytest.param([("frequency_ghz = 2.4\n", "frequency_ghz = -2.4\n")], "frequency_ghz is -2.4",
                  id="negative frequency"),
+
+    # numbers that are not finite
+    pytest.param([("ibias_room_mv = 150\n", "ibias_room_mv = nan\n")],
+                 "budget.ibias_room_mv is nan, and it must be a finite number", id="nan in budget"),
+    pytest.param([("replica_ratio_max = 12\n", "replica_ratio_max = inf\n")],
+                 "budget.replica_ratio_max is inf, and it must be a finite number", id="inf in budget"),
+    pytest.param([("vdd = 0.6\nvb", "vdd = inf\nvb")], "vdd is inf, and it must be a finite number", id="inf vdd"),
+    pytest.param([("vb = 0.3\n", "vb = -inf\n")], "vb is -inf, and it must be a finite number", id="negative inf vb"),
+    pytest.param([("frequency_ghz = 2.4\n", "frequency_ghz = nan\n")], "frequency_ghz is nan", id="nan frequency"),
+    pytest.param([("max_ua = 90\n", "max_ua = inf\n")], "ibias.max_ua is inf", id="inf ibias max"),
+    pytest.param([("vdd = 0.6\ntemp = 85", "vdd = +inf\ntemp = 85")], "corner.fast_hot.vdd is inf",
+                 id="inf corner vdd"),
+    pytest.param([("temp = 85\n", "temp = nan\n")], "corner.fast_hot.temp is nan", id="nan corner temp"),
+    pytest.param([(S21_MIN, S21_MIN.replace("12", "nan"))], "target.s21.min is nan", id="nan target min"),
+    pytest.param([(NF_MAX, NF_MAX.replace("6", "inf"))], "target.nf.max is inf", id="inf target max"),
+    pytest.param([("cex_pf = {min = 0, max = 1}", "cex_pf = {min = nan, max = 1}")], "bounds.cex_pf.min is nan",
+                 id="nan bound min"),
+    pytest.param([("w1_um = {min = 20, max = 200}", "w1_um = {min = 20, max = inf}")], "bounds.w1_um.max is inf",
+                 id="inf bound max"),
+
+    # corner names
+    pytest.param([('process = "ss"', 'process = "sx"')],
+                 'corner.slow_cold.process is "sx", and it must be one of tt, ss, ff, sf, fs', id="unknown process"),
+    pytest.param([('process = "tt"', 'process = "TT"')], 'corner.tt.process is "TT"', id="process in capitals"),
+    pytest.param([('res = "wcs"', 'res = "wsc"')], 'corner.slow_cold.res is "wsc", and it must be one of typ, wcs, bcs',
+                 id="unknown res corner"),
+    pytest.param([('cap = "bcs"', 'cap = "typical"')], 'corner.fast_hot.cap is "typical", and it must be one of typ',
+                 id="unknown cap corner"),
+    pytest.param([('res = "wcs"', "res = 1")], "corner.slow_cold.res must be a string, not 1", id="number for res"),
+
+    # target senses
+    pytest.param([(S21_MIN, S21_MIN.replace("min", "max"))],
+                 "target.s21.min is missing, and a binding s21 row takes a min and no max", id="s21 with a max alone"),
+    pytest.param([(NF_MAX, NF_MAX.replace("max", "min"))],
+                 "target.nf.max is missing, and a binding nf row takes a max and no min", id="nf with a min alone"),
 
     # names
     pytest.param([('name = "nf_mc"', 'name = "nf"')], "target.nf is given twice", id="duplicate target"),

@@ -47,16 +47,23 @@ def vgs_for(current, width, length, vbs, body, fit):
     return (low + high) / 2
 
 
+def fake_sweep(shift):
+    """Small-signal points per um whose VDSsat rises by 20 mV a decade of current from 60 mV + shift at 10 nA/um."""
+    return [{"id": 1e-8 * 10 ** decade, "vdsat": 0.06 + shift + 0.02 * decade} for decade in range(5)]
+
+
 def fake_kit(*corners):
-    """Fits near the kit's own at tt, with slow_cold 0.1 V higher in threshold."""
-    bodies, slopes = {}, {}
+    """Fits near the kit's own at tt, with slow_cold 0.1 V higher in threshold and 10 mV higher in VDSsat."""
+    bodies, slopes, signals, cascode_signals = {}, {}, {}, {}
     for corner in corners:
         shift = 0.1 if corner.name == "slow_cold" else 0.0
         bodies[corner.name, INPUT] = BodyFit(0.34 + shift, 0.235, 0.865, {})
         bodies[corner.name, CASCODE] = BodyFit(0.44 + shift, 0.235, 0.852, {})
         slopes[corner.name, INPUT] = SlopeFit(1.53, 1.2e-6, corner.temp, 0.0)
         slopes[corner.name, CASCODE] = SlopeFit(1.60, 2.0e-6, corner.temp, 0.0)
-    return Kit(bodies, slopes, [], [], None, {corner.name: corner for corner in corners})
+        signals[corner.name] = fake_sweep(shift / 10)
+        cascode_signals[corner.name] = fake_sweep(shift / 10 + 0.01)
+    return Kit(bodies, slopes, signals, cascode_signals, None, {corner.name: corner for corner in corners})
 
 
 def coil(nanohenry, quality, row=None):
@@ -164,13 +171,12 @@ def test_transistor_at_one_point():
 
     IC = 0.7 and UT = 25.8649 mV. Vth = 0.35 + 0.2 (sqrt(0.5) - sqrt(0.8)) = 0.312536 V, and
     VGS - Vth = 2 n UT ln(exp(sqrt(IC)) - 1) = 20.872 mV. gm / Id = (1 - exp(-sqrt(IC))) / (n UT sqrt(IC))
-    = 17.4628 /V, and VDSsat = 2 UT sqrt(IC + 1/4) + 3 UT = 128.015 mV.
+    = 17.4628 /V.
     """
     nmos = Transistor(BodyFit(0.35, 0.2, 0.8, {}), SlopeFit(1.5, 1e-6, 27.0, 0.0))
     assert nmos.inversion(100e-6, 50, 0.35) == pytest.approx(0.7, rel=1e-9)
     assert nmos.vgs(100e-6, 50, 0.35, 0.3) == pytest.approx(0.333408, rel=1e-5)
     assert nmos.gm(100e-6, 50, 0.35) == pytest.approx(1.746276e-3, rel=1e-5)
-    assert nmos.vdsat(100e-6, 50, 0.35) == pytest.approx(0.128015, rel=1e-5)
 
 
 def test_transistor_matches_its_own_current():
@@ -194,7 +200,6 @@ def test_transistor_weak_inversion_limit():
     # IC = 1e-6, where gm / Id sits sqrt(IC) / 2 = 0.05 % below 1 / (n UT)
     current = 1e-6 * 1e-6 * 10 / INPUT
     assert nmos.gm(current, 10, INPUT) / current == pytest.approx(1 / (1.5 * ut), rel=1e-3)
-    assert nmos.vdsat(current, 10, INPUT) == pytest.approx(4 * ut, rel=1e-4)
 
 
 # bias and replica
@@ -219,39 +224,40 @@ def test_pelgrom_spread_by_hand():
 
 
 @pytest.mark.parametrize("order", [(TT, COLD), (COLD, TT)], ids=["tt_first", "cold_first"])
-def test_sigma_takes_the_worst_corner(order):
+def test_sigma_takes_gm_over_id_at_tt(order):
+    # the mismatch rows are judged at tt, so the spread takes gm/Id there whichever corner comes first
     kit = fake_kit(*order)
     current, width, ratio = 340e-6, 100.0, 8
-    worst = max(kit.transistor(corner.name, INPUT).gm(current, width, INPUT) / current for corner in order)
+    typical = kit.transistor("tt", INPUT).gm(current, width, INPUT) / current
     cold = kit.transistor("slow_cold", INPUT).gm(current, width, INPUT) / current
-    expected = math.sqrt(((worst * 0.0039) ** 2 + 0.005 ** 2) * (1 / (width / ratio * INPUT) + 1 / (width * INPUT))
+    expected = math.sqrt(((typical * 0.0039) ** 2 + 0.005 ** 2) * (1 / (width / ratio * INPUT) + 1 / (width * INPUT))
                          + 2 * (2e-9 / (INPUT * 1e-6)) ** 2)
     found = hand.sigma(kit, current, width, ratio)
-    print(f"  worst gm/Id {worst:.3f} /V, spread {found * 100:.3f} %")
-    assert worst == cold
+    print(f"  gm/Id {typical:.3f} /V at tt, {cold:.3f} /V at slow_cold, spread {found * 100:.3f} %")
+    assert abs(cold / typical - 1) > 0.01
     assert found == pytest.approx(expected, rel=1e-9)
 
 
-def width_at_limit(config, kit, ratio):
-    """Input width at which the spread at the ratio equals the configuration's stage_sigma_pct."""
-    low, high = 5.0, 2000.0
-    for _ in range(80):
-        middle = (low + high) / 2
-        if hand.sigma(kit, hand.stage_current(config, ratio), middle, ratio) * 100 > config.budget.stage_sigma_pct:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
+# 56 fingers: the ratios 8 and 7 divide them, 9 to 12 do not
+FINGERS_7_8 = 56
 
 
 @pytest.mark.parametrize("scale, expected", [(1.001, 8), (0.999, 7)], ids=["inside", "outside"])
 def test_largest_ratio_at_the_spread_limit(config, scale, expected):
     kit = fake_kit(TT, COLD)
-    assert config.budget.stage_sigma_pct == 4
-    width = width_at_limit(config, kit, 8) * scale
+    width = FINGERS_7_8 * device.FINGER_UM
     spread = hand.sigma(kit, hand.stage_current(config, 8), width, 8) * 100
-    print(f"  W1 {width:.3f} um: spread at N = 8 is {spread:.4f} %")
+    limit = spread * scale
+    config = replace(config, budget=replace(config.budget, stage_sigma_pct=limit))
+    print(f"  W1 {width:.0f} um: spread at N = 8 is {spread:.4f} %, limit {limit:.4f} %")
     assert hand.largest_ratio(config, kit, width) == expected
+
+
+@pytest.mark.parametrize("count, expected", [(99, 11), (96, 12), (70, 10), (97, None)])
+def test_largest_ratio_divides_the_fingers(config, count, expected):
+    # a replica of W1 / N in whole fingers; 97 fingers is prime, and no ratio from 4 to 12 divides it
+    kit = fake_kit(TT)
+    assert hand.largest_ratio(config, kit, count * device.FINGER_UM) == expected
 
 
 @pytest.mark.parametrize("bound_max, budget_max", [(12, 10), (10, 12)])
@@ -267,10 +273,19 @@ def test_largest_ratio_none_when_no_ratio_holds(config):
     assert hand.largest_ratio(config, kit, 5.0) is None
 
 
+@pytest.mark.parametrize("vdd_min, expected", [(0.57, 0.57), (0.63, 0.6)])
+def test_bias_supply_takes_the_lower(config, vdd_min, expected):
+    # the corner's supply is 0.6 V; the budget's lowest supply rules where it lies below it
+    config = replace(config, budget=replace(config.budget, vdd_min=vdd_min))
+    assert hand.supply(config, "tt") == 0.6
+    assert hand.bias_supply(config, "tt") == pytest.approx(expected)
+
+
 def test_ibias_room_by_hand(config):
     kit = fake_kit(TT)
     body, fit = kit.bodies["tt", INPUT], kit.slopes["tt", INPUT]
-    expected = config.vdd - vgs_for(340e-6, 100, INPUT, config.vb, body, fit)
+    assert config.budget.vdd_min == 0.57
+    expected = 0.57 - vgs_for(340e-6, 100, INPUT, config.vb, body, fit)
     found = hand.ibias_room(config, kit, "tt", 340e-6, 100)
     print(f"  VDD - V(IBIAS) {found * 1000:.2f} mV")
     assert found == pytest.approx(expected, abs=1e-5)
@@ -281,15 +296,18 @@ def test_headroom_by_hand(config):
     kit = fake_kit(TT)
     body, fit = kit.bodies["tt", CASCODE], kit.slopes["tt", CASCODE]
     current, width_input, width_cascode = 340e-6, 100.0, 150.0
-    low, high = 0.0, config.vdd
+    # the bias supply is the budget's 0.57 V, below the corner's 0.6 V
+    vdd = 0.57
+    low, high = 0.0, vdd
     for _ in range(60):
         middle = (low + high) / 2
-        if config.vdd - vgs_for(current, width_cascode, CASCODE, config.vb - middle, body, fit) > middle:
+        if vdd - vgs_for(current, width_cascode, CASCODE, config.vb - middle, body, fit) > middle:
             low = middle
         else:
             high = middle
     vds = (low + high) / 2
-    vdsat = kit.transistor("tt", INPUT).vdsat(current, width_input, INPUT)
+    # 3.4 uA/um lies 0.5315 decade above 1 uA/um, where the fake sweep's VDSsat is 100 mV: 110.63 mV
+    vdsat = 0.1 + 0.02 * math.log10(3.4)
     found, margin = hand.headroom(config, kit, "tt", current, width_input, width_cascode)
     print(f"  VDS1 {found * 1000:.2f} mV, margin {margin * 1000:.2f} mV")
     assert found == pytest.approx(vds, abs=1e-5)
@@ -462,10 +480,27 @@ def test_solve_tap_outside_the_bounds():
 
 
 def test_swing_gain_by_hand():
-    # 0.3 V peak on 100 ohm is 450 uW, over 10 uW (-20 dBm) and 1 dB of compression: 45 x 1.258925
-    assert hand.swing_gain_at(0.3, 100.0, 1e-5) == pytest.approx(56.6516, rel=1e-5)
-    assert hand.swing_gain_at(0.3, 200.0, 1e-5) == pytest.approx(56.6516 / 2, rel=1e-5)
+    # 0.3 V peak on 100 ohm is 450 uW, over 10 uW (-20 dBm): 45; the swing is already the 1 dB point's
+    assert hand.swing_gain_at(0.3, 100.0, 1e-5) == pytest.approx(45.0, rel=1e-9)
+    assert hand.swing_gain_at(0.3, 200.0, 1e-5) == pytest.approx(22.5, rel=1e-9)
     assert hand.swing_gain_at(0.3, 200.0, 1e-5) < hand.swing_gain_at(0.3, 100.0, 1e-5)
+
+
+
+def test_compression_point_by_hand():
+    # a 0.5 V swing at a gain of 10 over the source voltage takes a 50 mV source amplitude, whose available
+    # power is 0.05^2 / (8 x 50 ohm) = 6.25 uW, -22.041 dBm; twice the gain puts it 6.02 dB lower
+    assert hand.compression_point(0.5, 10.0) == pytest.approx(-22.0412, abs=1e-4)
+    assert hand.compression_point(0.5, 20.0) == pytest.approx(-22.0412 - 6.0206, abs=1e-4)
+
+
+@pytest.mark.parametrize("corner, vdsat_input, vdsat_cascode", [("tt", 0.10, 0.07), ("slow_cold", 0.11, 0.08)])
+def test_swing_by_hand(config, corner, vdsat_input, vdsat_cascode):
+    # 1 uA/um of M1 and 10 nA/um of M2 sit on points of the fake sweeps; the drain clips at both VDSsat above
+    # ground, and 1.5 times that depth is the 1 dB amplitude at the corner's own supply of 0.6 V
+    kit = fake_kit(TT, COLD)
+    found = hand.swing(config, kit, corner, 100e-6, 100.0, 10000.0)
+    assert found == pytest.approx(1.5 * (0.6 - vdsat_input - vdsat_cascode), abs=1e-9)
 
 
 # hand.toml

@@ -36,19 +36,21 @@ class OutputError(RuntimeError):
 # running and reading the decks
 
 def figures(output, names, where, count=1):
-    """Figures printed as 'name = value' lines: exactly count finite numbers of each, else an OutputError."""
+    """Figures printed as 'name = value' lines: exactly count finite numbers of each (count may map a name to its
+    own count, 1 for the others), else an OutputError."""
     found = {}
     for name in names:
+        wanted = count.get(name, 1) if isinstance(count, dict) else count
         values = re.findall(rf"^{re.escape(name)} = (\S+)$", output, re.M)
-        if len(values) != count:
-            raise OutputError(f"{where}: ngspice printed {len(values)} values of {name}, expected {count}")
+        if len(values) != wanted:
+            raise OutputError(f"{where}: ngspice printed {len(values)} values of {name}, expected {wanted}")
         try:
             numbers = [float(value) for value in values]
         except ValueError:
             raise OutputError(f"{where}: a value of {name} is no number") from None
         if not all(math.isfinite(value) for value in numbers):
             raise OutputError(f"{where}: a value of {name} is not finite")
-        found[name] = numbers[0] if count == 1 else numbers
+        found[name] = numbers[0] if wanted == 1 else numbers
     return found
 
 
@@ -63,11 +65,9 @@ def run(bench, folder, sizes, names, corner=None, count=1):
     if corner is not None:
         (folder / "corner.lib").write_text(device.header(corner))
     stem = Path(bench).stem
+    # run_deck refuses a failed meas, after which the next alter lacks its value and ngspice prints figures at a
+    # wrong bias
     output = device.run_deck((BENCHES / bench).read_text(), folder, stem)
-    # a failed meas leaves the next alter without its value, and ngspice goes on to print figures at a wrong bias
-    for line in output.splitlines():
-        if re.match(r"\s*error\b", line, re.I) or re.search(r"\bfailed\b", line, re.I):
-            raise OutputError(f"{folder / bench}: ngspice reported '{line.strip()}'")
     return figures(output, names, folder / bench, count)
 
 
@@ -75,11 +75,12 @@ def fingers(width_um):
     return max(1, round(width_um / device.FINGER_UM))
 
 
-def stage_sizes(result, corner):
-    """The degenerated stage at the starting point and a corner: devices, spirals, CIN, CEX, RB, stage current."""
+def stage_sizes(result, corner, vdd=None):
+    """The degenerated stage at the starting point and a corner: devices, spirals with their winding capacitance,
+    CIN, CEX, RB, stage current; the supply is the corner's unless given."""
     config, start = result.config, result.start
     temp = result.kit.corners[corner].temp
-    vdd = next(row.vdd for row in config.corners if row.name == corner)
+    vdd = next(row.vdd for row in config.corners if row.name == corner) if vdd is None else vdd
     sizes = {
         "w1": start["w1_um"] * 1e-6, "l1": start["l1_um"] * 1e-6, "ng1": fingers(start["w1_um"]),
         "w2": start["w2_um"] * 1e-6, "l2": start["l2_um"] * 1e-6, "ng2": fingers(start["w2_um"]),
@@ -92,7 +93,7 @@ def stage_sizes(result, corner):
     for prefix, name in (("lg", "lg"), ("ls", "ls"), ("ld", "ld1")):
         spiral = result.spirals[name].row.spiral
         sizes.update({f"{prefix}_w": spiral.w * 1e-6, f"{prefix}_s": spiral.s * 1e-6, f"{prefix}_d": spiral.d * 1e-6,
-                      f"{prefix}_nr": spiral.nr_r})
+                      f"{prefix}_nr": spiral.nr_r, f"{prefix}_cw": result.spirals[name].capacitance})
     return sizes
 
 
@@ -123,8 +124,10 @@ def stage_tt(start, tmp_path_factory):
 
 @pytest.fixture(scope="session")
 def stage_cold(start, tmp_path_factory):
+    # the bias bounds hold at the budget's lowest supply
     cold = start.kit.corners["slow_cold"]
-    return run("stage_op.sp", tmp_path_factory.mktemp("stage_op_slow_cold"), stage_sizes(start, "slow_cold"),
+    sizes = stage_sizes(start, "slow_cold", start.corners["slow_cold"]["bias_vdd_v"])
+    return run("stage_op.sp", tmp_path_factory.mktemp("stage_op_slow_cold"), sizes,
                ["vgate_v", "id_ua", "vds1_mv", "vdsat1_mv", "margin1_mv"], cold)
 
 
@@ -254,29 +257,23 @@ def test_vds_margin_of_m1_at_slow_cold(start, stage_cold):
     assert abs(hand_value - stage_cold["margin1_mv"]) <= 25
 
 
+def test_ibias_room_at_slow_cold(start, stage_cold):
+    # MR1 runs at the current density of M1, so V(IBIAS) is the gate voltage that sets the stage current; the
+    # room is about 180 mV, and 25 mV holds the EKV fit's error while a factor of 2 moves it by 90 mV
+    hand_value = start.corners["slow_cold"]["ibias_room_mv"]
+    spice = (start.corners["slow_cold"]["bias_vdd_v"] - stage_cold["vgate_v"]) * 1000
+    compare("VDD - V(IBIAS) at slow_cold", hand_value, spice, "mV")
+    assert abs(hand_value - spice) <= 25
+
+
 # 6. replica spread
 
 def test_replica_spread(start, replica_mc):
-    # 100 samples give the spread to 1 / sqrt(2 x 99) = 7 %, so 25 % is 3.5 standard errors; hand.sigma takes
-    # gm/Id at the worst corner on purpose, so the band above reaches 25 % past the ratio of that gm/Id to tt's
-    # (some 1.3, as UT at -40 C against 27 C); a factor of 2 lies outside the band
+    # 100 samples give the spread to 1 / sqrt(2 x 99) = 7 %, so 25 % is 3.5 standard errors and a factor of 2
+    # lies outside; hand.sigma takes gm/Id at tt, the corner of the samples
     kit = start.kit
     value = hand.sigma(kit, CELL.current, CELL.width_um, CELL.ratio)
-    typical = kit.transistor("tt", hand.LENGTH_INPUT_UM).gm(CELL.current, CELL.width_um, hand.LENGTH_INPUT_UM)
-    worst = hand.worst_gm_over_id(kit, CELL.current, CELL.width_um) * CELL.current
     compare(f"spread of I(M1) / (N I(MR1)), {MC_SAMPLES} samples at tt", value * 100, replica_mc * 100, "%")
-    print(f"  gm/Id {worst / CELL.current:.2f} /V at the worst corner, {typical / CELL.current:.2f} /V at tt")
-    assert 0.75 <= value / replica_mc <= 1.25 * worst / typical
-
-
-def test_replica_spread_equation_at_tt(start, replica_mc):
-    # the same Pelgrom sum with gm/Id at tt, the corner of the samples: 25 %, 3.5 standard errors
-    kit = start.kit
-    gm_over_id = kit.transistor("tt", hand.LENGTH_INPUT_UM).gm(CELL.current, CELL.width_um,
-                                                               hand.LENGTH_INPUT_UM) / CELL.current
-    value = hand.stage_sigma_at(gm_over_id, CELL.replica_um * CELL.length_um, CELL.width_um * CELL.length_um,
-                                CELL.length_um * 1e-6)
-    compare("spread by eq. of hand.sigma at tt gm/Id", value * 100, replica_mc * 100, "%")
     assert abs(value / replica_mc - 1) <= 0.25
 
 
@@ -311,3 +308,55 @@ def test_broken_run_gives_no_value(tmp_path, change):
     sizes = {name: value for name, value in sizes.items() if value is not None}
     with pytest.raises((device.DeviceError, OutputError), match="ngspice"):
         run("stage_gain.sp", tmp_path, sizes, ["gain"], device.Corner("tt", "tt", 27.0))
+
+
+# 7. S21 and the 1 dB compression point of the whole LNA
+
+LEVEL_STEP_DB = 3.0
+SMALL_LEVEL_DBM = -50.0
+
+
+@pytest.fixture(scope="session")
+def lna_tt(start, tmp_path_factory):
+    """The idealised LNA at tt: S21, and the gain at a small level and 3 dB either side of the hand's IP1dB."""
+    sizes = stage_sizes(start, "tt")
+    begin = start.start
+    sizes.update({"cc": begin["cc_pf"] * 1e-12, "cout": begin["cout_pf"] * 1e-12, "csh": begin["csh_pf"] * 1e-12,
+                  "w3": begin["w3_um"] * 1e-6, "l3": begin["l3_um"] * 1e-6, "ng3": fingers(begin["w3_um"]),
+                  "w4": begin["w4_um"] * 1e-6, "l4": begin["l4_um"] * 1e-6, "ng4": fingers(begin["w4_um"]),
+                  "settle": 15e-9, "tstep": 2e-12, "level1": SMALL_LEVEL_DBM,
+                  "level2": start.figures["ip1db_dbm"] - LEVEL_STEP_DB,
+                  "level3": start.figures["ip1db_dbm"] + LEVEL_STEP_DB})
+    spiral = start.spirals["ld2"]
+    sizes.update({"ld2_w": spiral.row.spiral.w * 1e-6, "ld2_s": spiral.row.spiral.s * 1e-6,
+                  "ld2_d": spiral.row.spiral.d * 1e-6, "ld2_nr": spiral.row.spiral.nr_r, "ld2_cw": spiral.capacitance})
+    return run("lna.sp", tmp_path_factory.mktemp("lna_tt"), sizes, ["id1_ua", "id2_ua", "s21_db", "gain_db"],
+               start.kit.corners["tt"], count={"gain_db": 3})
+
+
+def test_lna_draws_the_hand_currents(start, lna_tt):
+    current = start.figures["stage_current_ua"]
+    print(f"\n  stage currents: hand {current:.2f} uA, ngspice {lna_tt['id1_ua']:.2f} and {lna_tt['id2_ua']:.2f} uA")
+    assert lna_tt["id1_ua"] == pytest.approx(current, rel=0.005)
+    assert lna_tt["id2_ua"] == pytest.approx(current, rel=0.005)
+
+
+def test_lna_s21(start, lna_tt):
+    # the hand's S21 is the nodal model of both stages with the same spirals; its gm and capacitances carry some
+    # 10 % each, about 1 dB, and the cascode's output conductance is left out of Rp; 3 dB is under the 6 dB of a
+    # factor of 2 in the gain
+    compare("S21 at 2.4 GHz, idealised LNA at tt", start.figures["s21_db"], lna_tt["s21_db"], "dB", relative=False)
+    assert abs(start.figures["s21_db"] - lna_tt["s21_db"]) <= LEVEL_STEP_DB
+
+
+def test_lna_compression_point(start, lna_tt):
+    # the hand's IP1dB lies within 3 dB of ngspice's when the gain has lost less than 1 dB 3 dB below it and at
+    # least 1 dB 3 dB above it; a factor of 2 in the swing moves the point by 6 dB
+    small, below, above = lna_tt["gain_db"]
+    ip1db = start.figures["ip1db_dbm"]
+    print(f"\n  gain at {SMALL_LEVEL_DBM:.0f} dBm {small:.2f} dB (S21 {lna_tt['s21_db']:.2f} dB); "
+          f"{below:.2f} dB at {ip1db - LEVEL_STEP_DB:.1f} dBm, {above:.2f} dB at {ip1db + LEVEL_STEP_DB:.1f} dBm "
+          f"(hand IP1dB {ip1db:.1f} dBm)")
+    assert abs(small - lna_tt["s21_db"]) <= 0.2
+    assert small - below < 1.0
+    assert small - above >= 1.0

@@ -12,6 +12,11 @@ VBIAS bias 0 dc 0
 CEX g s {cex}
 XLS s 0 0 inductor2 w={ls_w} s={ls_s} d={ls_d} nr_r={ls_nr}
 
+* winding capacitance of LG and LS to the substrate, half at each terminal, as the extraction adds it
+CWGA a 0 {lg_cw / 2}
+CWGG g 0 {lg_cw / 2}
+CWS s 0 {ls_cw / 2}
+
 * input device and cascode with the bulk at VB, and LD1 from VDD to the drain through the sense source
 XM1 mid g s vb sg13_lv_nmos w={w1} l={l1} ng={ng1}
 XM2 d vdd mid vb sg13_lv_nmos w={w2} l={l2} ng={ng2}
