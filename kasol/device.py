@@ -108,9 +108,30 @@ def header(corner):
     return f".lib cornerMOSlv.lib mos_{corner.process}\n.temp {corner.temp}\n"
 
 
+def finger_count(width_um):
+    """Fingers of a device of the width, each FINGER_UM wide."""
+    return max(1, round(width_um / FINGER_UM))
+
+
 def device_line(width_um, length_um, drain="d", gate="g", source="0", bulk="b", name="XM1"):
-    fingers = max(1, round(width_um / FINGER_UM))
-    return f"{name} {drain} {gate} {source} {bulk} sg13_lv_nmos w={width_um:g}u l={length_um:g}u ng={fingers}\n"
+    return (f"{name} {drain} {gate} {source} {bulk} sg13_lv_nmos w={width_um:g}u l={length_um:g}u "
+            f"ng={finger_count(width_um)}\n")
+
+
+def printed_figures(output, names, where, count):
+    """Figures that ngspice printed as 'name = value' lines: exactly count finite numbers of each name."""
+    found = {}
+    for name in names:
+        values = re.findall(rf"^{re.escape(name)} = (\S+)$", output, re.M)
+        if len(values) != count:
+            raise DeviceError(f"{where}: ngspice printed {len(values)} values of {name}, expected {count}")
+        try:
+            found[name] = [float(value) for value in values]
+        except ValueError:
+            raise DeviceError(f"{where}: a value of {name} is no number") from None
+        if not all(math.isfinite(value) for value in found[name]):
+            raise DeviceError(f"{where}: a value of {name} is not finite")
+    return found
 
 
 # threshold by extrapolation in the linear region
@@ -211,22 +232,11 @@ def small_signal(corner, length_um, vbs, vds, frequency, vgs_values, folder, wid
     """Figures per um of width at each gate voltage, in SI units (vgs and vdsat in V, gm in S/um, cgg in F/um)."""
     deck = small_signal_deck(corner, length_um, vbs, vds, frequency, vgs_values, width_um)
     output = run_deck(deck, folder, "small_signal")
-    where = Path(folder) / "small_signal.sp"
-    columns = {}
-    for name in SMALL_SIGNAL:
-        found = re.findall(rf"^{name} = (\S+)$", output, re.M)
-        if len(found) != len(vgs_values):
-            raise DeviceError(f"{where}: ngspice printed {len(found)} values of {name} for {len(vgs_values)} points")
-        try:
-            columns[name] = [float(value) for value in found]
-        except ValueError:
-            raise DeviceError(f"{where}: a value of {name} is no number") from None
+    columns = printed_figures(output, SMALL_SIGNAL, Path(folder) / "small_signal.sp", len(vgs_values))
     points = []
     for index in range(len(vgs_values)):
         point = {name: columns[name][index] for name in SMALL_SIGNAL}
         for name in ("id", "gm", "gmb", "gds", "sid", "cgg", "g11", "cgd", "cdd", "cgb", "css"):
             point[name] /= width_um
-        if not all(math.isfinite(value) for value in point.values()):
-            raise DeviceError(f"{where}: a figure at VGS = {point['vgs']:.3f} V is not finite")
         points.append(point)
     return points

@@ -438,14 +438,8 @@ def coils(config, bound, table):
     return Coils(found)
 
 
-def best_coil(candidates, inductance):
-    """The highest-Q spiral within 5 % of an inductance, or of the nearest inductance in the list."""
-    ordered = candidates if isinstance(candidates, Coils) else Coils(candidates)
-    return ordered.best(inductance)
-
-
 class Coils:
-    """Spirals sorted by inductance, for fast lookups by best_coil."""
+    """Spirals sorted by inductance, for lookups by bisection."""
 
     def __init__(self, candidates):
         self.coils = sorted(candidates, key=lambda coil: coil.inductance)
@@ -469,6 +463,7 @@ class Coils:
         return Coils(bands.values())
 
     def best(self, inductance):
+        """The highest-Q spiral within 5 % of an inductance, or of the nearest inductance in the list."""
         index = bisect.bisect_left(self.values, inductance)
         nearest = min((self.values[position] for position in (index - 1, index) if 0 <= position < len(self.values)),
                       key=lambda value: abs(value - inductance))
@@ -536,7 +531,7 @@ def largest_ratio(config, kit, width_um):
     """The largest replica ratio within the bounds and the budget whose spread holds and that divides the fingers."""
     bound = config.bounds["ratio"]
     top = int(min(bound.max, config.budget.replica_ratio_max))
-    count = round(width_um / FINGER_UM)
+    count = device.finger_count(width_um)
     for ratio in range(top, int(math.ceil(bound.min)) - 1, -1):
         if count % ratio:
             continue
@@ -642,6 +637,10 @@ def stage_devices(kit, current, width_input, width_cascode):
                 temp=kit.corners[typical].temp, first=first, second=second)
 
 
+# the elements of a Stage that come from its devices
+DEVICE_ELEMENTS = ("gm", "gmb", "gds", "cgd", "cgb", "csb", "cx", "gm2b", "gds2", "gamma1", "gamma2", "temp")
+
+
 def tune(stage, omega, low, high):
     """The stage with Ct between low and high (F) for which the input impedance is real, or None."""
     low_sign = input_impedance_at(stage, omega, low).imag > 0
@@ -671,8 +670,7 @@ def match(config, kit, current, width_input, width_cascode, lg_coils, ls_coils, 
     cin = config.bounds["cin_pf"].max * 1e-12
     rb = start_rb(config) * 1e3
     low, high = cgs + config.bounds["cex_pf"].min * 1e-12, cgs + config.bounds["cex_pf"].max * 1e-12
-    elements = {name: devices[name] for name in ("gm", "gmb", "gds", "cgd", "cgb", "csb", "cx", "gm2b", "gds2",
-                                                 "gamma1", "gamma2", "temp")}
+    elements = {name: devices[name] for name in DEVICE_ELEMENTS}
 
     best = None
     for lg in lg_coils:
@@ -684,7 +682,7 @@ def match(config, kit, current, width_input, width_cascode, lg_coils, ls_coils, 
         slope = guess / gm
         b = lg.inductance - 1 / (omega ** 2 * cin)
         ct = (-b + math.sqrt(b * b + 4 * slope / omega ** 2)) / (2 * slope)
-        ls = best_coil(ls_coils, match_ls_at(gm, ct, lg.resistance, 0.0, SOURCE_OHM))
+        ls = ls_coils.best(match_ls_at(gm, ct, lg.resistance, 0.0, SOURCE_OHM))
         stage = with_spirals(Stage(ct=ct, gl=1 / load, rb=rb, ls=0.0, rls=0.0, lg=0.0, rlg=0.0, cin=cin,
                                    **elements), devices, lg, ls)
 
@@ -694,7 +692,7 @@ def match(config, kit, current, width_input, width_cascode, lg_coils, ls_coils, 
             if stage is None:
                 break
             zin = input_impedance_at(stage, omega)
-            moved = best_coil(ls_coils, stage.ls * (SOURCE_OHM - lg.resistance) / max(zin.real - lg.resistance, 1e-3))
+            moved = ls_coils.best(stage.ls * (SOURCE_OHM - lg.resistance) / max(zin.real - lg.resistance, 1e-3))
             if moved is ls:
                 break
             ls = moved
@@ -729,9 +727,9 @@ def stage_load(config, devices, coupling, ld_coils):
     omega = 2 * math.pi * config.frequency
     gate = second_gate(devices)
     capacitance = devices["second"]["cdd"] + coupling * gate / (coupling + gate)
-    coil = best_coil(ld_coils, 1 / (omega ** 2 * capacitance))
+    coil = ld_coils.best(1 / (omega ** 2 * capacitance))
     for _ in range(3):
-        coil = best_coil(ld_coils, 1 / (omega ** 2 * (capacitance + WINDING_SHARE * coil.capacitance)))
+        coil = ld_coils.best(1 / (omega ** 2 * (capacitance + WINDING_SHARE * coil.capacitance)))
     return coil, capacitance + WINDING_SHARE * coil.capacitance
 
 
@@ -751,8 +749,7 @@ def output_tap(config, devices, ld2_coils, load_most):
 
 def second_stage(devices, rb, load):
     """Stage 2 as the nodal circuit driven at its gate: no degeneration, and the tank and tap as its load."""
-    elements = {name: devices[name] for name in ("gm", "gmb", "gds", "cgd", "cgb", "csb", "cx", "gm2b", "gds2",
-                                                 "gamma1", "gamma2", "temp")}
+    elements = {name: devices[name] for name in DEVICE_ELEMENTS}
     return Stage(ct=devices["cgs"], gl=1 / load, rb=rb, ls=1e-15, rls=0.0, lg=0.0, rlg=0.0, cin=1.0, **elements)
 
 
@@ -808,18 +805,18 @@ def design(config, kit, table=None, progress=print):
         cascode = fitting[0] if fitting else cascodes[-1]
         try:
             devices = stage_devices(kit, current, width, cascode)
-            coil, _ = stage_load(config, devices, coupling, ld1_coils)
-            found = match(config, kit, current, width, cascode, lg_coils, ls_coils, coil.parallel_resistance)
+            load = stage_load(config, devices, coupling, ld1_coils)
+            found = match(config, kit, current, width, cascode, lg_coils, ls_coils, load[0].parallel_resistance)
         except HandError:
             continue
         if found is not None:
             outside = not config.ibias.min <= 2 * current / ratio * 1e6 <= config.ibias.max
             candidates.append(((not fitting, outside, found["reflection"] > 10 ** (-10 / 20), found["factor"]),
-                               width, ratio, current, cascode, bool(fitting), found))
+                               width, ratio, current, cascode, bool(fitting), found, load))
     if not candidates:
         raise HandError(f"{config.path}: no input width within the bounds meets the IBIAS room, the replica spread "
                         "and the match")
-    _, width, ratio, current, cascode, fits, found = min(candidates, key=lambda item: item[0])
+    _, width, ratio, current, cascode, fits, found, (ld1, node1) = min(candidates, key=lambda item: item[0])
     devices = found["devices"]
     if not fits:
         hand.misses.append(f"no cascode width up to {bounds['w2_um'].max:g} um keeps VDS - VDSsat of M1 at "
@@ -841,7 +838,6 @@ def design(config, kit, table=None, progress=print):
     worst_swing = min(values["swing_v"] for values in hand.corners.values())
 
     # stage 1 into LD1 and the gate of M3
-    ld1, node1 = stage_load(config, devices, coupling, ld1_coils)
     rb = found["rb"]
     gate3 = second_gate(devices)
     first = replace(found["stage"], gl=1 / parallel(ld1.parallel_resistance, rb) + devices["first"]["g11"])

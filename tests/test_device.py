@@ -184,8 +184,8 @@ def test_printed_figures_parse(monkeypatch):
 
 
 @pytest.mark.parametrize("old, new, words", [
-    ("gm = 2.400000e-03\n", "", "printed 1 values of gm for 2 points"),
-    ("g11 = 9.000000e-07", "g11 = 9.000000e-07 S", "printed 1 values of g11 for 2 points"),
+    ("gm = 2.400000e-03\n", "", "printed 1 values of gm, expected 2"),
+    ("g11 = 9.000000e-07", "g11 = 9.000000e-07 S", "printed 1 values of g11, expected 2"),
     ("sid = 8.000000e-24", "sid = 8.0e-24x", "a value of sid is no number"),
     ("cgd = 5.200000e-15", "cgd = nan", "not finite"),
 ], ids=["missing", "garbled", "non_number", "nan"])

@@ -338,7 +338,7 @@ def test_best_coil_takes_the_highest_q_within_five_percent(reverse):
     candidates = [coil(10.0, 8), coil(10.4, 12), coil(11.0, 15)]
     if reverse:
         candidates.reverse()
-    assert hand.best_coil(candidates, 10e-9).inductance == pytest.approx(10.4e-9)
+    assert hand.Coils(candidates).best(10e-9).inductance == pytest.approx(10.4e-9)
 
 
 @pytest.mark.parametrize("nanohenry, expected", [(10.49, 10.49), (10.51, 10.0)], ids=["inside", "outside"])
@@ -347,7 +347,7 @@ def test_best_coil_at_the_five_percent_edge(nanohenry, expected, reverse):
     candidates = [coil(10.0, 8), coil(nanohenry, 12)]
     if reverse:
         candidates.reverse()
-    assert hand.best_coil(candidates, 10e-9).inductance == pytest.approx(expected * 1e-9)
+    assert hand.Coils(candidates).best(10e-9).inductance == pytest.approx(expected * 1e-9)
 
 
 @pytest.mark.parametrize("reverse", [False, True], ids=["ascending", "descending"])
@@ -355,11 +355,11 @@ def test_best_coil_takes_the_nearest_when_none_is_close(reverse):
     candidates = [coil(10.0, 15), coil(12.0, 12), coil(15.0, 5)]
     if reverse:
         candidates.reverse()
-    assert hand.best_coil(candidates, 20e-9).inductance == pytest.approx(15e-9)
+    assert hand.Coils(candidates).best(20e-9).inductance == pytest.approx(15e-9)
 
     # a better spiral within 5 % of the nearest one is taken instead
     candidates.append(coil(14.5, 9))
-    assert hand.best_coil(candidates, 20e-9).inductance == pytest.approx(14.5e-9)
+    assert hand.Coils(candidates).best(20e-9).inductance == pytest.approx(14.5e-9)
 
 
 # input match and noise factor

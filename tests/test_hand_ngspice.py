@@ -1,7 +1,6 @@
 """Hand equations against ngspice"""
 
 import math
-import re
 import shutil
 import statistics
 from pathlib import Path
@@ -22,35 +21,20 @@ CELL = SimpleNamespace(width_um=80.0, replica_um=10.0, length_um=0.35, ratio=8, 
 # shares of F - 1 that stage_input.sp prints by noise source
 SHARES = ["share_lg", "share_ls", "share_ld1", "share_rb", "share_m1_channel", "share_m1_gate", "share_m1", "share_m2"]
 
-# the held-out body bias of eq. (1), between the fit points 0.1 and 0.2 V
-CHECK_VBS = 0.15
-
 MC_SAMPLES = 100
 MC_SEED = 7
-
-
-class OutputError(RuntimeError):
-    pass
 
 
 # running and reading the decks
 
 def figures(output, names, where, count=1):
     """Figures printed as 'name = value' lines: exactly count finite numbers of each (count may map a name to its
-    own count, 1 for the others), else an OutputError."""
+    own count, 1 for the others); one number where the count is 1."""
     found = {}
     for name in names:
         wanted = count.get(name, 1) if isinstance(count, dict) else count
-        values = re.findall(rf"^{re.escape(name)} = (\S+)$", output, re.M)
-        if len(values) != wanted:
-            raise OutputError(f"{where}: ngspice printed {len(values)} values of {name}, expected {wanted}")
-        try:
-            numbers = [float(value) for value in values]
-        except ValueError:
-            raise OutputError(f"{where}: a value of {name} is no number") from None
-        if not all(math.isfinite(value) for value in numbers):
-            raise OutputError(f"{where}: a value of {name} is not finite")
-        found[name] = numbers[0] if wanted == 1 else numbers
+        values = device.printed_figures(output, [name], where, wanted)[name]
+        found[name] = values[0] if wanted == 1 else values
     return found
 
 
@@ -71,19 +55,15 @@ def run(bench, folder, sizes, names, corner=None, count=1):
     return figures(output, names, folder / bench, count)
 
 
-def fingers(width_um):
-    return max(1, round(width_um / device.FINGER_UM))
-
-
 def stage_sizes(result, corner, vdd=None):
     """The degenerated stage at the starting point and a corner: devices, spirals with their winding capacitance,
     CIN, CEX, RB, stage current; the supply is the corner's unless given."""
     config, start = result.config, result.start
     temp = result.kit.corners[corner].temp
-    vdd = next(row.vdd for row in config.corners if row.name == corner) if vdd is None else vdd
+    vdd = hand.supply(config, corner) if vdd is None else vdd
     sizes = {
-        "w1": start["w1_um"] * 1e-6, "l1": start["l1_um"] * 1e-6, "ng1": fingers(start["w1_um"]),
-        "w2": start["w2_um"] * 1e-6, "l2": start["l2_um"] * 1e-6, "ng2": fingers(start["w2_um"]),
+        "w1": start["w1_um"] * 1e-6, "l1": start["l1_um"] * 1e-6, "ng1": device.finger_count(start["w1_um"]),
+        "w2": start["w2_um"] * 1e-6, "l2": start["l2_um"] * 1e-6, "ng2": device.finger_count(start["w2_um"]),
         "cin": start["cin_pf"] * 1e-12, "cex": start["cex_pf"] * 1e-12, "rb": start["rb_kohm"] * 1e3,
         "istage": result.figures["stage_current_ua"] * 1e-6, "vdd": vdd, "vb": config.vb,
         "fdesign": config.frequency, "rs": hand.SOURCE_OHM, "rs_temp": hand.REFERENCE_TEMP,
@@ -134,7 +114,7 @@ def stage_cold(start, tmp_path_factory):
 @pytest.fixture(scope="session")
 def replica_mc(start, tmp_path_factory):
     sizes = {"w1": CELL.width_um * 1e-6, "wr": CELL.replica_um * 1e-6, "l1": CELL.length_um * 1e-6,
-             "ng1": fingers(CELL.width_um), "ngr": fingers(CELL.replica_um), "vds": device.VDS_SATURATION,
+             "ng1": device.finger_count(CELL.width_um), "ngr": device.finger_count(CELL.replica_um), "vds": device.VDS_SATURATION,
              "vb": start.config.vb, "istage": CELL.current, "nratio": CELL.ratio, "samples": MC_SAMPLES,
              "seed": MC_SEED}
     found = run("replica_mc.sp", tmp_path_factory.mktemp("replica_mc"), sizes, ["ratio"], count=MC_SAMPLES)
@@ -154,29 +134,27 @@ def test_stage_draws_the_hand_current(stage_tt, stage_cold, start):
 
 # 1. eq. (1) at a body bias that is no fit point
 
-@pytest.fixture(scope="session")
-def fresh_thresholds(start, tmp_path_factory):
-    return device.thresholds(start.kit.corners["tt"], hand.LENGTH_INPUT_UM, [0.0, CHECK_VBS],
-                             tmp_path_factory.mktemp("thresholds_tt"))
+CHECK_VBS = device.CHECK_VBS
 
 
-def test_threshold_between_the_fit_points(start, fresh_thresholds):
+def test_threshold_between_the_fit_points(start):
     # eq. (1) interpolates a smooth curve between fit points 100 mV apart, and the ELR threshold moves by a
     # fraction of the 5 mV VGS step; 3 mV is 15 % of the 20 mV body-bias shift, so a doubled or halved gamma
     # (10 to 20 mV) or a swapped sign (40 mV) misses it
     assert CHECK_VBS not in device.FIT_VBS
+    # kasol hand sweeps tt at the check's body bias beside the fit points, and keeps its threshold apart
     fitted = start.kit.bodies["tt", hand.LENGTH_INPUT_UM].vth(CHECK_VBS)
-    swept = fresh_thresholds[CHECK_VBS]
+    swept = start.kit.check_vth
     compare(f"Vth at VBS = {CHECK_VBS} V, tt, L = 0.35 um", fitted * 1000, swept * 1000, "mV")
     assert abs(fitted - swept) <= 3e-3
 
 
-def test_threshold_shift_from_zero_body_bias(start, fresh_thresholds):
+def test_threshold_shift_from_zero_body_bias(start):
     # the forward body bias lowers Vth by some 20 mV at 0.15 V; 20 % of the swept shift catches a factor of 2
     # in gamma and a swapped sign of gamma or VBS, and is well above the interpolation error of the fit
     body = start.kit.bodies["tt", hand.LENGTH_INPUT_UM]
     fitted = body.vth(CHECK_VBS) - body.vth(0.0)
-    swept = fresh_thresholds[CHECK_VBS] - fresh_thresholds[0.0]
+    swept = start.kit.check_vth - body.points[0.0]
     compare(f"Vth(VBS = {CHECK_VBS} V) - Vth(0)", fitted * 1000, swept * 1000, "mV")
     assert swept < 0
     assert abs(fitted - swept) <= 0.2 * abs(swept)
@@ -287,13 +265,13 @@ def test_replica_spread(start, replica_mc):
     ("gain = 1.131978e+01,0.0\nphase_deg = 143\n", "no number"),
 ])
 def test_garbled_output_is_refused(text, message):
-    with pytest.raises(OutputError, match=message):
+    with pytest.raises(device.DeviceError, match=message):
         figures(text, ["gain", "phase_deg"], "case")
 
 
 def test_missing_samples_are_refused():
     text = "".join(f"ratio = {1 + index * 1e-3}\n" for index in range(MC_SAMPLES - 1))
-    with pytest.raises(OutputError, match=f"printed {MC_SAMPLES - 1} values of ratio, expected {MC_SAMPLES}"):
+    with pytest.raises(device.DeviceError, match=f"printed {MC_SAMPLES - 1} values of ratio, expected {MC_SAMPLES}"):
         figures(text, ["ratio"], "case", count=MC_SAMPLES)
 
 
@@ -306,7 +284,7 @@ def test_broken_run_gives_no_value(tmp_path, change):
              "ct_start": 390e-15}
     sizes.update(change)
     sizes = {name: value for name, value in sizes.items() if value is not None}
-    with pytest.raises((device.DeviceError, OutputError), match="ngspice"):
+    with pytest.raises(device.DeviceError, match="ngspice"):
         run("stage_gain.sp", tmp_path, sizes, ["gain"], device.Corner("tt", "tt", 27.0))
 
 
@@ -322,8 +300,8 @@ def lna_tt(start, tmp_path_factory):
     sizes = stage_sizes(start, "tt")
     begin = start.start
     sizes.update({"cc": begin["cc_pf"] * 1e-12, "cout": begin["cout_pf"] * 1e-12, "csh": begin["csh_pf"] * 1e-12,
-                  "w3": begin["w3_um"] * 1e-6, "l3": begin["l3_um"] * 1e-6, "ng3": fingers(begin["w3_um"]),
-                  "w4": begin["w4_um"] * 1e-6, "l4": begin["l4_um"] * 1e-6, "ng4": fingers(begin["w4_um"]),
+                  "w3": begin["w3_um"] * 1e-6, "l3": begin["l3_um"] * 1e-6, "ng3": device.finger_count(begin["w3_um"]),
+                  "w4": begin["w4_um"] * 1e-6, "l4": begin["l4_um"] * 1e-6, "ng4": device.finger_count(begin["w4_um"]),
                   "settle": 15e-9, "tstep": 2e-12, "level1": SMALL_LEVEL_DBM,
                   "level2": start.figures["ip1db_dbm"] - LEVEL_STEP_DB,
                   "level3": start.figures["ip1db_dbm"] + LEVEL_STEP_DB})
