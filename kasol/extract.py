@@ -13,14 +13,12 @@ from pathlib import Path
 import klayout.db as db
 
 from .inductor import Spiral, SpiralError, measure
-from .layout.kit import LayoutError, library
+from .layout.kit import LAYERS, LayoutError, library
 from .spice import SpiceError, logical_lines, number, read_subckt
 
 IND = (27, 0)
 IND_TEXT = (27, 25)
-TOPMETAL1 = (126, 0)
-TOPMETAL1_PIN = (126, 2)
-TOPMETAL1_TEXT = (126, 25)
+TOPMETAL1, TOPMETAL1_PIN, TOPMETAL1_TEXT = LAYERS["TopMetal1"], LAYERS["TopMetal1.pin"], LAYERS["TopMetal1.text"]
 TERMINALS = ("LA", "LB")
 
 # Conductors that only the spiral's own shapes may put inside its IND area, from the top down. Metal5 and
@@ -347,9 +345,13 @@ def winding_farads(subcircuit, substrate, name):
     return total
 
 
+def reading(gds):
+    return f"drc off\ngds readonly true\ngds read {tcl_word(Path(gds).resolve())}\n"
+
+
 def measure_windings(gds, spirals, folder, log=print):
     """Extract each spiral cell alone, as drawn, and set its winding's capacitance to the substrate."""
-    body = "drc off\ngds readonly true\n" f"gds read {tcl_word(Path(gds).resolve())}\n"
+    body = reading(gds)
     body += "extract do local\next2spice lvs\next2spice hierarchy off\next2spice subcircuit top on\next2spice cthresh 0\n"
     body += "extract no resistance\n"
     for index, spiral in enumerate(spirals):
@@ -365,7 +367,7 @@ def measure_windings(gds, spirals, folder, log=print):
 
 def wiring(gds, cell, spirals, folder, log=print):
     """Extract R and C of the abstract copy: (Magic's subcircuits, the substrate node)."""
-    body = "drc off\ngds readonly true\n" f"gds read {tcl_word(Path(gds).resolve())}\n"
+    body = reading(gds)
     for spiral in spirals:
         body += load(spiral.pads) + "port makeall\nproperty LEFview TRUE\n"
 

@@ -9,9 +9,8 @@ from pathlib import Path
 import sympy as sp
 
 from . import device
-from .inductor import load_table, impedance, winding_capacitance
+from .inductor import TABLE, load_table, impedance, winding_capacitance
 
-TABLE = Path(__file__).resolve().parent.parent / "models" / "inductor2_legal.csv"
 SOURCE_OHM = 50.0
 REFERENCE_TEMP = 290.0
 

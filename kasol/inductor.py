@@ -11,6 +11,7 @@ import klayout.db as db
 from .spice import SpiceError, number
 
 TOPMETAL2 = (134, 0)
+TABLE = Path(__file__).resolve().parents[1] / "models/inductor2_legal.csv"
 
 NOMINAL_TEMP = 27.0
 DESIGN_FREQUENCY = 2.4e9

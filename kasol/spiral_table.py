@@ -10,10 +10,9 @@ from pathlib import Path
 import klayout.db as db
 
 from . import inductor
-from .inductor import TABLE_COLUMNS, SpiralError
-from .layout.kit import GRID, LayoutError, library
+from .inductor import TABLE, TABLE_COLUMNS, SpiralError
+from .layout.kit import GRID, LayoutError, library, pcell
 
-TABLE = Path(__file__).resolve().parents[1] / "models/inductor2_legal.csv"
 COMMAND = "python -m kasol.spiral_table"
 
 WIDTHS = (3, 4, 5, 6, 7, 8, 10, 12)
@@ -70,14 +69,7 @@ def faults(layout, cell, grid=GRID):
 # drawing and measurement
 
 def draw(layout, w, s, nr_r, d_asked):
-    params = {"w": f"{w:g}u", "s": f"{s:g}u", "d": f"{d_asked:g}u", "nr_r": int(nr_r)}
-    try:
-        cell = layout.create_cell("inductor2", "SG13_dev", params)
-    except Exception as error:
-        raise LayoutError(f"inductor2 refused {params}: {error}") from error
-    if cell is None or cell.bbox().empty():
-        raise LayoutError(f"inductor2 drew nothing for {params}")
-    return cell
+    return pcell(layout, "inductor2", {"w": f"{w:g}u", "s": f"{s:g}u", "d": f"{d_asked:g}u", "nr_r": int(nr_r)})
 
 
 def signature(layout, cell):
@@ -117,13 +109,13 @@ def row(layout, w, s, nr_r, d_asked):
     if faults(layout, cell):
         return key, None, spiral.dout
     try:
-        inductor.ladder(spiral)
+        quality = inductor.quality(spiral)
     except SpiralError:
         return key, "model", spiral.dout
     area, length = winding(layout, cell, spiral)
     fields = [f"{w:g}", f"{s:g}", f"{nr_r}", f"{d_asked:g}", f"{spiral.d:.3f}", f"{spiral.dout:.3f}", f"{area:.1f}",
               f"{length:.1f}", f"{inductor.inductance(spiral) * 1e9:.4f}", f"{inductor.resistance(spiral):.4f}",
-              f"{inductor.quality(spiral):.3f}", f"{inductor.winding_capacitance(spiral) * 1e15:.2f}"]
+              f"{quality:.3f}", f"{inductor.winding_capacitance(spiral) * 1e15:.2f}"]
     return key, fields, spiral.dout
 
 

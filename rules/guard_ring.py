@@ -160,7 +160,7 @@ def openings(shapes, centre, bridge):
     """0 for a closed ring, the number of pieces for a ring that closes once the gaps are bridged, None otherwise."""
     if encloses(shapes, centre):
         return 0
-    if not encloses(shapes.sized(bridge).merged(), centre):
+    if not goes_around(shapes, centre, bridge):
         return None
     return shapes.merged().count()
 

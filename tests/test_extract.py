@@ -42,8 +42,6 @@ def draw_two_spirals(path, tap=True):
     Without the tap, VSS is a bare Metal1 ring that reaches nothing.
     """
     drawing = Drawing(CELL)
-    for key, layer in {"TopMetal1": (126, 0), "TopMetal1.pin": (126, 2), "TopMetal1.text": (126, 25)}.items():
-        drawing.layer.setdefault(key, drawing.layout.layer(*layer))
     for params, x, ports in SPIRALS:
         cell = drawing.layout.create_cell("inductor2", "SG13_dev", params)
         drawing.place(cell, x, 0)

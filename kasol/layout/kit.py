@@ -50,6 +50,34 @@ def library():
     return found
 
 
+def pcell(layout, name, params):
+    """A kit PCell variant; a name the library lacks or a parameter it refuses stops the build."""
+    source = library().layout()
+    if name not in source.pcell_names():
+        raise LayoutError(f"the SG13_dev library has no PCell '{name}'")
+    declared = {param.name: param.type for param in source.pcell_declaration(name).get_parameters()}
+    if unknown := sorted(set(params) - set(declared)):
+        raise LayoutError(f"PCell '{name}' has no parameter {', '.join(unknown)}")
+
+    # give integers as integers, since the spiral's nr_r fails as a string
+    values = {}
+    for key, value in params.items():
+        if declared[key] == db.PCellParameterDeclaration.TypeInt:
+            if str(value).strip().lstrip("-").isdigit():
+                values[key] = int(value)
+            else:
+                raise LayoutError(f"PCell '{name}' takes a whole number for {key}, not {value}")
+        else:
+            values[key] = str(value)
+    try:
+        cell = layout.create_cell(name, "SG13_dev", values)
+    except Exception as error:
+        raise LayoutError(f"PCell '{name}' refused {params}: {error}") from error
+    if cell is None or cell.bbox().empty():
+        raise LayoutError(f"PCell '{name}' drew nothing for {params}")
+    return cell
+
+
 class Drawing:
     """A top cell with the kit's layers, and the shapes this project draws by hand."""
 
@@ -63,31 +91,7 @@ class Drawing:
         self.placed = []
 
     def pcell(self, name, **params):
-        """A kit PCell variant; a name the library lacks or a parameter it refuses stops the build."""
-        names = self.library.layout().pcell_names()
-        if name not in names:
-            raise LayoutError(f"the SG13_dev library has no PCell '{name}'")
-        declared = {param.name: param.type for param in self.library.layout().pcell_declaration(name).get_parameters()}
-        if unknown := sorted(set(params) - set(declared)):
-            raise LayoutError(f"PCell '{name}' has no parameter {', '.join(unknown)}")
-
-        # give integers as integers, since the spiral's nr_r fails as a string
-        values = {}
-        for key, value in params.items():
-            if declared[key] == db.PCellParameterDeclaration.TypeInt:
-                if str(value).strip().lstrip("-").isdigit():
-                    values[key] = int(value)
-                else:
-                    raise LayoutError(f"PCell '{name}' takes a whole number for {key}, not {value}")
-            else:
-                values[key] = str(value)
-        try:
-            cell = self.layout.create_cell(name, "SG13_dev", values)
-        except Exception as error:
-            raise LayoutError(f"PCell '{name}' refused {params}: {error}") from error
-        if cell is None or cell.bbox().empty():
-            raise LayoutError(f"PCell '{name}' drew nothing for {params}")
-        return cell
+        return pcell(self.layout, name, params)
 
     def place(self, cell, x, y, rotation=0):
         """Place a cell with its origin at (x, y) um. DTrans(x, y) with two numbers would be a rotation and a mirror."""
@@ -160,9 +164,17 @@ class Drawing:
             if metal:
                 self.box(metal, x1, y1, x2, y2)
 
-    def tap_ring(self, kind, x1, y1, x2, y2, width):
-        """A p+ (ptap) or n+ (ntap) diffusion ring with contacts all round and Metal1 over it."""
-        for side in ((x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2),
+    def tap_ring(self, kind, x1, y1, x2, y2, width, gap=0):
+        """A p+ (ptap) or n+ (ntap) diffusion ring with contacts all round and Metal1 over it.
+
+        A gap cuts the bottom side once through its middle.
+        """
+        if gap:
+            middle = snap((x1 + x2) / 2)
+            bottom = [(x1, y1, snap(middle - gap / 2), y1 + width), (snap(middle + gap / 2), y1, x2, y1 + width)]
+        else:
+            bottom = [(x1, y1, x2, y1 + width)]
+        for side in (*bottom, (x1, y2 - width, x2, y2),
                      (x1, y1 + width, x1 + width, y2 - width), (x2 - width, y1 + width, x2, y2 - width)):
             self.tap_strip(*side, kind=kind)
 

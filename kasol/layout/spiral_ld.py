@@ -11,9 +11,8 @@ from ..spice import SpiceError, read_subckt
 from .kit import Drawing, LayoutError, snap
 
 PORTS = ["A", "B", "VSS"]
-TABLE = Path(__file__).resolve().parents[2] / "models/inductor2_legal.csv"
+TABLE = inductor.TABLE
 PWELL_BLOCK = (46, 21)
-TOPMETAL1_PIN = (126, 2)
 GUARD_CLEARANCE = 2.0
 GUARD_WIDTH = 1.0
 GUARD_GAP = 2.0
@@ -51,7 +50,7 @@ def build(schematic, gds, table=TABLE, log=print):
     if abs(drawn.d - wanted.d) > 0.01:
         raise LayoutError(f"the PCell drew d={drawn.d:g} um for d={row.d_asked:g} asked, but the schematic carries d={wanted.d:g}")
     block = db.Region(cell.shapes(drawing.layout.layer(*PWELL_BLOCK))).bbox().to_dtype(drawing.layout.dbu)
-    pins = sorted((box.to_dtype(drawing.layout.dbu) for box in db.Region(cell.shapes(drawing.layout.layer(*TOPMETAL1_PIN))).each()),
+    pins = sorted((box.to_dtype(drawing.layout.dbu) for box in db.Region(cell.shapes(drawing.layer["TopMetal1.pin"])).each()),
                   key=lambda polygon: polygon.bbox().center().x)
     if block.empty() or len(pins) != 2:
         raise LayoutError(f"the inductor2 PCell drew no PWell:block or not two terminal pins ({len(pins)})")
@@ -61,7 +60,7 @@ def build(schematic, gds, table=TABLE, log=print):
     log("spiral_ld: guard ring")
     outer = (snap(block.left - GUARD_CLEARANCE - GUARD_WIDTH), snap(block.bottom - GUARD_CLEARANCE - GUARD_WIDTH),
              snap(block.right + GUARD_CLEARANCE + GUARD_WIDTH), snap(block.top + GUARD_CLEARANCE + GUARD_WIDTH))
-    guard_ring(drawing, outer, GUARD_WIDTH, GUARD_GAP)
+    drawing.tap_ring("ptap", *outer, GUARD_WIDTH, GUARD_GAP)
     drawing.label("Metal1", "VSS", snap(outer[0] + GUARD_WIDTH / 2), snap(outer[1] + GUARD_WIDTH / 2))
 
     # lead the terminals out across the ring on TopMetal1
@@ -77,17 +76,6 @@ def build(schematic, gds, table=TABLE, log=print):
     log(f"spiral_ld: {box.width():.2f} x {box.height():.2f} um, area {box.width() * box.height():.1f} um2")
     log(f"spiral_ld: wrote {path}")
     return drawing
-
-
-def guard_ring(drawing, outer, width, gap):
-    """A ptap ring with Metal1 over it whose outer edge is the box, cut once through the middle of its bottom side."""
-    x1, y1, x2, y2 = outer
-    middle = snap((x1 + x2) / 2)
-    sides = [(x1, y1, snap(middle - gap / 2), y1 + width), (snap(middle + gap / 2), y1, x2, y1 + width),
-             (x1, y2 - width, x2, y2),
-             (x1, y1 + width, x1 + width, y2 - width), (x2 - width, y1 + width, x2, y2 - width)]
-    for side in sides:
-        drawing.tap_strip(*side)
 
 
 def main(argv=None):
