@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 GDS := build/gds
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: venv hand stage layout rules spiral spiral-layout spiral-extract spiral-rules spiral-table test test-placement crossings stage-mc stage-sweep nmos-l clean
+.PHONY: venv hand netlist lna characterise stage layout rules spiral spiral-layout spiral-extract spiral-rules spiral-table test test-placement test-worst bench-batch crossings stage-mc stage-sweep nmos-l clean
 
 # The pins live in pyproject.toml, and a .pth file and the kasol command point at the source tree.
 # The stamp is a copy of pyproject.toml, so a copied tree with new file times keeps its environment.
@@ -56,11 +56,22 @@ CONFIGS := wsn-0v6-fbb wsn-1v2-nobias
 hand: $(VENV)
 	for name in $(CONFIGS); do $(PYTHON) -m kasol hand $$name || exit 1; done
 
+# LNA schematic of every configuration from its sizing, cells/lna.spice for the signed-off one, and the bench bias
+netlist: $(VENV)
+	$(PYTHON) -m kasol netlist wsn-0v6-fbb --cell cells/lna.spice
+	$(PYTHON) -m kasol netlist wsn-1v2-nobias
+
+# -v prints the rows met on the schematic too, with their figures at every corner and over the samples
+lna: netlist
+	$(SIGNOFF) run signoff/lna.toml -v
+
 test: $(VENV)
 	$(PYTHON) -m pytest
 	$(MAKE) hand
+	$(MAKE) netlist
 	$(MAKE) stage
 	$(MAKE) spiral
+	$(MAKE) lna
 
 # outside CI: redraw every candidate spiral, a few minutes
 spiral-table: $(VENV)
@@ -68,6 +79,18 @@ spiral-table: $(VENV)
 
 test-placement: $(VENV)
 	$(PYTHON) -m pytest tests/test_stage1_layout.py -k placement
+
+test-worst: $(VENV)
+	$(PYTHON) -m pytest tests/test_worst.py
+
+# outside CI: the full p1db and iip3 sweeps at every corner, with the output power plotted
+characterise: netlist
+	$(PYTHON) -m kasol.study.characterise --workers $(WORKERS)
+
+# outside CI: the same candidates in batch decks and one ngspice run each, WORKERS at a time
+WORKERS ?= 2
+bench-batch: $(VENV)
+	$(PYTHON) -m kasol.batch --bench wsn-0v6-fbb --count 40 --workers $(WORKERS)
 
 # one-off runs outside CI, written up in doc/stage1.rst
 crossings: layout

@@ -37,6 +37,21 @@ pair at L = 0.13 and 0.35 µm, and it fed the configuration loader values
 built for the review. The figures under *Fix* are those of the corrected
 hand equations (``make hand``, ``pytest tests/test_hand_ngspice.py -s``).
 
+Rows R6-1 to R6-7 come from a review of the LNA template, ``kasol.netlist``,
+the batch decks of ``kasol.batch``, ``kasol.worst`` and ``kasol batch`` by
+a reviewer who had no part in them. It ran ``kasol batch`` on both
+configurations, ``make bench-batch``, 240 batch runs of random candidates
+within the hand bounds, batch against single runs with edited candidates,
+and the tests on copies of the code with single changes, and it read the
+kit's PCell, tech and DRC files.
+
+Rows R7-1 to R7-7 come from a review of the LNA benches, ``kasol.bench``,
+``kasol.large_signal`` and ``make characterise`` by a reviewer who had no
+part in them. It ran ``make lna``, the bench tests, the p1db and iip3 decks
+with longer settling, other tolerances and other steps, probes of the
+wells and gates over 1 to 2 µs, and the tests on copies of the benches and
+the code with single changes.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 14 7 32 24 18
@@ -137,8 +152,10 @@ hand equations (``make hand``, ``pytest tests/test_hand_ngspice.py -s``).
        ``designs/NAME/bias.spice``, which every bench reads. Every fault has
        a build, and m1_quarter must fail spec:s11 (−4.6 to −7.4 dB in a
        probe).
-     - Not built yet (the faults check of the LNA sign-off,
-       ``kasol.netlist``).
+     - The faults check of ``signoff run signoff/lna.toml`` in CI: the builds
+       of m1_quarter and vb_0v6 run ``make netlist``, and m1_quarter is
+       caught by spec:s11 on the schematic at −0.38 to −0.40 dB
+       (*LNA benches*).
    * - 6
      - The bulk-bias fault is marginal, and the plan had its mechanism
        backwards.
@@ -150,8 +167,11 @@ hand equations (``make hand``, ``pytest tests/test_hand_ngspice.py -s``).
      - The risk row states the real mechanism. The outcome is measured and
        recorded at every corner, and the fault is listed as a miss if it is
        not caught. The sizing is never moved to catch it.
-     - Not built yet (the vb_0v6 fault of the LNA sign-off and its report per
-       corner).
+     - The vb_0v6 fault in ``signoff run signoff/lna.toml``. With the
+       cascode replica it moves the power by +2.0, +0.9 and +4.8 % at tt,
+       slow_cold and fast_hot, to 0.576 mW at most, so it is not caught and
+       stays in ``signoff/pending`` with its figures per corner
+       (*LNA benches*).
    * - 7
      - mu is pinned near 1 at 0.1 GHz.
      - high
@@ -161,8 +181,10 @@ hand equations (``make hand``, ``pytest tests/test_hand_ngspice.py -s``).
      - mu, power, bulk current, headroom and IBIAS room are constraints, not
        margins. mu_min is printed with six digits and with its frequency, and
        the output gets real loss at low frequency.
-     - Not built yet (the sp bench, and the unit test of ``kasol.optimize``
-       in which mu is near 1).
+     - The sp bench prints mu_min with seven digits and its frequency
+       (1.0001 at 0.1 GHz for the hand sizing), and ``kasol.batch`` gives it
+       to the optimiser. The output's loss at low frequency and the unit test
+       of ``kasol.optimize`` in which mu is near 1 come with the optimiser.
    * - 8
      - A run that does not converge still prints a figure.
      - medium
@@ -173,8 +195,12 @@ hand equations (``make hand``, ``pytest tests/test_hand_ngspice.py -s``).
        op, a singular matrix or a node voltage out of range fails the
        candidate, which counts as a constraint violation with finite
        objectives.
-     - Not built yet (the batch runner of ``kasol.optimize`` and a singular
-       deck in ``tests/cases/``).
+     - ``tests/test_batch.py``: the singular deck
+       ``tests/cases/batch/singular.sp`` fails on its warnings and, with
+       them removed, on its node voltage; ``floating.sp`` prints 2e11 V with
+       no warning and exits 0, and only that candidate fails; eleven garbled
+       logs and a run folder lost before reading fail their candidates. The
+       constraint side comes with ``kasol.optimize``.
    * - 9
      - The LEF was written after the sign-off that checks it.
      - medium
@@ -620,6 +646,147 @@ hand equations (``make hand``, ``pytest tests/test_hand_ngspice.py -s``).
        to multiply it by VDD to compare it with the power row.
      - The table prints ``power_budget_mw``, the supply budget times VDD.
      - ``kasol hand`` output, ``designs/NAME/hand.toml``.
+   * - R6-1
+     - The cascode replica leaves the stage current at fast_hot.
+     - medium
+     - IBIAS sits at VGS of MR1, 0.22 V at fast_hot, and MR2's source at
+       0.21 V, so MR2 has 12 mV of VDS and leaves saturation. MR1 then sits
+       at 0.21 V while M1 sits at 0.31 V, and each stage draws +8.5 % and
+       +9.9 % over N times its replica. In wsn-1v2-nobias the error is +28
+       to +42 %, which is most of its 0.69 mW.
+     - The batch decks and the dc bench print mirror_error_m1_pct and
+       _m3_pct, for the optimiser to hold as constraints. The topology is
+       kept for now, as the power row still holds at 0.6 V, and the case
+       stays in ``signoff/pending`` as ``kasol:replica_error``.
+     - ``kasol batch NAME`` and the dc bench in ``signoff run
+       signoff/lna.toml``; the constraint comes with ``kasol.optimize``.
+   * - R6-2
+     - A candidate whose reset fails takes every later candidate of its deck
+       with it.
+     - medium
+     - LD2 drawn at w = 1.5 µm, which no table row holds, stopped the reset
+       with a parse error, and ngspice had no circuit for the next two
+       candidates, which ran well on their own.
+     - A candidate whose spirals are not legal rows or whose sizes cannot be
+       drawn fails before the deck. The candidates after a failed one run
+       again in a deck of their own.
+     - ``test_candidate_that_cannot_be_drawn_fails_before_the_deck`` and
+       ``test_candidates_after_a_failed_reset_run_again`` in
+       ``tests/test_batch.py``.
+   * - R6-3
+     - The tests passed on batch code that gives wrong figures.
+     - medium
+     - With the deck groups blind to CEX, CSH and the CD count, or with each
+       candidate's changes taken against the first instead of the previous
+       one, all 60 tests passed while a candidate got S11 of −18.85 against
+       −3.66 dB, or S21 of −9.61 against 14.88 dB.
+     - The batch against single-run test holds seven candidates of five
+       groups and ends on a return to the first.
+     - ``test_batch_agrees_with_one_run_per_candidate``; both changes fail
+       it.
+   * - R6-4
+     - ``kasol batch NAME --runs DIR`` deleted DIR.
+     - medium
+     - A file placed in the run folder was gone after the run, and
+       ``--runs .`` would have removed the work tree.
+     - Only the deck folders that a run writes are emptied.
+     - ``test_run_folder_keeps_what_is_not_a_deck``.
+   * - R6-5
+     - The smallest MIM breaks the kit's area rule.
+     - low
+     - A side of 1.14 µm, the PCell's least, draws 1.2996 µm² against the
+       1.30 µm² of MIM.f, and a CEX or CSH of 2.132 to 2.14 fF was drawn so.
+     - The least side is 1.15 µm (2.17 fF).
+     - ``test_optional_capacitor_below_the_smallest_mim_is_left_out``.
+   * - R6-6
+     - Two checks had no case that tells a wrong version apart.
+     - low
+     - Unsigned margins in the two-limit pick of ``kasol.worst``, and a
+       range check that skips every node name with a dot (every node of
+       the LNA), both passed the tests.
+     - A two-limit case with 5.5, 4.8 and 0 against ±5, and the rail cases
+       on ``xdut.m1`` as well as on a top-level node.
+     - ``tests/test_worst.py``, ``test_node_just_past_either_rail_fails``.
+   * - R6-7
+     - ``kasol batch`` did not mark a missed row.
+     - low
+     - For wsn-1v2-nobias it printed S21 of 5.05 against 12 dB and power of
+       0.691 against 0.6 mW, and exited with 0.
+     - Each row is marked met, missed or failed, and the command exits with
+       1 when a binding row is missed or failed.
+     - ``test_batch_command_marks_a_missed_row``.
+   * - R7-1
+     - The p1db settle of 100 ns was too short, and IP1dB read low.
+     - medium
+     - With 100 ns of settling IP1dB read −20.27, −30.75 and −18.49 dBm at
+       tt, slow_cold and fast_hot, against −20.10, −30.22 and −18.38 dBm
+       after 1 to 2 µs. The slow part is the DC level of the stage-2 gate,
+       with τ ≈ RB3 (CC + Cgs3) ≈ 150 ns, not the wells. A settle of 5 ns
+       passed every test.
+     - Each level settles for 500 ns, and the post script compares the
+       fundamental in two 5 ns windows 100 ns apart and fails the run if
+       it moved more than 0.05 dB. The hand sizing then moves by at most
+       0.009 dB and gives −20.11 and −30.31 dBm at tt and slow_cold.
+     - ``test_unsettled_run_fails`` (0.052 dB fails, 0.048 dB passes), and
+       the p1db bench in ``signoff run signoff/lna.toml``.
+   * - R7-2
+     - ngspice's default tolerances, not ``linearize``, biased the
+       intercept, and the slope check accepted it.
+     - medium
+     - At −60 dBm per tone the third-order output was 0.32 µV, below the
+       default vntol of 1 µV, and the full sweep gave IIP3 of −22.70 dBm
+       where tight tolerances give −22.24. The cubic amplifier read −8.60
+       against −8.75 dBm by hand with every point on the grid.
+     - The iip3 deck sets reltol = 1e-5, vntol = 1e-10 and abstol = 1e-16.
+       The cubic amplifier now reads −8.76 dBm, and the test holds it to
+       0.05 dB.
+     - ``test_cubic_amplifier_by_both_benches``.
+   * - R7-3
+     - Nothing showed when ``linearize`` interpolated between points off
+       the step grid.
+     - low
+     - With reltol = 1e-5 the transient took 5173 to 6360 points where the
+       grid has 4001, and the third-order product at −45 dBm read 2.9 dB
+       high. p1db at slow_cold already took 802 and 808 points.
+     - Both decks set trtol = 1e4, so the step stays on its grid, write the
+       count of points of each level, and the post script fails a run whose
+       count differs from the grid's.
+     - ``test_run_off_the_step_grid_fails``.
+   * - R7-4
+     - The power test could not see the VB term.
+     - low
+     - The VB current of the hand sizing is about 5e-9 of the power, so a
+       flipped sign of the VB term passed.
+     - The test runs the dc bench once more with 1 kΩ from VB to ground,
+       whose 0.09 mW the term must carry.
+     - ``test_power_is_vdd_times_the_supply_current``.
+   * - R7-5
+     - The fom bench had no numerical check.
+     - low
+     - Dropping the factor 2 of the gain, or the mW scale and the VB term of
+       the power, passed every test.
+     - The fom bench prints its power too, and runs on the 10 dB pad at
+       290 K with 1 kΩ on VB: gain −10 dB, NF 10 dB, the power within 5 %
+       of 2 IREF · VDD + VB²/1 kΩ, and the FOM from them.
+     - ``test_fom_of_a_matched_attenuator``.
+   * - R7-6
+     - The m1_quarter patch moves more than M1.
+     - low
+     - MR1 follows at 1/N of M1, so IBIAS splits differently between the
+       replicas. At tt M1 drew 135 µA (not 87 µA) and M3 560 µA (+60 %).
+     - The patch says so in its first lines, and *LNA benches* reads its S21
+       as an effect of both stages. The fault is still caught by S11.
+     - The faults check of ``signoff run signoff/lna.toml``.
+   * - R7-7
+     - ``kasol.bench`` did not write sign-off's header.
+     - low
+     - It loaded only the low-voltage MOS, resistor and capacitor
+       libraries, where sign-off also loads the high-voltage MOS, HBT,
+       diode and bondpad libraries and sets the seed, which an extracted
+       netlist with the kit's isolation diodes would need.
+     - ``kasol.bench`` writes the same libraries, seed and
+       temperature as sign-off.
+     - Every test that runs a bench through ``kasol.bench``.
 
 Notes
 -----
@@ -637,6 +804,26 @@ the 935 rejected drawings has faults on layers that the deck checks, and the
 kit's LVS reported w and nr_r exactly and s and d within 0.17 % on the nine
 rows. Extraction of the cell rotated, mirrored and placed one level down
 gave the same netlist figures.
+
+The sixth review found these to hold: every parameter kind that
+``alterparam`` sets takes effect (spirals, ratio, lengths, RB, RW, IREF and
+CD), with no difference between batch and single runs, and none in
+``make bench-batch``; no failure in 240 runs within the hand bounds; an
+instability inside the band is caught (μ of 0.61 at 1.9 GHz); error lines
+land inside the right candidate's markers; no deck parameter shares a name
+with the kit's libraries; and the connections, bulks, wells, output tap and
+decoupling of the cell are those of the plan. A failed dynamic gmin
+stepping fails a candidate even when true gmin stepping then converges,
+which is as intended; none of the 240 runs hit it.
+
+The seventh review found these to hold: the FOM arithmetic (40.5 by hand
+against 40.55), the gain and NF of the fom bench against the sp and noise
+benches to 1e-8, a forced transient failure that stops the post script,
+the full forms with ``full = 1``, the iip3 settle (1 µs moves IIP3 by at
+most 0.015 dB), and the vb_0v6 patch. By reading, it found the noise
+referred to a 290 K source, the port order, the μ formula and band, the
+power's sign and branches, the whole-cycle windows and the intercept
+formula right.
 
 The first review also closed these budgets: an input match with Rin ≈ 46 Ω
 at LS = 2.5 nH and Cgs + CEX = 0.4 pF, LG ≈ 8.5 nH within the legal spiral

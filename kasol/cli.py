@@ -5,7 +5,7 @@ import math
 import sys
 from pathlib import Path
 
-from . import hand
+from . import batch, hand, inductor, netlist, worst
 from .config import ConfigError, ROOT, load
 from .device import DeviceError
 
@@ -85,9 +85,51 @@ def hand_command(args):
     print(table(result))
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(toml(result, f"kasol hand {config.name}"))
-    shown = out.resolve().relative_to(ROOT) if out.resolve().is_relative_to(ROOT) else out
-    print(f"hand: wrote {shown}")
+    print(f"hand: wrote {netlist.shown_root(out)}")
     return 0
+
+
+def netlist_command(args):
+    netlist.write(args.name, args.cell)
+    return 0
+
+
+def batch_command(args):
+    config = load(args.name)
+    path = netlist.sizing_path(config.name)
+    sizing = netlist.read_sizing(path)
+    netlist.check_spirals(sizing, inductor.TABLE)
+    runs = Path(args.runs or ROOT / "build" / "batch" / config.name)
+    results = batch.evaluate(config, [sizing], runs, workers=args.workers)[0]
+    print(f"Batch figures of {config.name} from {netlist.shown_root(path)}")
+    print("")
+    print(f"{'figure':<20} " + " ".join(f"{corner.name:>12}" for corner in config.corners))
+    for name in batch.FIGURES:
+        cells = [f"{results[corner.name].figures[name]:>12.6g}" if not results[corner.name].failed else f"{'failed':>12}"
+                 for corner in config.corners]
+        print(f"{name:<20} " + " ".join(cells))
+    for corner in config.corners:
+        if results[corner.name].failed:
+            print(f"{corner.name}: failed, {results[corner.name].failure}")
+
+    # worst corner of each row that the batch decks measure
+    print("")
+    print(f"{'row':<8} {'limit':>10} {'worst':>12}  {'corner':<10} status")
+    status = 0
+    for row in config.targets:
+        if row.samples or row.figure.split(".", 1)[-1] not in batch.FIGURES:
+            continue
+        found = worst.worst(row, results)
+        limit = " ".join(part for part in (f">= {row.min:g}" if row.min is not None else "",
+                                           f"<= {row.max:g}" if row.max is not None else "") if part)
+        if found.failed:
+            value, verdict = "failed", "failed"
+        else:
+            value = f"{found.value:.6g}"
+            verdict = "met" if worst.meets(row, found.value) else "missed"
+        print(f"{row.name:<8} {limit:>10} {value:>12}  {found.corner:<10} {verdict}{' (stretch)' if row.stretch else ''}")
+        status |= verdict != "met" and not row.stretch
+    return 1 if status else 0
 
 
 def main(argv=None):
@@ -97,10 +139,19 @@ def main(argv=None):
     command.add_argument("name", help="configuration name (configs/NAME.toml) or path")
     command.add_argument("--runs", help="folder of the characterisation runs (build/hand/NAME)")
     command.add_argument("--out", help="output file (designs/NAME/hand.toml)")
+    command = commands.add_parser("netlist", help="LNA schematic and bench bias file of a configuration")
+    command.add_argument("name", help="configuration name (configs/NAME.toml) or path")
+    command.add_argument("--cell", help="schematic to write (designs/NAME/lna.spice)")
+    command = commands.add_parser("batch", help="figures of a configuration's sizing at every corner in batch decks")
+    command.add_argument("name", help="configuration name (configs/NAME.toml) or path")
+    command.add_argument("--workers", type=int, default=2, help="ngspice runs at a time (2)")
+    command.add_argument("--runs", help="folder of the runs (build/batch/NAME)")
     args = parser.parse_args(argv)
+    run = {"hand": hand_command, "netlist": netlist_command, "batch": batch_command}[args.command]
     try:
-        return hand_command(args)
-    except (ConfigError, DeviceError, hand.HandError) as error:
+        return run(args)
+    except (ConfigError, DeviceError, hand.HandError, netlist.NetlistError, inductor.SpiralError,
+            batch.BatchError) as error:
         print(f"kasol: {error}", file=sys.stderr)
         return 1
 

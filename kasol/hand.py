@@ -868,8 +868,11 @@ def design(config, kit, table=None, progress=print):
     }
     hand.spirals = {"lg": found["lg"], "ls": found["ls"], "ld1": ld1, "ld2": ld2}
 
-    # misses of the bounds at the starting point
+    # reference current into IBIAS, shared by both replicas
     ibias = 2 * current / ratio * 1e6
+    hand.start["ibias_ua"] = ibias
+
+    # misses of the bounds at the starting point
     if not config.ibias.min <= ibias <= config.ibias.max:
         hand.misses.append(f"IBIAS of {ibias:.1f} uA lies outside the configuration's {config.ibias.min:g} to "
                            f"{config.ibias.max:g} uA")
@@ -882,6 +885,7 @@ def design(config, kit, table=None, progress=print):
 
     # bounds that the hand equations set
     hand.bounds = {name: (bound.min, bound.max) for name, bound in bounds.items()}
+    hand.bounds["ibias_ua"] = (config.ibias.min, config.ibias.max)
     least_width = next((candidate for candidate in fingers(bounds["w1_um"].min, bounds["w1_um"].max)
                         if room_met(current, candidate)), None)
     least_cascode = next((candidate for candidate in cascodes if headroom_met(current, width, candidate)), None)
@@ -899,7 +903,7 @@ def design(config, kit, table=None, progress=print):
     stage = found["stage"]
     zin = found["zin"]
     hand.figures = {
-        "stage_current_ua": current * 1e6, "ibias_ua": ibias, "supply_ma": config.budget.supply_ma,
+        "stage_current_ua": current * 1e6, "supply_ma": config.budget.supply_ma,
         "power_budget_mw": config.budget.supply_ma * config.vdd,
         "sigma_pct": sigma(kit, current, width, ratio) * 100,
         "replica_width_min_um": replica_least if replica_least is not None else float("nan"),

@@ -1,0 +1,57 @@
+* LNA input third-order intercept by two tones at 2.38 and 2.42 GHz
+
+* supply through the bond wire, bulk bias, and IBIAS from a kit PMOS mirror
+VSUP sup 0 {vdd}
+LBOND sup bond 1n
+RBOND bond vdd 0.5
+VBULK vb 0 {vbulk}
+XP1 pref pref vdd vdd sg13_lv_pmos w=400u l=2u ng=40
+XP2 ibias pref vdd vdd sg13_lv_pmos w=400u l=2u ng=40
+IREF pref 0 {iref}
+
+* two tones in series behind the 50 ohm source, and the 50 ohm load; the amplitudes are set for each level
+VTONE1 src 0 dc 0 sin(0 1m 2.38e9)
+VTONE2 tone src dc 0 sin(0 1m 2.42e9)
+RS tone rfin 50
+RL rfout 0 50
+XDUT rfin rfout vdd 0 vb ibias lna
+
+* levels of available power per tone in dBm; full = 1 for the full sweep
+.param full = 0
+.csparam full = {full}
+
+* tolerances that keep the transient on the step grid and the third-order products above ngspice's own errors
+.options reltol=1e-5 vntol=1e-10 abstol=1e-16 trtol=1e4
+
+.control
+set num_threads=1
+set numdgt=12
+
+* the tones and their third-order products at 2.34 and 2.46 GHz are whole multiples of 20 MHz, so a window of
+* 50 ns holds whole cycles of each; fixed step of 12.5 ps (4000 steps in the window) after 100 ns of settling,
+* both exact in the six digits that linearize keeps
+set step = 1.25e-11
+set settle = 1e-07
+set stop = 1.5e-07
+if full
+  set levels = ( -60 -55 -50 -45 -40 -35 -30 -25 -20 -15 )
+else
+  set levels = ( -45 -40 )
+end
+echo $levels > iip3_levels.txt
+
+* one transient per level, the output resampled on the step and written for the post script
+foreach level $levels
+  let amplitude = sqrt(8 * 50 * 1e-3 * 10 ^ ($level / 10))
+  set source = $&amplitude
+  alter @vtone1[sin] = [ 0 $source 2.38e9 ]
+  alter @vtone2[sin] = [ 0 $source 2.42e9 ]
+  tran $step $stop $settle $step
+  let points = length(time)
+  echo $&points > iip3_{$level}.points
+  linearize v(rfout)
+  wrdata iip3_{$level}.txt v(rfout)
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,55 @@
+* LNA input 1 dB compression point at 2.4 GHz by a swept single tone
+
+* supply through the bond wire, bulk bias, and IBIAS from a kit PMOS mirror
+VSUP sup 0 {vdd}
+LBOND sup bond 1n
+RBOND bond vdd 0.5
+VBULK vb 0 {vbulk}
+XP1 pref pref vdd vdd sg13_lv_pmos w=400u l=2u ng=40
+XP2 ibias pref vdd vdd sg13_lv_pmos w=400u l=2u ng=40
+IREF pref 0 {iref}
+
+* 50 ohm source and load; the source's amplitude is set for each level
+VIN src 0 dc 0 sin(0 1m 2.4g)
+RS src rfin 50
+RL rfout 0 50
+XDUT rfin rfout vdd 0 vb ibias lna
+
+* levels of available input power in dBm, the first for the small-signal gain; full = 1 for the full sweep
+.param full = 0
+.csparam full = {full}
+
+* keep the transient on the step grid, which linearize then only copies
+.options trtol=1e4
+
+.control
+set num_threads=1
+set numdgt=12
+
+* fixed step of 6.25 ps; each level settles for 500 ns, five times RB3 (CC + Cgs3), and is written from 400 ns
+* on, so that the post script can compare windows of 12 periods (5 ns) 100 ns apart; linearize keeps six digits
+* of the step, so every time is exact in six digits
+set step = 6.25e-12
+set early = 4e-07
+set stop = 5.05e-07
+if full
+  set levels = ( -50 -40 -35 -30 -29 -28 -27 -26 -25 -24 -23 -22 -21 -20 -19 -18 -17 -16 -15 -14 -13 -12 -11 -10 -9 -8 -7 -6 -5 )
+else
+  set levels = ( -50 -40 -35 -30 -27 -24 -22 -20 -18 -15 -10 -5 )
+end
+echo $levels > p1db_levels.txt
+
+* one transient per level, the output resampled on the step and written for the post script
+foreach level $levels
+  let amplitude = sqrt(8 * 50 * 1e-3 * 10 ^ ($level / 10))
+  set source = $&amplitude
+  alter @vin[sin] = [ 0 $source 2.4e9 ]
+  tran $step $stop $early $step
+  let points = length(time)
+  echo $&points > p1db_{$level}.points
+  linearize v(rfout)
+  wrdata p1db_{$level}.txt v(rfout)
+  destroy all
+end
+.endc
+.end

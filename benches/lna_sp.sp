@@ -1,0 +1,37 @@
+* LNA S-parameters at 2.4 GHz and stability from 0.1 to 10 GHz
+
+* supply through the bond wire, bulk bias, and IBIAS from a kit PMOS mirror
+VSUP sup 0 {vdd}
+LBOND sup bond 1n
+RBOND bond vdd 0.5
+VBULK vb 0 {vbulk}
+XP1 pref pref vdd vdd sg13_lv_pmos w=400u l=2u ng=40
+XP2 ibias pref vdd vdd sg13_lv_pmos w=400u l=2u ng=40
+IREF pref 0 {iref}
+
+* 50 ohm ports
+VPORT1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+VPORT2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+XDUT rfin rfout vdd 0 vb ibias lna
+
+.control
+set num_threads=1
+
+* figures at the design frequency
+sp lin 1 2.4g 2.4g
+let s21_db = db(S_2_1)
+let s11_db = db(S_1_1)
+let s22_db = db(S_2_2)
+print s21_db s11_db s22_db
+
+* least mu over the band, and the sweep as Touchstone in the run folder
+sp dec 200 100meg 10g
+let Rbase = 50
+wrs2p lna.s2p
+let delta = S_1_1 * S_2_2 - S_1_2 * S_2_1
+let mu = (1 - mag(S_1_1) ^ 2) / (mag(S_2_2 - conj(S_1_1) * delta) + mag(S_1_2 * S_2_1))
+let mu_min = vecmin(mu)
+let mu_min_ghz = vecmax(real(frequency) * (mu le mu_min)) / 1e9
+print mu_min mu_min_ghz
+.endc
+.end

@@ -1,0 +1,338 @@
+LNA benches
+===========
+
+Sign-off judges the LNA with four plain ngspice decks in ``benches/``. Each
+instantiates ``lna`` by name, and sign-off supplies the cell, the corner's
+models and temperature, ``{vdd}``, the spiral model and
+``designs/wsn-0v6-fbb/bias.spice``, which holds VB (``vbulk``) and the
+reference current (``iref``) of the configuration and its sizing.
+
+Every bench has the same testbench around the cell. VDD comes from
+``{vdd}`` through 1 nH and 0.5 Ω, which stand for the bond wire, so the
+on-block decoupling is part of what is judged. VB comes from an ideal
+source. IBIAS comes from a ``sg13_lv_pmos`` mirror (400 µm / 2 µm, 40
+fingers) on the bench's VDD, fed by an ideal reference of ``iref``, so the
+reference branch is inside the supply current and its compliance is real.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Deck
+     - Analysis
+     - Figures
+   * - sp
+     - ``benches/lna_sp.sp``
+     - ``.sp`` with two 50 Ω ports, once at 2.4 GHz and once from 0.1 to
+       10 GHz at 200 points per decade
+     - s21_db, s11_db, s22_db at 2.4 GHz; mu_min (seven digits) and
+       mu_min_ghz over the sweep; the sweep as ``lna.s2p`` in the run folder
+   * - noise
+     - ``benches/lna_noise.sp``
+     - ``.noise`` at 2.4 GHz, referred to the source
+     - nf_db
+   * - dc
+     - ``benches/lna_dc.sp``
+     - Operating point
+     - power_mw, ibulk_ua; for the designer vds_margin_m1_mv, _m3_mv,
+       _mr1_mv, _mr3_mv, ibias_room_mv, and mirror_error_m1_pct and _m3_pct
+       (each stage's current density against its replica's)
+   * - fom
+     - ``benches/lna_fom.sp``
+     - Operating point, ``.ac`` and ``.noise`` at 2.4 GHz in one run
+     - fom_per_mw = G / ((F − 1) · P) with G and F linear and P in mW, eq.
+       (2) of the reference; gain_db and nf_db of the same run
+   * - p1db
+     - ``benches/lna_p1db.sp``
+     - One transient at 2.4 GHz per level of available input power
+     - gain_db at the lowest level, ip1db_dbm
+   * - iip3
+     - ``benches/lna_iip3.sp``
+     - One two-tone transient at 2.38 and 2.42 GHz per level
+     - im3_slope, iip3_dbm (levels per tone)
+
+The noise bench drives the LNA from a 50 Ω source resistor and loads it
+with 50 Ω, and both resistors are noiseless (``noisy=0``). The noise
+referred to the source is then only what the LNA and its testbench add,
+and the source's own noise at 290 K enters by formula,
+F = 1 + v²/(4 k · 290 K · 50 Ω), whatever the corner's temperature. Power
+is VDD times the supply current plus VB times the VB current.
+
+The transient benches drive the LNA from a 50 Ω source into 50 Ω and write
+the output of each level into the run folder. ``kasol.large_signal`` runs
+after the deck (sign-off's ``post``) and works out the figures from these
+files.
+
+- The time step is fixed in the deck, 6.25 ps for p1db and 12.5 ps for
+  iip3, and ``trtol = 1e4`` keeps the transient on that grid. Each deck
+  writes the count of points of every level, and the post script fails a
+  run that left the grid. ``linearize`` resamples the output on the step,
+  which it keeps to six digits, so both steps are exact in six digits.
+- p1db settles each level for 500 ns (1200 periods), five times
+  RB3 (CC + Cgs3), because at high levels the DC level of the stage-2 gate
+  moves with τ ≈ 150 ns. The fundamental comes from a window of 12 whole
+  periods (5 ns) by a single-bin DFT, and the post script fails a level
+  whose fundamental moved more than 0.05 dB since the same window 100 ns
+  earlier. The gain of the lowest level (−50 dBm) is the small-signal gain,
+  and IP1dB is the first level at which the gain has fallen 1 dB below it,
+  interpolated linearly between the two levels that bracket it. A sweep
+  that never falls 1 dB prints no ip1db_dbm, and the row fails.
+- iip3 places both tones and both third-order products (2.34 and
+  2.46 GHz) on whole multiples of 20 MHz, so the 50 ns window holds whole
+  cycles of each and no window function is needed. A frequency that misses
+  its bin stops the script. Each level settles for 100 ns. The deck sets
+  reltol = 1e-5, vntol = 1e-10 and abstol = 1e-16, because the
+  third-order products at the lowest levels are below ngspice's default
+  tolerances. IIP3 = P_in + (P_tone − P_IM3)/2 is taken at the lowest level
+  whose third-order product rises 2.5 to 3.5 dB per dB to the next level.
+  Otherwise no iip3_dbm is printed.
+
+CI runs the short forms: p1db at −50, −40, −35, −30, −27, −24, −22, −20,
+−18, −15, −10 and −5 dBm, with 2 dB steps around the row's −20 dBm, and
+iip3 at −45 and −40 dBm per tone. ``make characterise`` runs the full forms
+(``full = 1``: p1db in 1 dB steps from −30 to −5 dBm, iip3 from −60 to
+−15 dBm) at every corner, prints every level, and plots the output power
+against the input power into ``build/characterise/pout_pin.png``.
+
+The hand-sized LNA
+------------------
+
+``cells/lna.spice`` is rendered from ``designs/wsn-0v6-fbb/hand.toml``
+(see *LNA netlist and batch simulation*). Until the LNA is laid out, every
+row is judged on this schematic. The figures below are from
+``signoff run signoff/lna.toml`` (``make lna``) on 2026-12-24, and the
+30-sample rows are at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - 30 samples
+   * - S21 (dB)
+     - ≥ 12
+     - 14.88
+     - 18.32
+     - 12.72
+     - 14.23 to 15.27
+   * - NF (dB)
+     - ≤ 6
+     - 3.95
+     - 2.86
+     - 4.80
+     - 3.89 to 4.09
+   * - S11 (dB)
+     - ≤ −10
+     - −18.85
+     - −23.34
+     - −16.73
+     - −19.62 to −17.15
+   * - Power (mW)
+     - ≤ 0.6
+     - 0.511
+     - 0.496
+     - 0.550
+     - 0.486 to 0.526
+   * - mu_min
+     - ≥ 1
+     - 1.0001
+     - 1.0001
+     - 1.0001
+     -
+   * - Bulk current (µA)
+     - ≤ 10
+     - 8e−6
+     - 3e−8
+     - 6.2e−4
+     -
+   * - S22 (dB), stretch
+     - ≤ −10
+     - −16.41
+     - −12.60
+     - −19.12
+     -
+   * - FOM (1/mW), stretch
+     - ≥ 7.19
+     - 40.6
+     - 147.1
+     - 16.8
+     -
+   * - IP1dB (dBm)
+     - ≥ −20
+     - −20.11
+     - −30.31
+     - −18.42
+     -
+   * - IIP3 (dBm), stretch
+     - ≥ −5
+     - −22.26
+     - −25.12
+     - −19.51
+     -
+
+Every small-signal and DC row is met on the schematic at all three
+corners and over the 30 samples, and so are the stretch rows S22, FOM and
+NF ≤ 4.9 dB (4.80 dB at fast_hot). S21 binds at fast_hot with 0.7 dB to
+spare. mu_min lies at 0.1 GHz, the bottom of the band, where the DC blocks
+leave it just above 1. Every row stays in ``signoff/pending`` until the
+extracted LNA meets it.
+
+IP1dB is missed at tt by 0.1 dB and at slow_cold by 10.3 dB. At slow_cold
+S21 is 18.3 dB and M1 has only 40 mV of VDS − VDSsat, so the gain falls
+0.1 dB by −40 dBm and 1 dB by −30 dBm, and the output saturates near
+−5 dBm at every corner. The hand equations already limit S21 to 14.0 dB
+for IP1dB at −20 dBm, so the optimiser has to trade gain for linearity.
+IIP3 lies 1 to 2 dB below IP1dB at tt and fast_hot, and 5.2 dB above it
+at slow_cold, where a plain cubic would put it 9.6 dB above. In weak
+inversion the third-order term of the input devices expands and cancels
+part of the compression of the fundamental, which shows at tt and
+fast_hot as a gain that rises by up to 0.2 dB before it falls, while the
+third-order products are already large. The full sweeps of ``make
+characterise`` on 2026-12-24 gave IP1dB of −20.10, −30.31 and −18.38 dBm
+and IIP3 of −22.24, −24.97 and −19.46 dBm (from −60 dBm per tone) at tt,
+slow_cold and fast_hot.
+
+Planted faults
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Build
+     - Row
+     - tt
+     - slow_cold
+     - fast_hot
+     - Outcome
+   * - m1_quarter (M1 at 33.75 µm)
+     - ``make netlist``
+     - S11 (dB)
+     - −0.38
+     - −0.40
+     - −0.38
+     - caught
+   * - vb_0v6 (VB at 0.6 V)
+     - ``make netlist``
+     - Power (mW)
+     - 0.521
+     - 0.500
+     - 0.576
+     - not caught
+
+The quarter-width M1 loses the match at every corner. Since MR1 follows at
+1/N of M1, IBIAS also splits differently between the replicas, and at tt
+M1 draws 135 µA and M3 560 µA, so the fall of S21 to 6.7, 9.9 and 4.2 dB
+is the work of both stages. With VB at 0.6 V, the power rises by 2.0, 0.9 and
+4.8 % against the unpatched design and stays below 0.6 mW, because the
+cascode replica holds the stage current. The bulk current rises to 0.12,
+0.0002 and 3.0 µA, and VDS − VDSsat of M1 to 138, 76 and 190 mV, since
+the lower threshold lowers VGS of the cascode. The fault stays in
+``signoff/pending`` as ``lna:faults:vb_0v6``, and the sizing is not moved
+to catch it. Both sets of figures come from the fault runs of the same
+sign-off (``build/signoff/lna/faults/NAME/run/spec/BENCH/CORNER/run.log``).
+
+Checks of the benches
+---------------------
+
+``tests/test_benches.py`` runs the decks on two-ports that stand in for the
+LNA (``tests/cases/benches/``), through ``kasol.bench``, which makes a deck
+whole as sign-off does. Its figures on 2026-12-24
+(``pytest tests/test_benches.py -s``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - By hand
+     - Bench
+   * - L-pad, series 100 Ω, shunt 50 Ω at port 2
+     - S21 −10.88, S11 −7.36, S22 −16.90 dB, μ = 5
+     - −10.8814, −7.3595, −16.9020 dB, 5.000000
+   * - Series 50 Ω, shunt −40 Ω at port 2
+     - \|S11\| = 2, \|S22\| = 7, μ < 1
+     - μ = −0.111111, as scikit-rf from ``lna.s2p``
+   * - L-pad with a shunt tank open at 2.25 GHz
+     - μ = 1.20 at 2.25 GHz
+     - 1.200096 at 2.2387 GHz, as scikit-rf
+   * - Matched 10 dB pad, 16.85 °C
+     - NF = 10.00 dB
+     - 10.0000 dB
+   * - Matched 10 dB pad, −40 °C
+     - NF = 10 log(1 + 9 · 233.15/290) = 9.157 dB
+     - 9.1570 dB
+   * - LNA at tt, dc bench
+     - VDD · I + VB · I(VB) = 0.51055 mW, budget 0.510 mW
+     - 0.51055 mW
+
+The pads are not symmetric where it matters (\|S11\| differs from \|S22\|),
+so a swapped port would show, and the −40 °C pad would read 10 dB if the
+source took the corner's temperature.
+
+``tests/test_large_signal.py`` runs both transient benches on a memoryless
+cubic amplifier (``tests/cases/benches/cubic_amplifier.spice``, 50 Ω in and
+out, v = 10 v_in − 1000 v_in³). By hand, the fundamental falls 1 dB at
+v_in² = (1 − 10^(−1/20)) · 4/3 · 10/1000 and the intercept lies at
+v_in² = 4/3 · 10/1000, which are −18.39 and −8.75 dBm of available
+power, 9.6 dB apart. The benches gave −18.46 and −8.76 dBm, a slope of
+2.998 and a small-signal gain of 13.971 dB against 13.979 dB. With ngspice's
+default tolerances the intercept read −8.60 dBm. The same test holds the
+p1db bench's gain at −50 dBm to S21 of the sp bench on the hand-sized LNA
+at tt, 14.909 against 14.878 dB, and ``test_fom_of_a_matched_attenuator``
+runs the fom bench on the 10 dB pad with 1 kΩ on VB (gain −10.0000 dB, NF
+10.0000 dB, power 0.18175 mW against 0.18273 mW by hand).
+
+Run time
+--------
+
+Each deck that ``signoff run signoff/lna.toml`` wrote was run once more,
+one at a time, on the 8-core machine of the run above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - slow_cold
+     - fast_hot
+     - One mismatch sample
+   * - sp
+     - 0.19 s
+     - 0.24 s
+     - 0.28 s
+     - 0.27 s
+   * - noise
+     - 0.23 s
+     - 0.19 s
+     - 0.26 s
+     - 0.25 s
+   * - dc
+     - 0.29 s
+     - 0.18 s
+     - 0.28 s
+     - 0.24 s
+   * - fom
+     - 0.30 s
+     - 0.33 s
+     - 0.28 s
+     -
+   * - p1db (12 levels)
+     - 210.1 s
+     - 216.3 s
+     - 206.9 s
+     -
+   * - iip3 (2 levels)
+     - 4.8 s
+     - 5.2 s
+     - 5.7 s
+     -
+
+p1db is nearly all of it, since every level runs 505 ns at a 6.25 ps step.
+The whole ``signoff run signoff/lna.toml`` took 3 min 11 s there, with 105
+bench runs and the three faults, and 9 min 40 s of processor time.
+``.ci/run`` on a clean clone with an empty HOME, held to two cores with
+``taskset -c 0,1``, took 10 min 49 s on 2026-12-24, so about 49 of CI's 60
+minutes are left for the layout, the extraction and the optimiser's checks.

@@ -1,0 +1,76 @@
+{#- Batch deck of one corner: the kit's models load once, and each candidate after the first is set with alterparam
+    and reset. Every candidate's output lies between its two marker lines. -#}
+* {{ title }}
+
+{{ header }}
+.include {{ inductor }}
+
+.param vdd = {{ vdd }}
+.param vbulk = {{ vbulk }}
+{%- for name, value in first.items() %}
+.param {{ name }} = {{ value }}
+{%- endfor %}
+
+* supply through the bond wire, bulk bias and the reference through a kit PMOS mirror
+VSUP sup 0 {vdd}
+LBOND sup bond 1n
+RBOND bond vdd 0.5
+VBULK vb 0 {vbulk}
+XP1 pref pref vdd vdd sg13_lv_pmos w=400u l=2u ng=40
+XP2 ibias pref vdd vdd sg13_lv_pmos w=400u l=2u ng=40
+IREF pref 0 {iref}
+
+* 50 ohm ports
+VPORT1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+VPORT2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+XDUT rfin rfout vdd 0 vb ibias lna
+
+{{ lna }}
+.control
+set num_threads=1
+set rndseed={{ seed }}
+{%- for candidate in candidates %}
+
+echo {{ marker }} {{ candidate.index }} begin
+{%- for name, value in candidate.changes.items() %}
+alterparam {{ name }} = {{ value }}
+{%- endfor %}
+{%- if not loop.first %}
+reset
+{%- endif %}
+op
+echo {{ marker }} nodes begin
+print all
+echo {{ marker }} nodes end
+let power_mw = -(v(sup) * i(vsup) + v(vb) * i(vbulk)) * 1e3
+let ibulk_ua = abs(i(vbulk)) * 1e6
+let vds_margin_m1_mv = (v(xdut.m1) - v(xdut.s1) - @n.xdut.xm1.nsg13_lv_nmos[vdss]) * 1e3
+let vds_margin_m3_mv = (v(xdut.m3) - @n.xdut.xm3.nsg13_lv_nmos[vdss]) * 1e3
+let vds_margin_mr1_mv = (v(xdut.r1) - @n.xdut.xmr1.nsg13_lv_nmos[vdss]) * 1e3
+let vds_margin_mr3_mv = (v(xdut.r3) - @n.xdut.xmr3.nsg13_lv_nmos[vdss]) * 1e3
+let ibias_room_mv = (v(vdd) - v(ibias)) * 1e3
+let mirror_error_m1_pct = (@n.xdut.xm1.nsg13_lv_nmos[ids] * @n.xdut.xmr1.nsg13_lv_nmos[w] / (@n.xdut.xmr1.nsg13_lv_nmos[ids] * @n.xdut.xm1.nsg13_lv_nmos[w]) - 1) * 100
+let mirror_error_m3_pct = (@n.xdut.xm3.nsg13_lv_nmos[ids] * @n.xdut.xmr3.nsg13_lv_nmos[w] / (@n.xdut.xmr3.nsg13_lv_nmos[ids] * @n.xdut.xm3.nsg13_lv_nmos[w]) - 1) * 100
+print power_mw ibulk_ua vds_margin_m1_mv vds_margin_m3_mv vds_margin_mr1_mv vds_margin_mr3_mv ibias_room_mv
+print mirror_error_m1_pct mirror_error_m3_pct
+sp dec {{ per_decade }} {{ sweep_start }} {{ sweep_stop }}
+let s21_db = db(S_2_1[{{ design_point }}])
+let s11_db = db(S_1_1[{{ design_point }}])
+let s22_db = db(S_2_2[{{ design_point }}])
+let design_ghz = real(frequency[{{ design_point }}]) / 1e9
+print s21_db s11_db s22_db design_ghz
+let delta = S_1_1 * S_2_2 - S_1_2 * S_2_1
+let mu = (1 - mag(S_1_1) ^ 2) / (mag(S_2_2 - conj(S_1_1) * delta) + mag(S_1_2 * S_2_1))
+let band = (real(frequency) ge {{ band_low }}) * (real(frequency) le {{ band_high }})
+let mu_band = mu * band + 1e30 * (1 - band)
+let mu_min = vecmin(mu_band)
+let mu_min_ghz = vecmax(real(frequency) * (mu_band le mu_min)) / 1e9
+print mu_min mu_min_ghz
+echo {{ marker }} {{ candidate.index }} end
+destroy all
+{%- endfor %}
+
+* stop here, or batch ngspice runs the circuit once more for the raw file that spicelib asks for
+quit
+.endc
+.end
