@@ -334,5 +334,6 @@ p1db is nearly all of it, since every level runs 505 ns at a 6.25 ps step.
 The whole ``signoff run signoff/lna.toml`` took 3 min 11 s there, with 105
 bench runs and the three faults, and 9 min 40 s of processor time.
 ``.ci/run`` on a clean clone with an empty HOME, held to two cores with
-``taskset -c 0,1``, took 10 min 49 s on 2026-12-24, so about 49 of CI's 60
-minutes are left for the layout, the extraction and the optimiser's checks.
+``taskset -c 0,1``, took 11 min 40 s at commit f581649 on 2026-12-24, of
+which the lna spec benches took 400 s, so about 48 of CI's 60 minutes are left
+for the layout, the extraction and the optimiser's checks.
