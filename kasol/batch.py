@@ -101,7 +101,7 @@ def parameters(candidate):
     """Template parts and deck parameters of one candidate (sizes and spirals, as in a sizing file)."""
     parts, flags = netlist.drawn(candidate.sizes, candidate.spirals)
     values = {name: netlist.spelled(name, value) for name, value in parts.items()}
-    values["iref"] = f"{candidate.sizes['ibias_ua']:.8g}u"
+    values["iref"] = netlist.reference(candidate.sizes)
     return values, flags
 
 

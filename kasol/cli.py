@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from . import batch, hand, inductor, netlist, worst
-from .config import ConfigError, ROOT, load
+from .config import ConfigError, ROOT, load, shown_root
 from .device import DeviceError
 
 UNITS = {"um": "um", "nh": "nH", "pf": "pF", "kohm": "kohm"}
@@ -85,7 +85,7 @@ def hand_command(args):
     print(table(result))
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(toml(result, f"kasol hand {config.name}"))
-    print(f"hand: wrote {netlist.shown_root(out)}")
+    print(f"hand: wrote {shown_root(out)}")
     return 0
 
 
@@ -101,7 +101,7 @@ def batch_command(args):
     netlist.check_spirals(sizing, inductor.TABLE)
     runs = Path(args.runs or ROOT / "build" / "batch" / config.name)
     results = batch.evaluate(config, [sizing], runs, workers=args.workers)[0]
-    print(f"Batch figures of {config.name} from {netlist.shown_root(path)}")
+    print(f"Batch figures of {config.name} from {shown_root(path)}")
     print("")
     print(f"{'figure':<20} " + " ".join(f"{corner.name:>12}" for corner in config.corners))
     for name in batch.FIGURES:

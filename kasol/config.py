@@ -104,6 +104,12 @@ def shown(path):
         return str(path)
 
 
+def shown_root(path):
+    """The path relative to the project when it lies below it, else as it is, for generated files."""
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
 def spelled(value):
     """A value as TOML writes it, for messages."""
     if isinstance(value, bool):
@@ -127,6 +133,21 @@ class Reader:
 
     def fail(self, message):
         raise ConfigError(f"{shown(self.path)}: {message}")
+
+    def read(self):
+        """The parsed file; a missing, unreadable or garbled file fails."""
+        try:
+            with open(self.path, "rb") as file:
+                return tomllib.load(file)
+        except FileNotFoundError:
+            problem = "no such file"
+        except OSError as error:
+            problem = f"cannot be read ({error.strerror})"
+        except tomllib.TOMLDecodeError as error:
+            problem = f"not valid TOML ({error})"
+        except UnicodeDecodeError:
+            problem = "not UTF-8 text"
+        self.fail(problem)
 
     def table(self, data, where, required, optional=()):
         """Refuse a non-table, an unknown key and a missing key, in that order."""
@@ -324,16 +345,5 @@ def locate(config):
 
 def load(config):
     """A configuration by bare name (wsn-0v6-fbb) or by the path of its .toml file."""
-    path = locate(config)
-    try:
-        with open(path, "rb") as file:
-            data = tomllib.load(file)
-    except FileNotFoundError:
-        raise ConfigError(f"{shown(path)}: no such file") from None
-    except OSError as error:
-        raise ConfigError(f"{shown(path)}: cannot be read ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ConfigError(f"{shown(path)}: not valid TOML ({error})") from None
-    except UnicodeDecodeError:
-        raise ConfigError(f"{shown(path)}: not UTF-8 text") from None
-    return Reader(path).config(data)
+    reader = Reader(locate(config))
+    return reader.config(reader.read())

@@ -16,8 +16,7 @@ from .inductor import Spiral, SpiralError, measure
 from .layout.kit import LAYERS, LayoutError, library
 from .spice import SpiceError, logical_lines, number, read_subckt
 
-IND = (27, 0)
-IND_TEXT = (27, 25)
+IND, IND_TEXT = LAYERS["IND"], LAYERS["IND.text"]
 TOPMETAL1, TOPMETAL1_PIN, TOPMETAL1_TEXT = LAYERS["TopMetal1"], LAYERS["TopMetal1.pin"], LAYERS["TopMetal1.text"]
 TERMINALS = ("LA", "LB")
 
@@ -430,7 +429,8 @@ def assemble(cell, ports, found, substrate, spirals, heading, log=print):
         raise ExtractError(f"the substrate node {substrate} is no port of {cell} ({' '.join(ports)}), "
                            "so the layout has no substrate tie to a port")
 
-    # Magic joins a lead's far end to the pad cell's port, so the lead's resistance comes out from a node to itself.
+    # Magic names the top cell's port and the pad cell's port as one node, so the metal between them comes out as a
+    # resistor from that node to itself.
     if loops:
         log(f"extract: left out {loops} elements that Magic wrote from a node to itself")
 

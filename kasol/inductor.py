@@ -8,9 +8,10 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .layout.kit import LAYERS
 from .spice import SpiceError, number
 
-TOPMETAL2 = (134, 0)
+TOPMETAL2 = LAYERS["TopMetal2"]
 TABLE = Path(__file__).resolve().parents[1] / "models/inductor2_legal.csv"
 
 NOMINAL_TEMP = 27.0

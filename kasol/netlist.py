@@ -2,7 +2,6 @@
 
 import functools
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -10,7 +9,7 @@ import jinja2
 import jinja2.meta
 
 from . import device, inductor
-from .config import DESIGN_VARIABLES, ROOT, load, shown
+from .config import DESIGN_VARIABLES, ROOT, Reader, load, shown, shown_root
 
 TEMPLATES = ROOT / "templates"
 TEMPLATE = "lna.spice.j2"
@@ -59,64 +58,41 @@ class Sizing:
     spirals: dict
 
 
-def _number(value, where):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise NetlistError(f"{where} is not a finite number")
-    return float(value)
+class SizingReader(Reader):
+    """The checks of a configuration file, applied to a sizing file and failing with NetlistError."""
+
+    def fail(self, message):
+        raise NetlistError(f"{shown(self.path)}: {message}")
 
 
 def read_sizing(path):
     """The sizes and spirals of a sizing.toml or hand.toml; a missing, unknown or garbled key is an error naming it."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise NetlistError(f"{shown(path)}: no such file") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise NetlistError(f"{shown(path)}: not valid TOML ({error})") from None
+    reader = SizingReader(path)
+    data = reader.read()
     table = SIZE_TABLES.get(path.name)
     if table is None:
-        raise NetlistError(f"{shown(path)}: a sizing file is named {' or '.join(SIZE_TABLES)}")
+        reader.fail(f"a sizing file is named {' or '.join(SIZE_TABLES)}")
 
     # read the sizes
-    found = data.get(table)
-    if not isinstance(found, dict):
-        raise NetlistError(f"{shown(path)}: no [{table}] table")
-    for key in found:
-        if key not in SIZES:
-            raise NetlistError(f"{shown(path)}: {table}.{key} is not a size of the LNA")
-    sizes = {}
-    for key in SIZES:
-        if key not in found:
-            raise NetlistError(f"{shown(path)}: {table}.{key} is missing")
-        sizes[key] = _number(found[key], f"{shown(path)}: {table}.{key}")
-    if sizes["ratio"] != round(sizes["ratio"]) or sizes["ratio"] < 1:
-        raise NetlistError(f"{shown(path)}: {table}.ratio is {sizes['ratio']:g}, not a whole number of 1 or more")
+    if table not in data:
+        reader.fail(f"no [{table}] table")
+    found = reader.table(data[table], table, SIZES)
+    sizes = {key: reader.number(found, key, f"{table}.{key}") for key in SIZES}
+    reader.whole(found, "ratio", f"{table}.ratio")
 
     # read the drawn spirals
+    if "spiral" not in data:
+        reader.fail("no [spiral.NAME] tables")
+    drawn = reader.table(data["spiral"], "spiral", SPIRALS)
     spirals = {}
-    drawn = data.get("spiral")
-    if not isinstance(drawn, dict):
-        raise NetlistError(f"{shown(path)}: no [spiral.NAME] tables")
-    for key in drawn:
-        if key not in SPIRALS:
-            raise NetlistError(f"{shown(path)}: spiral.{key} is not a spiral of the LNA")
     for name in SPIRALS:
-        row = drawn.get(name)
-        if not isinstance(row, dict):
-            raise NetlistError(f"{shown(path)}: spiral.{name} is missing")
-        for key in row:
-            if key not in SPIRAL_KEYS + SPIRAL_OPTIONS:
-                raise NetlistError(f"{shown(path)}: spiral.{name}.{key} is not a spiral parameter")
-        values = []
-        for key in SPIRAL_KEYS:
-            if key not in row:
-                raise NetlistError(f"{shown(path)}: spiral.{name}.{key} is missing")
-            values.append(_number(row[key], f"{shown(path)}: spiral.{name}.{key}"))
+        row = reader.table(drawn[name], f"spiral.{name}", SPIRAL_KEYS, SPIRAL_OPTIONS)
+        values = [reader.number(row, key, f"spiral.{name}.{key}") for key in SPIRAL_KEYS]
         try:
             spirals[name] = inductor.Spiral(*values)
         except inductor.SpiralError as error:
-            raise NetlistError(f"{shown(path)}: spiral.{name}: {error}") from None
+            reader.fail(f"spiral.{name}: {error}")
     return Sizing(path, sizes, spirals)
 
 
@@ -234,6 +210,11 @@ def spelled(name, value):
     return f"{round(value)}" if count(name) else f"{value:.8g}u"
 
 
+def reference(sizes):
+    """The IBIAS reference current as SPICE reads it."""
+    return f"{sizes['ibias_ua']:.8g}u"
+
+
 @functools.cache
 def environment():
     return jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
@@ -271,12 +252,7 @@ def bias_text(config, sizing, command):
             f"{shown_root(sizing.path)}\n\n"
             f"* bulk bias of the isolated wells and the reference current into the bench's PMOS mirror\n"
             f".param vbulk = {config.vb:g}\n"
-            f".param iref = {ibias:.6g}u\n")
-
-
-def shown_root(path):
-    path = Path(path).resolve()
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+            f".param iref = {reference(sizing.sizes)}\n")
 
 
 def write(name, cell=None, progress=print):

@@ -176,13 +176,13 @@ def test_missing_size_is_an_error_naming_it(sizing_file):
 
 
 def test_misspelt_size_is_an_error_naming_it(sizing_file):
-    refused(sizing_file(("w3_um = 135.0\n", "w3_umm = 135.0\n")), "start.w3_umm is not a size")
+    refused(sizing_file(("w3_um = 135.0\n", "w3_umm = 135.0\n")), "start.w3_umm is an unknown key")
 
 
 def test_garbled_sizing_is_an_error(sizing_file):
     refused(sizing_file(("w3_um = 135.0\n", "w3_um = 135.0.0\n")), "not valid TOML")
-    refused(sizing_file(("w3_um = 135.0\n", 'w3_um = "135"\n')), "start.w3_um is not a finite number")
-    refused(sizing_file(("ratio = 9\n", "ratio = 9.5\n")), "not a whole number")
+    refused(sizing_file(("w3_um = 135.0\n", 'w3_um = "135"\n')), 'start.w3_um must be a number, not "135"')
+    refused(sizing_file(("ratio = 9\n", "ratio = 9.5\n")), "start.ratio is 9.5, and it must be a whole number")
 
 
 def test_missing_sizing_is_an_error(tmp_path):
@@ -196,7 +196,7 @@ def test_spiral_must_be_legal_and_match_its_inductance(sizing_file):
     refused(sizing_file(("[spiral.ld2]\nw_um = 8.0\ns_um = 2.1\nd_um = 130.08",
                          "[spiral.ld2]\nw_um = 8.0\ns_um = 2.1\nd_um = 130.1")), "spiral.ld2", "no legal inductor2")
     refused(sizing_file(("ld2_nh = 6.42793\n", "ld2_nh = 6.5\n")), "spiral.ld2 has 6.428 nH", "ld2_nh is 6.5")
-    refused(sizing_file(("[spiral.ld2]\n", "[spiral.ld3]\n")), "spiral.ld3 is not a spiral of the LNA")
+    refused(sizing_file(("[spiral.ld2]\n", "[spiral.ld3]\n")), "spiral.ld3 is an unknown key")
 
 
 # bias file

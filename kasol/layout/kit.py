@@ -16,6 +16,7 @@ LAYERS = {
     "Metal3": (30, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
     "NWell": (31, 0), "nBuLay": (32, 0),
     "TopMetal1": (126, 0), "TopMetal1.pin": (126, 2), "TopMetal1.text": (126, 25),
+    "TopMetal2": (134, 0), "IND": (27, 0), "IND.text": (27, 25), "PWell.block": (46, 21),
 }
 
 # Rules that the drawing below relies on, in um

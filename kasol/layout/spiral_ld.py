@@ -12,7 +12,6 @@ from .kit import Drawing, LayoutError, snap
 
 PORTS = ["A", "B", "VSS"]
 TABLE = inductor.TABLE
-PWELL_BLOCK = (46, 21)
 GUARD_CLEARANCE = 2.0
 GUARD_WIDTH = 1.0
 GUARD_GAP = 2.0
@@ -49,7 +48,7 @@ def build(schematic, gds, table=TABLE, log=print):
     drawn = inductor.measure(drawing.layout, cell)
     if abs(drawn.d - wanted.d) > 0.01:
         raise LayoutError(f"the PCell drew d={drawn.d:g} um for d={row.d_asked:g} asked, but the schematic carries d={wanted.d:g}")
-    block = db.Region(cell.shapes(drawing.layout.layer(*PWELL_BLOCK))).bbox().to_dtype(drawing.layout.dbu)
+    block = db.Region(cell.shapes(drawing.layer["PWell.block"])).bbox().to_dtype(drawing.layout.dbu)
     pins = sorted((box.to_dtype(drawing.layout.dbu) for box in db.Region(cell.shapes(drawing.layer["TopMetal1.pin"])).each()),
                   key=lambda polygon: polygon.bbox().center().x)
     if block.empty() or len(pins) != 2:
