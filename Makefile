@@ -4,10 +4,11 @@ PYTHON ?= .venv/bin/python
 VENV := .venv/.stamp
 BASE_PYTHON ?= python3
 SIGNOFF ?= signoff
+WORKERS ?= 2
 GDS := build/gds
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: venv hand netlist lna characterise stage layout rules spiral spiral-layout spiral-extract spiral-rules spiral-table test test-placement test-worst bench-batch crossings stage-mc stage-sweep nmos-l clean
+.PHONY: venv hand netlist lna batch pytest compression characterise stage layout rules spiral spiral-layout spiral-extract spiral-rules spiral-table test test-placement test-worst bench-batch crossings stage-mc stage-sweep nmos-l clean
 
 # The pins live in pyproject.toml, and a .pth file and the kasol command point at the source tree.
 # The stamp is a copy of pyproject.toml, so a copied tree with new file times keeps its environment.
@@ -58,12 +59,22 @@ hand: $(VENV)
 
 # LNA schematic of every configuration from its sizing, cells/lna.spice for the signed-off one, and the bench bias
 netlist: $(VENV)
-	$(PYTHON) -m kasol netlist wsn-0v6-fbb --cell cells/lna.spice
-	$(PYTHON) -m kasol netlist wsn-1v2-nobias
+	for name in $(CONFIGS); do $(PYTHON) -m kasol netlist $$name || exit 1; done
 
 # -v prints the rows met on the schematic too, with their figures at every corner and over the samples
 lna: netlist
+	@echo "lna: signoff run signoff/lna.toml runs the six benches at three corners, 30 mismatch samples and the faults;"
+	@echo "lna: the p1db transients take about 3.5 minutes of each core's time, and nothing is printed until the run ends"
 	$(SIGNOFF) run signoff/lna.toml -v
+
+# the sizing of one configuration through the batch decks at its corners
+CONFIG ?= wsn-0v6-fbb
+batch: $(VENV)
+	$(PYTHON) -m kasol batch $(CONFIG) --workers $(WORKERS)
+
+# the pytest suite alone
+pytest: $(VENV)
+	$(PYTHON) -m pytest
 
 test: $(VENV)
 	$(PYTHON) -m pytest
@@ -87,8 +98,11 @@ test-worst: $(VENV)
 characterise: netlist
 	$(PYTHON) -m kasol.study.characterise --workers $(WORKERS)
 
+# outside CI: the cascode gates and L(M4) against IP1dB at slow_cold
+compression: netlist
+	$(PYTHON) -m kasol.study.compression --workers $(WORKERS)
+
 # outside CI: the same candidates in batch decks and one ngspice run each, WORKERS at a time
-WORKERS ?= 2
 bench-batch: $(VENV)
 	$(PYTHON) -m kasol.batch --bench wsn-0v6-fbb --count 40 --workers $(WORKERS)
 

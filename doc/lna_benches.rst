@@ -181,10 +181,44 @@ leave it just above 1. Every row stays in ``signoff/pending`` until the
 extracted LNA meets it.
 
 IP1dB is missed at tt by 0.1 dB and at slow_cold by 10.3 dB. At slow_cold
-S21 is 18.3 dB and M1 has only 40 mV of VDS − VDSsat, so the gain falls
-0.1 dB by −40 dBm and 1 dB by −30 dBm, and the output saturates near
-−5 dBm at every corner. The hand equations already limit S21 to 14.0 dB
-for IP1dB at −20 dBm, so the optimiser has to trade gain for linearity.
+S21 is 18.3 dB, the gain falls 0.1 dB by −40 dBm and 1 dB by −30 dBm, and
+the output saturates near −5 dBm at every corner. The compression comes
+from stage 2. M1 and M3 both have 40 mV of VDS − VDSsat there, but only
+more room for M3 moves IP1dB, as ``make compression`` showed at slow_cold
+with the short p1db sweep on 2026-12-24:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change to the hand sizing
+     - M1 margin (mV)
+     - M3 margin (mV)
+     - Gain (dB)
+     - IP1dB (dBm)
+   * - none
+     - 40.1
+     - 40.1
+     - 18.31
+     - −30.31
+   * - M2's gate 0.1 V above VDD
+     - 122.2
+     - 40.1
+     - 18.70
+     - −29.95
+   * - M4's gate 0.1 V above VDD
+     - 40.1
+     - 122.2
+     - 19.01
+     - −23.25
+   * - L(M4) = 0.35 µm
+     - 41.7
+     - 91.2
+     - 17.68
+     - −22.88
+
+The raised gates come from an ideal source that only this study adds.
+The hand equations already limit S21 to 14.0 dB for IP1dB at −20 dBm, so
+the optimiser has to trade gain for linearity.
 IIP3 lies 1 to 2 dB below IP1dB at tt and fast_hot, and 5.2 dB above it
 at slow_cold, where a plain cubic would put it 9.6 dB above. In weak
 inversion the third-order term of the input devices expands and cancels

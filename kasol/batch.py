@@ -336,7 +336,7 @@ def spread(sizing, count, seed):
 def bench(name, count, workers, folder):
     """Wall times of the same candidates in batch decks and with one ngspice run each."""
     config = load(name)
-    sizing = netlist.read_sizing(netlist.sizing_path(config.name))
+    sizing = netlist.read_sizing(netlist.sizing_path(config))
     candidates = spread(sizing, count, SEED)
     times, results = {}, {}
     for mode, per_deck in (("batch", None), ("single", 1)):

@@ -79,12 +79,12 @@ def table(result):
 def hand_command(args):
     config = load(args.name)
     runs = Path(args.runs or ROOT / "build" / "hand" / config.name)
-    out = Path(args.out or ROOT / "designs" / config.name / "hand.toml")
+    out = Path(args.out or config.folder / "hand.toml")
     kit = hand.characterise(config, runs)
     result = hand.design(config, kit)
     print(table(result))
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(toml(result, f"kasol hand {config.name}"))
+    out.write_text(toml(result, f"kasol hand {config.called}"))
     print(f"hand: wrote {shown_root(out)}")
     return 0
 
@@ -96,7 +96,7 @@ def netlist_command(args):
 
 def batch_command(args):
     config = load(args.name)
-    path = netlist.sizing_path(config.name)
+    path = netlist.sizing_path(config)
     sizing = netlist.read_sizing(path)
     netlist.check_spirals(sizing, inductor.TABLE)
     runs = Path(args.runs or ROOT / "build" / "batch" / config.name)
@@ -117,7 +117,7 @@ def batch_command(args):
     print(f"{'row':<8} {'limit':>10} {'worst':>12}  {'corner':<10} status")
     status = 0
     for row in config.targets:
-        if row.samples or row.figure.split(".", 1)[-1] not in batch.FIGURES:
+        if row.samples or row.measure not in batch.FIGURES:
             continue
         found = worst.worst(row, results)
         limit = " ".join(part for part in (f">= {row.min:g}" if row.min is not None else "",
@@ -138,10 +138,10 @@ def main(argv=None):
     command = commands.add_parser("hand", help="starting point and bounds of a configuration by the hand equations")
     command.add_argument("name", help="configuration name (configs/NAME.toml) or path")
     command.add_argument("--runs", help="folder of the characterisation runs (build/hand/NAME)")
-    command.add_argument("--out", help="output file (designs/NAME/hand.toml)")
+    command.add_argument("--out", help="output file (hand.toml in the configuration's designs/NAME)")
     command = commands.add_parser("netlist", help="LNA schematic and bench bias file of a configuration")
     command.add_argument("name", help="configuration name (configs/NAME.toml) or path")
-    command.add_argument("--cell", help="schematic to write (designs/NAME/lna.spice)")
+    command.add_argument("--cell", help="schematic to write (lna.spice in the configuration's cells folder, else in its designs/NAME)")
     command = commands.add_parser("batch", help="figures of a configuration's sizing at every corner in batch decks")
     command.add_argument("name", help="configuration name (configs/NAME.toml) or path")
     command.add_argument("--workers", type=int, default=2, help="ngspice runs at a time (2)")

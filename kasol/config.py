@@ -15,6 +15,7 @@ BINDING_TARGETS = tuple(BINDING_SENSE)
 ZERO_BOUNDS = ("cex_pf", "csh_pf")
 
 TOP_KEYS = ("name", "vdd", "vb", "frequency_ghz", "ibias", "budget", "corner", "target", "bounds")
+TOP_OPTIONS = ("cells",)
 IBIAS_KEYS = ("min_ua", "max_ua")
 CORNER_KEYS = ("name", "process", "vdd", "temp")
 CORNER_OPTIONS = ("res", "cap")
@@ -74,6 +75,11 @@ class Target:
     stretch: bool = False
     about: str = ""
 
+    @property
+    def measure(self):
+        """The figure's name within its bench: everything after the first dot."""
+        return self.figure.split(".", 1)[-1]
+
 
 @dataclass(frozen=True)
 class Config:
@@ -87,6 +93,23 @@ class Config:
     corners: list
     targets: list
     bounds: dict
+    cells: str = ""
+
+    @property
+    def home(self):
+        """The project folder of the file: the parent of its configs/ folder, else the folder that holds it."""
+        folder = self.path.resolve().parent
+        return folder.parent if folder.name == "configs" else folder
+
+    @property
+    def folder(self):
+        """The configuration's own designs/NAME folder, which only it writes into."""
+        return self.home / "designs" / self.name
+
+    @property
+    def called(self):
+        """The configuration as a command names it: its bare name when it is one of the project's."""
+        return self.name if self.path.resolve() == locate(self.name).resolve() else shown_root(self.path)
 
     def target(self, name):
         """The target row of that name."""
@@ -302,7 +325,7 @@ class Reader:
 
     def config(self, data):
         # read the top level
-        self.table(data, "", TOP_KEYS)
+        self.table(data, "", TOP_KEYS, TOP_OPTIONS)
         name = self.text(data, "name", "name")
         if name != self.path.stem:
             self.fail(f'name is "{name}", which differs from the file name {self.path.name}')
@@ -330,8 +353,13 @@ class Reader:
         self.table(data["bounds"], "bounds", DESIGN_VARIABLES)
         bounds = {key: self.bound(data["bounds"][key], key) for key in DESIGN_VARIABLES}
 
+        # the schematics' folder within the project folder
+        cells = self.text(data, "cells", "cells") if "cells" in data else ""
+        if Path(cells).is_absolute() or ".." in Path(cells).parts:
+            self.fail(f'cells is "{cells}", and it must be a folder inside the project')
+
         return Config(name=name, path=self.path, vdd=vdd, vb=vb, frequency=frequency, ibias=ibias, budget=budget,
-                      corners=corners, targets=targets, bounds=bounds)
+                      corners=corners, targets=targets, bounds=bounds, cells=cells)
 
 
 def locate(config):
@@ -343,7 +371,15 @@ def locate(config):
     return ROOT / "configs" / f"{config}.toml"
 
 
+def names():
+    """The project's configurations by name."""
+    return sorted(path.stem for path in (ROOT / "configs").glob("*.toml"))
+
+
 def load(config):
     """A configuration by bare name (wsn-0v6-fbb) or by the path of its .toml file."""
-    reader = Reader(locate(config))
+    path = locate(config)
+    reader = Reader(path)
+    if not str(config).endswith(".toml") and not path.is_file():
+        reader.fail(f"no such file; the configurations are {', '.join(names())}")
     return reader.config(reader.read())

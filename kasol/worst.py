@@ -30,7 +30,7 @@ def worst(row, results):
         raise WorstError(f"{row.name}: no corner results")
     if row.min is None and row.max is None:
         raise WorstError(f"{row.name}: the row has no limit")
-    figure = row.figure.split(".", 1)[-1]
+    figure = row.measure
 
     # take a failed corner first
     values = {}

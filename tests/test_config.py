@@ -391,4 +391,18 @@ def test_missing_bare_name_is_refused(monkeypatch):
     message = refused(Path("configs/wsn-absent.toml"), "no such file")
     with pytest.raises(ConfigError) as caught:
         load("wsn-absent")
-    assert str(caught.value) == message
+    assert str(caught.value) == message.replace("no such file", "no such file; the configurations are wsn-0v6-fbb, "
+                                                                "wsn-1v2-nobias")
+
+
+def test_cells_folder_must_lie_inside_the_project(draft):
+    for value in ("/cells", "../cells", "cells/../../x"):
+        refused(draft(('cells = "cells"\n', f'cells = "{value}"\n')),
+                f'cells is "{value}", and it must be a folder inside the project')
+
+
+def test_unknown_bare_name_lists_the_configurations():
+    with pytest.raises(ConfigError) as caught:
+        load("nokit")
+    print(f"  {caught.value}")
+    assert str(caught.value).endswith("no such file; the configurations are wsn-0v6-fbb, wsn-1v2-nobias")

@@ -167,6 +167,19 @@ def test_post_script_fails_without_a_level_file(tmp_path, capsys):
     assert "not a list of levels" in capsys.readouterr().err
 
 
+@pytest.mark.parametrize("bench", ["p1db", "iip3"])
+def test_one_level_fails_with_a_clear_error(tmp_path, capsys, bench):
+    (tmp_path / f"{bench}_levels.txt").write_text("-40\n")
+    wave_file(tmp_path / f"{bench}_-40.txt", 2.4e9)
+    assert large_signal.main([bench, str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert f"{bench}_levels.txt: 1 levels, at least two needed" in captured.err
+    assert "_dbm" not in captured.out
+    (tmp_path / f"{bench}_levels.txt").write_text("\n")
+    assert large_signal.main([bench, str(tmp_path)]) == 1
+    assert "0 levels, at least two needed" in capsys.readouterr().err
+
+
 def test_post_script_prints_no_figure_without_compression(tmp_path, capsys):
     (tmp_path / "p1db_levels.txt").write_text("-40 -30\n")
     wave_file(tmp_path / "p1db_-40.txt", 2.4e9, amplitude_v=0.01)

@@ -83,3 +83,41 @@ def test_rows_by_name():
                                              (ERROR, 5.0, True), (ERROR, 5.001, False)])
 def test_meets_at_each_limit(row, value, met):
     assert meets(row, value) == met
+
+
+# a figure name with a dot of its own
+
+TWO_DOTS = Target("mu_ghz", "sp.mu.min_ghz", min=1)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_figure_name_with_two_dots(order):
+    assert TWO_DOTS.measure == "mu.min_ghz"
+    values = [("fast_hot", 0.9), ("tt", 1.2), ("slow_cold", 1.1)][::order]
+    check(worst(TWO_DOTS, results("mu.min_ghz", values)), "fast_hot", 0.9)
+
+
+def test_batch_command_reads_the_figure_as_worst_does(tmp_path, monkeypatch, capsys):
+    """kasol batch picks the rows that the batch decks measure and prints their worst corner; a row whose figure
+    has two dots must reach both readers as the same name."""
+    from kasol import batch, cli
+    from kasol.config import ROOT
+
+    config = tmp_path / "configs" / "wsn-0v6-fbb.toml"
+    config.parent.mkdir()
+    config.write_text((ROOT / "configs" / "wsn-0v6-fbb.toml").read_text() +
+                      '\n[[target]]\nname = "mu_ghz"\nfigure = "sp.mu.min_ghz"\nmin = 1\n')
+    design = tmp_path / "designs" / "wsn-0v6-fbb"
+    design.mkdir(parents=True)
+    (design / "hand.toml").write_text((ROOT / "designs" / "wsn-0v6-fbb" / "hand.toml").read_text())
+
+    # every figure at each corner, the two-dot one worst at fast_hot
+    figures = batch.FIGURES + ("mu.min_ghz",)
+    corners = {"tt": 1.2, "slow_cold": 1.1, "fast_hot": 0.9}
+    monkeypatch.setattr(batch, "FIGURES", figures)
+    monkeypatch.setattr(batch, "evaluate", lambda *args, **kwargs: [
+        {corner: Result({name: value for name in figures}) for corner, value in corners.items()}])
+    cli.main(["batch", str(config), "--runs", str(tmp_path / "runs")])
+    rows = [line.split() for line in capsys.readouterr().out.splitlines() if line.startswith("mu_ghz ")]
+    print(f"  {rows}")
+    assert rows == [["mu_ghz", ">=", "1", "0.9", "fast_hot", "missed"]]

@@ -72,7 +72,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     config = load(args.config)
     folder = Path(args.folder)
-    includes = bench.INCLUDES + (ROOT / "designs" / config.name / "bias.spice",)
+    includes = bench.INCLUDES + (config.folder / "bias.spice",)
 
     # run both full sweeps at every corner
     jobs = [(name, corner) for corner in config.corners for name in BENCHES]
