@@ -8,7 +8,7 @@ WORKERS ?= 2
 GDS := build/gds
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: venv hand netlist lna batch pytest compression characterise stage layout rules spiral spiral-layout spiral-extract spiral-rules spiral-table test test-placement test-worst bench-batch crossings stage-mc stage-sweep nmos-l clean
+.PHONY: venv hand netlist lna batch pytest compression bias bias-variants bias-gain characterise stage layout rules spiral spiral-layout spiral-extract spiral-rules spiral-table test test-placement test-worst bench-batch crossings stage-mc stage-sweep nmos-l clean
 
 # The pins live in pyproject.toml, and a .pth file and the kasol command point at the source tree.
 # The stamp is a copy of pyproject.toml, so a copied tree with new file times keeps its environment.
@@ -23,10 +23,13 @@ $(VENV): pyproject.toml
 	  printf '#!/bin/sh\nexec "%s/.venv/bin/python" -m kasol "$$@"\n' "$(CURDIR)" > .venv/bin/kasol && chmod +x .venv/bin/kasol && \
 	  cp pyproject.toml $@; fi
 
-layout: $(GDS)/stage1.gds $(GDS)/spiral_ld.gds
+layout: $(GDS)/stage1.gds $(GDS)/spiral_ld.gds $(GDS)/bias_ref.gds
 
 $(GDS)/stage1.gds: cells/stage1.spice kasol/spice.py $(wildcard kasol/layout/*.py) | $(VENV)
 	$(PYTHON) -m kasol.layout.stage1 --schematic $< --gds $@
+
+$(GDS)/bias_ref.gds: cells/bias_ref.spice kasol/spice.py $(wildcard kasol/layout/*.py) | $(VENV)
+	$(PYTHON) -m kasol.layout.bias_ref --schematic $< --gds $@
 
 $(GDS)/spiral_ld.gds: cells/spiral_ld.spice models/inductor2_legal.csv kasol/inductor.py kasol/spice.py $(wildcard kasol/layout/*.py) | $(VENV)
 	$(PYTHON) -m kasol.layout.spiral_ld --schematic $< --gds $@
@@ -50,6 +53,10 @@ spiral-rules: spiral-layout
 
 spiral: spiral-extract rules
 	$(SIGNOFF) run signoff/spiral.toml
+
+# the constant-gm bias reference, its start-up benches at every corner and its 30 mismatch samples
+bias: $(GDS)/bias_ref.gds
+	$(SIGNOFF) run signoff/bias.toml -v
 
 # starting point and bounds of every configuration, written to designs/NAME/hand.toml
 CONFIGS := wsn-0v6-fbb wsn-1v2-nobias
@@ -82,6 +89,7 @@ test: $(VENV)
 	$(MAKE) netlist
 	$(MAKE) stage
 	$(MAKE) spiral
+	$(MAKE) bias
 	$(MAKE) lna
 
 # outside CI: redraw every candidate spiral, a few minutes
@@ -101,6 +109,13 @@ characterise: netlist
 # outside CI: the cascode gates and L(M4) against IP1dB at slow_cold
 compression: netlist
 	$(PYTHON) -m kasol.study.compression --workers $(WORKERS)
+
+# outside CI: bias_ref with its PMOS n-well on VB and without its start-up device, and the LNA fed by it
+bias-variants: $(VENV)
+	$(PYTHON) -m kasol.study.bias_variants --workers $(WORKERS)
+
+bias-gain: netlist
+	$(PYTHON) -m kasol.study.bias_gain --workers $(WORKERS)
 
 # outside CI: the same candidates in batch decks and one ngspice run each, WORKERS at a time
 bench-batch: $(VENV)

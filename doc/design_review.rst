@@ -52,6 +52,20 @@ with longer settling, other tolerances and other steps, probes of the
 wells and gates over 1 to 2 µs, and the tests on copies of the benches and
 the code with single changes.
 
+Rows B1 to B5 come from the review of the plan's bias reference change,
+which worked a beta-multiplier cell with its NMOS bulk on VB and a DC
+stand-in for the hand-sized LNA. The plan was changed as those rows say,
+and *Covered by* names the part of the project that now checks each.
+
+Rows R8-1 to R8-6 come from a review of the bias reference ``bias_ref``,
+its benches, ``kasol.startup``, ``kasol.reference`` and the studies
+``make bias-variants`` and ``make bias-gain`` by a reviewer who had no part
+in them. It ran the cell's benches at 13 corners and at temperatures
+between them, start-ups with VB ramped in several ways, supply dips and
+ramps of 10 ns to 10 ms, 200 mismatch samples, the hand loop at seven
+corners, and the LNA fed by the cell. It did not run the layout, which
+was being drawn.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 14 7 32 24 18
@@ -787,6 +801,109 @@ the code with single changes.
      - ``kasol.bench`` writes the same libraries, seed and
        temperature as sign-off.
      - Every test that runs a bench through ``kasol.bench``.
+   * - B1
+     - A constant-gm reference rises too steeply for the LNA's gain.
+     - critical
+     - The current rose 2.3 to 2.6 times from slow_cold to fast_hot in the
+       review's sizings against the 1.64 that flattens S21 with the
+       hand-sized load.
+     - Ratiometric rppd de-Q loads in the plan; the current follows
+       constant gm and the search holds power at ff, 85 °C, 0.63 V. R8-4
+       shows that the de-Q loads do little on the hand-sized LNA.
+     - ``make bias-gain`` (*Constant-gm bias reference*); the LNA's rows at
+       every search point, with the optimiser.
+   * - B2
+     - The PMOS diode's branch is the binding one.
+     - major
+     - At ss, −40 °C, 0.57 V the PMOS diode left the degenerated NMOS 22
+       to 58 mV of VDS, below VDSsat, and the line row failed.
+     - A wide MP1 in weak inversion and L = 4 µm for the pair: VDS − VDSsat
+       of MN2 is 34.0 mV at slow_cold and 0.57 V, and the line 3.09 %.
+       The n-well on VB gives 83.8 mV but a worse line and a junction
+       current, so the n-wells stay on VDD.
+     - ``signoff/bias.toml`` (line row, ``margin_low_mv`` of the dc
+       bench); ``make bias-variants``.
+   * - B3
+     - The binding power point was not in the search.
+     - major
+     - With the fast_hot reference into the hand-sized stacks, power was
+       0.602 mW at 0.63 V.
+     - ff, 85 °C, 0.63 V joins the search's corners.
+     - The optimiser (``kasol:optimize`` in ``signoff/pending``).
+   * - B4
+     - Both metal crossings cannot pass with a flat 13 dB.
+     - major
+     - The largest metal resistance costs 2.46 dB of S21 at fast_hot and
+       the least adds 1.9 dB at slow_cold, 4.4 dB in a 3 dB window.
+     - Own rows at both crossings in ``signoff/lna.toml``, with the
+       optimiser.
+     - ``kasol:crossings:lna`` in ``signoff/pending``.
+   * - B5
+     - The start-up row could not tell a dead cell.
+     - moderate
+     - A dead cell's final current of −0.09 nA made the 5 % band ±4.6 pA,
+       and a flat leakage floor settled at 0 µs.
+     - The row of the output 30 µs after the ramp (≥ 20 µA).
+     - The no_startup fault, caught by ``spec:startup_current`` at
+       slow_cold (0.0011 µA) and by the settling row at tt (18.1 µs).
+   * - R8-1
+     - The start-up device stayed off between the corners' temperatures.
+     - major
+     - With an NMOS MS2 on na in the forward-biased well, MS2 leaked more
+       than the 0.15 µm / 40 µm pull-up could supply, so su peaked at
+       0.144 V at ss, 65 °C and the cell started from leakage in 14.96 µs
+       after a 1 µs ramp to 0.57 V (12.28 µs at ss, 75 °C, 10.91 µs at tt,
+       45 °C). Removing MS1 changed almost nothing.
+     - A new start-up circuit: MS1 (PMOS, gate su) drives current into
+       MN1, MS3 (NMOS, gate on VDD) holds su low, and MS2, a finger of the
+       mirror, lifts su once the cell runs. Worst settling 5.88 µs at the
+       corners and 5.46 µs at 0, 45 and 65 °C.
+     - The own row ``startup_temps`` of ``signoff/bias.toml``.
+   * - R8-2
+     - The dc bench read its nominal figures at 0.63 V.
+     - moderate
+     - After the second ``op``, ``$&vdd`` named the node vector v(vdd),
+       0.63 V, and not the parameter, so iout_ua was 63.55 against 62.81 µA
+       at tt and the line was divided by the 0.63 V current.
+     - The nominal supply is kept as ``nominal``, which no node is called,
+       and the bench prints ``vdd_v`` beside the figures.
+     - ``vdd_v = 0.6`` in every dc run of ``make bias``.
+   * - R8-3
+     - The hand loop was checked at tt only, and gm·RREF was 13 to 19 % low.
+     - moderate
+     - With RREF at res_typ the hand current was 22.1 % low at fast_hot,
+       and gm·RREF was low at every corner tried.
+     - The EKV fit of the pair uses a window around the cell's own
+       density, and the test takes RREF as each corner's run sees it: the
+       current is 5 to 15 % low and gm·RREF within 5 % at the three
+       corners.
+     - ``tests/test_reference.py`` at tt, slow_cold and fast_hot.
+   * - R8-4
+     - The de-Q loads do not make the hand-sized LNA's gain ratiometric.
+     - major
+     - With the cell's mirror of 32 the S21 spread went from 3.76 dB
+       without de-Q to 3.14 dB with 1 kΩ, while the greatest S21 fell
+       from 14.59 to 8.32 dB. No point held S21 ≥ 12 dB at slow_cold and
+       power ≤ 0.6 mW at fast_hot, 0.63 V.
+     - None in the cell. The LNA must be resized for the constant-gm
+       current, which the optimiser does; the miss is recorded.
+     - ``kasol:bias_gain`` in ``signoff/pending``; ``make bias-gain``.
+   * - R8-5
+     - Nothing checks the output's compliance.
+     - minor
+     - With IOUT held at 0.5 V instead of 0.3 V at 0.57 V the output fell
+       4.9 to 12.7 %, and 42 to 58 % at 0.55 V. The hand-sized LNA fed by
+       the cell keeps V(IBIAS) at 0.23 to 0.38 V.
+     - The dc bench prints the room of MP3, and the LNA's dc bench prints
+       ``ibias_room_mv``, which the search holds as a constraint.
+     - ``room_low_mv`` of ``benches/bias_dc.sp`` (120.1 mV at slow_cold).
+   * - R8-6
+     - The no_startup fault was recorded as caught at slow_cold only.
+     - minor
+     - Without MS1, tt settled in 17.94 µs, failing the start-up row.
+     - The outcome is recorded per corner: caught at tt and slow_cold,
+       not at fast_hot.
+     - *Planted fault* in *Constant-gm bias reference*.
 
 Notes
 -----
@@ -824,6 +941,17 @@ most 0.015 dB), and the vb_0v6 patch. By reading, it found the noise
 referred to a 290 K source, the port order, the μ formula and band, the
 power's sign and branches, the whole-cycle windows and the intercept
 formula right.
+
+The eighth review found these to hold: DC at 13 corners (line 1.74 to
+3.18 %, own current 2.65 to 5.77 µA, margin of MN2 at 0.57 V 26.6 to
+119.5 mV); start-ups with VB ramping with VDD, late, early or at 0 V,
+ramps of 10 ns to 10 ms, dips to 0 V, 0.2 V and 0.3 V, and plateaus at
+0.25 and 0.35 V, all within 8.64 µs; runs of up to 500 µs; no other
+operating point from a dead-state nodeset; MS1's leakage into the binding
+branch (0.33 % at fast_hot); σ/mean of the output 1.05 % over 200 samples
+at tt; VB at 0.6 V (output +1.5 to +11.9 %, VB current 2.17 µA at
+fast_hot); and that a dead cell fails the 20 µA row. Those runs were made
+on the first start-up circuit and the dc bench before R8-2 was mended.
 
 The first review also closed these budgets: an input match with Rin ≈ 46 Ω
 at LS = 2.5 nH and Cgs + CEX = 0.4 pF, LG ≈ 8.5 nH within the legal spiral

@@ -270,10 +270,10 @@ class SlopeFit:
         return device.thermal_voltage(self.temp)
 
 
-def fit_slope(vgs, density, vth, length_um, temp):
-    """Fit n and Ispec of the EKV current to Id per um of width over the current window of device.FIT_DENSITY."""
+def fit_slope(vgs, density, vth, length_um, temp, window=device.FIT_DENSITY):
+    """Fit n and Ispec of the EKV current to Id per um of width over a current window (A/um)."""
     ut = device.thermal_voltage(temp)
-    low, high = device.FIT_DENSITY
+    low, high = window
     points = [(v, i) for v, i in zip(vgs, density) if low <= i <= high]
     if len(points) < 5:
         raise HandError(f"only {len(points)} points of the saturation sweep lie in the fit window")

@@ -2,30 +2,45 @@
 
 KASOL sizes low-power 2.4 GHz receiver blocks on IHP SG13G2. It runs batch ngspice under an optimiser to find transistor, inductor and bias values, and carries the chosen sizing through layout, extraction and sign-off. Its first block is a two-stage cascode LNA with forward body bias for a 0.6 V supply, which you can re-size for each supply and chip.
 
-The project has its two central cells. The stage-1 cascode cell (`stage1`) holds the input device M1, its cascode M2 and the cascode replica MR1, MR2 in one nBuLay-isolated p-well whose bulk is fed from VB. Its schematic is `cells/stage1.spice`, its layout is drawn by `kasol/layout/stage1.py`, and `benches/stage_dc.sp` judges its bias over the corners (`doc/stage1.rst`). The load spiral cell (`spiral_ld`) is the kit's `inductor2` PCell with a VSS guard ring, simulated with the project's own lumped model `models/inductor2.lib`, chosen from the table of legal PCell parameters `models/inductor2_legal.csv`, extracted by `kasol/extract.py`, and judged by `benches/spiral_z.sp` (`doc/spiral_ld.rst`). The first step of the tool is in place too: the named configurations `configs/wsn-0v6-fbb.toml` (0.6 V, VB = 0.3 V) and `configs/wsn-1v2-nobias.toml` (1.2 V, VB = 0 V), read by `kasol/config.py`, and the hand equations of `kasol/hand.py`, which fit the kit's `sg13_lv_nmos` and give the optimiser its starting point and bounds (`doc/hand_equations.rst`). The second step renders the LNA from a sizing: `templates/lna.spice.j2` holds its two cascode stages, `kasol netlist` writes `cells/lna.spice` and the bench bias file `designs/NAME/bias.spice`, and `kasol.batch` evaluates batches of candidates at every corner with one ngspice process per corner and catches every run that fails (`doc/batch.rst`). `signoff/lna.toml` judges the LNA's schematic with the benches `benches/lna_sp.sp`, `lna_noise.sp`, `lna_dc.sp`, `lna_fom.sp`, `lna_p1db.sp` and `lna_iip3.sp` at three corners and over 30 mismatch samples, and `kasol.large_signal` works out IP1dB and IIP3 from the transient runs (`doc/lna_benches.rst`). The hand sizing meets every small-signal and DC row on the schematic and misses IP1dB at tt and slow_cold. The optimiser and the LNA layout are not built yet; `signoff/pending` lists every part of the plan that is still open.
+The project has three central cells. The stage-1 cascode cell (`stage1`) holds the input device M1, its cascode M2 and the cascode replica MR1, MR2 in one nBuLay-isolated p-well whose bulk is fed from VB. Its schematic is `cells/stage1.spice`, its layout is drawn by `kasol/layout/stage1.py`, and `benches/stage_dc.sp` judges its bias over the corners (`doc/stage1.rst`). The load spiral cell (`spiral_ld`) is the kit's `inductor2` PCell with a VSS guard ring, simulated with the project's own lumped model `models/inductor2.lib`, chosen from the table of legal PCell parameters `models/inductor2_legal.csv`, extracted by `kasol/extract.py`, and judged by `benches/spiral_z.sp` (`doc/spiral_ld.rst`). The constant-gm bias reference (`bias_ref`) makes the LNA's own reference current. It is a beta multiplier with its NMOS pair in an isolated well at VB, a start-up circuit and an output mirror. Its schematic is `cells/bias_ref.spice`, its layout is drawn by `kasol/layout/bias_ref.py`, `benches/bias_dc.sp` and `benches/bias_startup.sp` judge it, `kasol.reference` holds its hand equations, and `signoff/bias.toml` signs it off after extraction (`doc/bias_ref.rst`). The first step of the tool is in place too: the named configurations `configs/wsn-0v6-fbb.toml` (0.6 V, VB = 0.3 V) and `configs/wsn-1v2-nobias.toml` (1.2 V, VB = 0 V), read by `kasol/config.py`, and the hand equations of `kasol/hand.py`, which fit the kit's `sg13_lv_nmos` and give the optimiser its starting point and bounds (`doc/hand_equations.rst`). The second step renders the LNA from a sizing: `templates/lna.spice.j2` holds its two cascode stages, `kasol netlist` writes `cells/lna.spice` and the bench bias file `designs/NAME/bias.spice`, and `kasol.batch` evaluates batches of candidates at every corner with one ngspice process per corner and catches every run that fails (`doc/batch.rst`). `signoff/lna.toml` judges the LNA's schematic with the benches `benches/lna_sp.sp`, `lna_noise.sp`, `lna_dc.sp`, `lna_fom.sp`, `lna_p1db.sp` and `lna_iip3.sp` at three corners and over 30 mismatch samples, and `kasol.large_signal` works out IP1dB and IIP3 from the transient runs (`doc/lna_benches.rst`). The hand sizing meets every small-signal and DC row on the schematic and misses IP1dB at tt and slow_cold. The optimiser and the LNA layout are not built yet; `signoff/pending` lists every part of the plan that is still open.
 
 ## Set-up
 
-You need the tools below on your PATH and the IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`). The first `make` command that needs Python creates `.venv` with the packages pinned in `pyproject.toml`, and creates it again whenever that file changes. It also installs the `kasol` command in `.venv/bin`, which runs the package from the source tree. Then there are two commands:
+You need the tools below on your PATH and the IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`). The first `make` command that needs Python creates `.venv` with the packages pinned in `pyproject.toml` (about 30 s), and creates it again whenever that file changes. It also installs the `kasol` command as `.venv/bin/kasol`, which runs the package from the source tree. The command is not on your PATH, so either call it as `.venv/bin/kasol` or use the Make targets below. Then there are two commands:
 
-| Command | What it does |
-|---|---|
-| `make stage` | Draws `build/gds/stage1.gds` from the schematic and runs `signoff run signoff/stage.toml` on it |
-| `make test` | Runs the pytest suite, prints the hand equations of both configurations (`make hand`), renders their LNA netlists (`make netlist`), signs off both central cells (`make stage`, `make spiral`) and runs `signoff run signoff/lna.toml` (`make lna`) |
+| Command | What it does | Time |
+|---|---|---|
+| `make stage` | Draws `build/gds/stage1.gds` from the schematic and runs `signoff run signoff/stage.toml` on it | 20 s |
+| `make test` | Runs the pytest suite, prints the hand equations of both configurations (`make hand`), renders their netlists (`make netlist`), signs off the central cells (`make stage`, `make spiral`, `make bias`) and runs `signoff run signoff/lna.toml` (`make lna`) | 10 min |
 
-These targets are also useful on their own:
+The times were taken on this machine with the runs held to two cores (`taskset -c 0,1`), as in CI, on 2026-12-24. These targets are also useful on their own:
 
-| Command | What it does |
-|---|---|
-| `make hand` | Runs `kasol hand NAME` for every configuration, which prints the starting point and bounds and writes `designs/NAME/hand.toml` |
-| `make netlist` | Runs `kasol netlist NAME` for every configuration, which writes the LNA schematic (`cells/lna.spice` for `wsn-0v6-fbb`, `designs/NAME/lna.spice` for the others) and `designs/NAME/bias.spice` |
-| `make lna` | Renders the netlists and runs `signoff run signoff/lna.toml` |
-| `kasol batch NAME` | Runs the sizing of a configuration through the batch decks at its corners and prints its figures and the worst corner of each row |
-| `make spiral` | Draws `build/gds/spiral_ld.gds`, extracts it with `kasol.extract`, runs the guard-ring check `rules/guard_ring.py` on every built layout (`make rules`) and runs `signoff run signoff/spiral.toml` |
+| Command | What it does | Time |
+|---|---|---|
+| `make pytest` | Runs the pytest suite alone | 1.5 min |
+| `make hand` | Runs `kasol hand NAME` for every configuration, which prints the starting point and bounds and writes `designs/NAME/hand.toml` | 20 s |
+| `make netlist` | Runs `kasol netlist NAME` for every configuration, which writes the LNA schematic and `designs/NAME/bias.spice` | 2 s |
+| `make lna` | Renders the netlists and runs `signoff run signoff/lna.toml`, which prints nothing until it ends | 5.5 min |
+| `make batch CONFIG=NAME` | Runs `kasol batch NAME`, the sizing of a configuration through the batch decks at its corners, and prints its figures and the worst corner of each row | 2 s |
+| `make spiral` | Draws `build/gds/spiral_ld.gds`, extracts it with `kasol.extract`, runs the guard-ring check `rules/guard_ring.py` on every built layout (`make rules`) and runs `signoff run signoff/spiral.toml` | 15 s |
+| `make bias` | Draws `build/gds/bias_ref.gds` and runs `signoff run signoff/bias.toml` | BIAS_TIME |
+
+`kasol NAME` takes a configuration by its name (`configs/NAME.toml`) or by the path of a `.toml` file. A bare name that has no file is refused with the list of the configurations that exist. Each configuration writes only into its own folder: `designs/NAME/` beside the `configs/` folder that holds its file, and the schematic into its `cells` folder where the file names one (`wsn-0v6-fbb` names `cells/`). `kasol netlist wsn-0v6-fbb` typed by hand therefore writes exactly what `make netlist` writes.
 
 `.ci/run` does the same on a clean machine: it installs the Debian packages that are missing, runs `make test` on a clone without `.venv`, checks that the committed files under `designs/` and `cells/` are the ones that `make hand` and `make netlist` write, and prints `signoff/pending`.
 
-Five one-off runs are kept outside CI: `make crossings` runs the stage bench at both ends of the supply range at every corner, `make stage-mc` runs it over 300 mismatch samples at tt, `make spiral-table` redraws every candidate spiral into the legal table (about a minute), `make bench-batch WORKERS=2` times the same 40 candidates in batch decks and with one ngspice process each, and `make characterise WORKERS=3` runs the full p1db and iip3 sweeps at every corner and plots the output power (16 minutes with three workers).
+These one-off runs are kept outside CI:
+
+| Command | What it does | Time |
+|---|---|---|
+| `make crossings` | The stage bench at both ends of the supply range at every corner; it exits with 1 while the stage's supply-end rows of `signoff/pending` miss | 10 s |
+| `make stage-mc` | The stage bench over 300 mismatch samples at tt | 1 min |
+| `make spiral-table` | Redraws every candidate spiral into the legal table | 1 min |
+| `make bench-batch WORKERS=2` | Times the same 40 candidates in batch decks and with one ngspice process each | 12 s |
+| `make characterise WORKERS=3` | The full p1db and iip3 sweeps at every corner, with the output power plotted | 16 min with three workers on eight cores |
+| `make compression WORKERS=4` | The hand-sized LNA at slow_cold with more room for M1 or M3, against IP1dB | 4 min with four workers |
+| `make bias-variants` | `bias_ref` with its PMOS n-well on VB and without its start-up device, dc and start-up benches at every corner | 20 s |
+| `make bias-gain` | The hand-sized LNA fed by `bias_ref`, with rppd de-Q loads across the tanks, S21 and power at every corner and supply end | 30 s |
 
 ## Tools
 
@@ -43,7 +58,7 @@ The optimiser will import Optuna and pymoo, which are not installed yet.
 
 | Path | Contents |
 |---|---|
-| `kasol/` | The Python package (`kasol.config` reads configurations, `kasol.hand` holds the hand equations, `kasol.netlist` renders the LNA, `kasol.batch` runs batch decks, `kasol.worst` takes the worst corner of each row, `kasol.device` characterises the kit's NMOS, `kasol.layout` draws layouts with klayout.db, `kasol.inductor` is the spiral model's twin, `kasol.extract` extracts layouts with spirals) |
+| `kasol/` | The Python package (`kasol.reference` holds the bias reference's hand equations, `kasol.startup` works out its start-up figures, `kasol.config` reads configurations, `kasol.hand` holds the hand equations, `kasol.netlist` renders the LNA, `kasol.batch` runs batch decks, `kasol.worst` takes the worst corner of each row, `kasol.device` characterises the kit's NMOS, `kasol.layout` draws layouts with klayout.db, `kasol.inductor` is the spiral model's twin, `kasol.extract` extracts layouts with spirals) |
 | `configs/` | Named configurations |
 | `templates/` | Jinja2 templates of the LNA and of the batch decks |
 | `designs/` | Starting point of each configuration (`designs/NAME/hand.toml`, generated by `make hand`) and its bench bias file (`designs/NAME/bias.spice`, generated by `make netlist`) |
