@@ -37,6 +37,10 @@ compares with ``signoff/lna.limits.toml``.
    * - ``name``, ``vdd``, ``vb``, ``frequency_ghz``
      - The file's own name, the supply and the bulk bias in V, the design
        frequency
+   * - ``cells``
+     - Optional: the folder, within the project, that receives the
+       configuration's rendered schematics (``cells`` for ``wsn-0v6-fbb``).
+       Without it they go to ``designs/NAME/``
    * - ``[ibias]``
      - ``min_ua`` and ``max_ua``, the range of the reference current that
        the chip can sink into the IBIAS port

@@ -141,7 +141,8 @@ def main(argv=None):
     command.add_argument("--out", help="output file (hand.toml in the configuration's designs/NAME)")
     command = commands.add_parser("netlist", help="LNA schematic and bench bias file of a configuration")
     command.add_argument("name", help="configuration name (configs/NAME.toml) or path")
-    command.add_argument("--cell", help="schematic to write (lna.spice in the configuration's cells folder, else in its designs/NAME)")
+    command.add_argument("--cell", help="schematic to write (lna.spice in the configuration's cells folder, else in "
+                                        "its designs/NAME)")
     command = commands.add_parser("batch", help="figures of a configuration's sizing at every corner in batch decks")
     command.add_argument("name", help="configuration name (configs/NAME.toml) or path")
     command.add_argument("--workers", type=int, default=2, help="ngspice runs at a time (2)")

@@ -8,7 +8,7 @@ import klayout.db as db
 
 from ..spice import SpiceError, number, read_subckt
 from .kit import Drawing, LayoutError, snap
-from .mos import Mos
+from .mos import Mos, pcell_params
 from .stage1 import PAIR, Route, pair, resistor
 
 PORTS = ["IOUT", "VDD", "VSS", "VB"]
@@ -117,54 +117,6 @@ def _entry(schematic, name, device, model):
     return entry
 
 
-def mos_params(w_um, l_um, fingers):
-    return {"w": f"{w_um:g}u", "ws": f"{w_um / fingers:g}u", "l": f"{l_um:g}u", "ng": fingers}
-
-
-class Transistor(Mos):
-    """Mos for either kind of PCell, 'nmos' or 'pmos'.
-
-    The finger width is measured where Activ and GatPoly cross, since the kit draws a finger narrower than its
-    contacts as a dogbone.
-    """
-
-    def __init__(self, drawing, kind, name, w_um, l_um, fingers, x, y):
-        self.drawing, self.name, self.kind = drawing, name, kind
-        self.cell = drawing.pcell(kind, **mos_params(w_um, l_um, fingers))
-        drawing.place(self.cell, x, y)
-        self.x, self.y, self.fingers, self.width = snap(x), snap(y), fingers, w_um / fingers
-
-        # read the PCell's own geometry
-        polys = self._boxes("GatPoly")
-        strips = self._boxes("Metal1")
-        activ = self._boxes("Activ")
-        if len(polys) != fingers or len(strips) != fingers + 1 or len(activ) != 1:
-            raise LayoutError(f"{name}: the {kind} PCell drew {len(polys)} gates and {len(strips)} strips "
-                              f"for ng={fingers}")
-        self.polys, self.strips, self.activ = polys, strips, activ[0]
-        channel = (self._region("Activ") & self._region("GatPoly")).bbox().to_dtype(drawing.layout.dbu)
-        if abs(channel.height() - self.width) > 0.002 or abs(polys[0].width() - l_um) > 0.002:
-            raise LayoutError(f"{name}: the {kind} PCell drew {polys[0].width():g} x {channel.height():g} um fingers "
-                              f"for l={l_um:g} um, finger width {self.width:g} um")
-        self.bottom, self.top = self.activ.bottom, self.activ.top
-        self.left, self.right = self.activ.left, self.activ.right
-
-    def _region(self, layer):
-        return db.Region(self.cell.shapes(self.drawing.layer[layer])).merged()
-
-    def down(self, strips, bus):
-        """Run the given strips down to the gate bus, for a diode."""
-        for index in strips:
-            box = self.strips[index]
-            self.drawing.box("Metal1", box.left, bus[0], box.right, self.bottom)
-
-    def plate(self, strips):
-        """Via the given strips up to a Metal2 plate over the device; returns the plate."""
-        box = self.via(strips)
-        self.drawing.box("Metal2", box.left, box.bottom, box.right, box.top)
-        return box
-
-
 def centre(bus):
     return snap((bus[0] + bus[1]) / 2)
 
@@ -196,10 +148,10 @@ def build(schematic, gds, log=print):
     # place the NMOS pair, MN1 between the halves of MN2
     log("bias_ref: NMOS pair")
     mn1, mn2 = size["MN1"], size["MN2"]
-    mn2a = Transistor(drawing, "nmos", "MN2a", mn2["w"] / 2, mn2["l"], mn2["ng"] // 2, 0, 0)
-    dev_mn1 = Transistor(drawing, "nmos", "MN1", mn1["w"], mn1["l"], mn1["ng"], snap(mn2a.right + DEVICE_GAP), 0)
-    mn2b = Transistor(drawing, "nmos", "MN2b", mn2["w"] / 2, mn2["l"], mn2["ng"] // 2,
-                      snap(dev_mn1.right + DEVICE_GAP), 0)
+    mn2a = Mos(drawing, "MN2a", mn2["w"] / 2, mn2["l"], mn2["ng"] // 2, 0, 0, kind="nmos")
+    dev_mn1 = Mos(drawing, "MN1", mn1["w"], mn1["l"], mn1["ng"], snap(mn2a.right + DEVICE_GAP), 0, kind="nmos")
+    mn2b = Mos(drawing, "MN2b", mn2["w"] / 2, mn2["l"], mn2["ng"] // 2,
+               snap(dev_mn1.right + DEVICE_GAP), 0, kind="nmos")
     x_nb = -EXIT
     x_na = snap(x_nb - LINE_PITCH)
 
@@ -238,16 +190,16 @@ def build(schematic, gds, log=print):
     parts = []
     y = snap(row0 + mirror["w"] / mirror["ng"] + ROW_GAP)
     for index in range(MP3_ROWS):
-        part = Transistor(drawing, "pmos", f"MP3 row {index + 1}", output["w"] / MP3_ROWS, output["l"],
-                          output["ng"] // MP3_ROWS, 0, y)
+        part = Mos(drawing, f"MP3 row {index + 1}", output["w"] / MP3_ROWS, output["l"],
+                   output["ng"] // MP3_ROWS, 0, y, kind="pmos")
         parts.append(part)
         y = snap(part.top + ROW_GAP)
     pitch = parts[0].strips[1].left - parts[0].strips[0].left
     pair_width = parts[0].activ.width() - (parts[0].fingers - mirror["ng"]) * pitch
     x_mp1 = snap(middle(parts[0].activ) - DEVICE_GAP / 2 - pair_width)
-    mp1 = Transistor(drawing, "pmos", "MP1", mirror["w"], mirror["l"], mirror["ng"], x_mp1, row0)
-    mp2 = Transistor(drawing, "pmos", "MP2", size["MP2"]["w"], size["MP2"]["l"], size["MP2"]["ng"],
-                     snap(mp1.right + DEVICE_GAP), row0)
+    mp1 = Mos(drawing, "MP1", mirror["w"], mirror["l"], mirror["ng"], x_mp1, row0, kind="pmos")
+    mp2 = Mos(drawing, "MP2", size["MP2"]["w"], size["MP2"]["l"], size["MP2"]["ng"],
+              snap(mp1.right + DEVICE_GAP), row0, kind="pmos")
     x_iout = snap(parts[0].right + EXIT)
 
     # wire the mirror pair: MP1 as a diode, MP2's drain over to na
@@ -394,7 +346,7 @@ def startup(drawing, size, mn2b, na_bus, mp2, na_drain, row_plate, y_cross):
     ms2, ms3 = size["MS2"], size["MS3"]
 
     # place MS2 after MP2, gate on nb, source on VDD and drain on su
-    dev_ms2 = Transistor(drawing, "pmos", "MS2", ms2["w"], ms2["l"], ms2["ng"], snap(mp2.right + DEVICE_GAP), mp2.y)
+    dev_ms2 = Mos(drawing, "MS2", ms2["w"], ms2["l"], ms2["ng"], snap(mp2.right + DEVICE_GAP), mp2.y, kind="pmos")
     dev_ms2.gate(extend_left=mp2.polys[-1].right)
     source = dev_ms2.plate([0])
     drawing.box("Metal2", row_plate.right - 0.2, source.bottom, source.left + 0.2, source.top)
@@ -402,9 +354,9 @@ def startup(drawing, size, mn2b, na_bus, mp2, na_drain, row_plate, y_cross):
     x_drain = middle(drain)
 
     # hang MS3 below the pair's gate bus, flush with the right end of MN2b
-    reach = drawing.pcell("nmos", **mos_params(ms3["w"], ms3["l"], ms3["ng"])).dbbox()
+    reach = drawing.pcell("nmos", **pcell_params(ms3["w"], ms3["l"], ms3["ng"])).dbbox()
     y_ms3 = snap(na_bus[0] - MS3_BELOW_BUS - reach.top)
-    dev_ms3 = Transistor(drawing, "nmos", "MS3", ms3["w"], ms3["l"], ms3["ng"], snap(mn2b.right - reach.right), y_ms3)
+    dev_ms3 = Mos(drawing, "MS3", ms3["w"], ms3["l"], ms3["ng"], snap(mn2b.right - reach.right), y_ms3, kind="nmos")
     if dev_ms3.left < mn2b.left:
         raise LayoutError("XMS3 is longer than the half of MN2 under which it is drawn")
     gate = dev_ms3.gate()
@@ -430,8 +382,8 @@ def startup(drawing, size, mn2b, na_bus, mp2, na_drain, row_plate, y_cross):
     # place MS1 after MS2, gate on su, drain on na and source up to the tap strip over the row
     if "MS1" in size:
         ms1 = size["MS1"]
-        dev_ms1 = Transistor(drawing, "pmos", "MS1", ms1["w"], ms1["l"], ms1["ng"], snap(dev_ms2.right + DEVICE_GAP),
-                             mp2.y)
+        dev_ms1 = Mos(drawing, "MS1", ms1["w"], ms1["l"], ms1["ng"], snap(dev_ms2.right + DEVICE_GAP),
+                      mp2.y, kind="pmos")
         gate = dev_ms1.gate()
         x_gate = middle(dev_ms1.polys[0])
         pair(drawing, x_gate, centre(gate))

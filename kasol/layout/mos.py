@@ -1,4 +1,4 @@
-"""Multi-finger NMOS with its own wiring"""
+"""Multi-finger MOS with its own wiring"""
 
 import klayout.db as db
 
@@ -11,16 +11,24 @@ VIA_PITCH = 0.45
 VIA_STRIP = VIA1 + 0.02
 
 
+def pcell_params(w_um, l_um, fingers):
+    """Parameters of the kit's nmos or pmos PCell for a device of that width, length and finger count."""
+    return {"w": f"{w_um:g}u", "ws": f"{w_um / fingers:g}u", "l": f"{l_um:g}u", "ng": fingers}
+
+
 class Mos:
-    """An sg13_lv_nmos PCell placed with its Activ corner at (x, y), and the wiring drawn around it.
+    """An sg13_lv_nmos or sg13_lv_pmos PCell ('nmos' or 'pmos') placed with its Activ corner at (x, y), and the wiring
+    drawn around it.
 
     The gate fingers are joined by a poly bar below the Activ. Strips listed as 'up' run up to a Metal1 bus above the
-    device, and strips listed as 'via' get a column of Via1 for a Metal2 plate drawn over the device.
+    device, and strips listed as 'via' get a column of Via1 for a Metal2 plate drawn over the device. The finger
+    width is measured where Activ and GatPoly cross, since the kit draws a finger narrower than its contacts as a
+    dogbone.
     """
 
-    def __init__(self, drawing, name, w_um, l_um, fingers, x, y):
-        self.drawing, self.name = drawing, name
-        self.cell = drawing.pcell("nmos", w=f"{w_um:g}u", ws=f"{w_um / fingers:g}u", l=f"{l_um:g}u", ng=fingers)
+    def __init__(self, drawing, name, w_um, l_um, fingers, x, y, kind="nmos"):
+        self.drawing, self.name, self.kind = drawing, name, kind
+        self.cell = drawing.pcell(kind, **pcell_params(w_um, l_um, fingers))
         drawing.place(self.cell, x, y)
         self.x, self.y, self.fingers, self.width = snap(x), snap(y), fingers, w_um / fingers
 
@@ -29,13 +37,18 @@ class Mos:
         strips = self._boxes("Metal1")
         activ = self._boxes("Activ")
         if len(polys) != fingers or len(strips) != fingers + 1 or len(activ) != 1:
-            raise LayoutError(f"{name}: the nmos PCell drew {len(polys)} gates and {len(strips)} strips for ng={fingers}")
+            raise LayoutError(f"{name}: the {kind} PCell drew {len(polys)} gates and {len(strips)} strips "
+                              f"for ng={fingers}")
         self.polys, self.strips, self.activ = polys, strips, activ[0]
-        if abs(self.activ.height() - self.width) > 0.002 or abs(polys[0].width() - l_um) > 0.002:
-            raise LayoutError(f"{name}: the nmos PCell drew {polys[0].width():g} x {self.activ.height():g} um fingers "
+        channel = (self._region("Activ") & self._region("GatPoly")).bbox().to_dtype(drawing.layout.dbu)
+        if abs(channel.height() - self.width) > 0.002 or abs(polys[0].width() - l_um) > 0.002:
+            raise LayoutError(f"{name}: the {kind} PCell drew {polys[0].width():g} x {channel.height():g} um fingers "
                               f"for l={l_um:g} um, finger width {self.width:g} um")
         self.bottom, self.top = self.activ.bottom, self.activ.top
         self.left, self.right = self.activ.left, self.activ.right
+
+    def _region(self, layer):
+        return db.Region(self.cell.shapes(self.drawing.layer[layer])).merged()
 
     def _boxes(self, layer):
         region = db.Region(self.cell.shapes(self.drawing.layer[layer])).merged()
@@ -107,6 +120,18 @@ class Mos:
         xs = [self.strip_centre(index) for index in strips]
         grow = half + VIA1_ENDCAP
         return db.DBox(snap(min(xs) - grow), snap(centres[0] - grow), snap(max(xs) + grow), snap(centres[-1] + grow))
+
+    def down(self, strips, bus):
+        """Run the given strips down to the gate bus, for a diode."""
+        for index in strips:
+            box = self.strips[index]
+            self.drawing.box("Metal1", box.left, bus[0], box.right, self.bottom)
+
+    def plate(self, strips):
+        """Via the given strips up to a Metal2 plate over the device; returns the plate."""
+        box = self.via(strips)
+        self.drawing.box("Metal2", box.left, box.bottom, box.right, box.top)
+        return box
 
     def even(self):
         return list(range(0, self.fingers + 1, 2))
