@@ -38,16 +38,6 @@ def placements(schematic, transistors_only=False):
     return count + 1 + (bias_ref.MP3_ROWS - 1)
 
 
-def instances(top):
-    """(cell name, x, y, rotation, mirrored) of every instance in the top cell, as read back from the GDS."""
-    found = []
-    for instance in top.each_inst():
-        trans = instance.dcplx_trans
-        found.append((instance.cell.name, round(trans.disp.x, 4), round(trans.disp.y, 4), round(trans.angle / 90) % 4,
-                      trans.is_mirror()))
-    return found
-
-
 def labels(layout, top):
     """{text: (layer, datatype, x, y)} of the labels in the top cell."""
     found = {}
@@ -70,7 +60,7 @@ def covers(layout, top, layer, datatype, x, y):
 
 # placement
 
-def test_placement_of_every_instance(built):
+def test_placement_of_every_instance(built, instances):
     drawing, _layout, top, _lines = built
     read_back = instances(top)
     assert len(read_back) == len(drawing.placed) == placements(SCHEMATIC)
@@ -179,7 +169,7 @@ def test_bad_schematic_is_an_error(tmp_path, case, message):
     assert not gds.exists()
 
 
-def test_schematic_without_ms1_is_drawn_without_it(tmp_path):
+def test_schematic_without_ms1_is_drawn_without_it(tmp_path, instances):
     schematic = CASES / "bias_ref_no_ms1.spice"
     drawing, layout, top, _lines = build(schematic, tmp_path)
     assert "MS1" not in bias_ref.sizes(schematic)

@@ -27,19 +27,9 @@ def built(tmp_path_factory):
     return drawing, layout, layout.top_cell(), lines
 
 
-def instances(top):
-    """(cell name, x, y, rotation, mirrored) of every instance in the top cell, as read back from the GDS."""
-    found = []
-    for instance in top.each_inst():
-        trans = instance.dcplx_trans
-        found.append((instance.cell.name, round(trans.disp.x, 4), round(trans.disp.y, 4), round(trans.angle / 90) % 4,
-                      trans.is_mirror()))
-    return found
-
-
 # placement
 
-def test_placement_of_one_cell_at_whole_numbers():
+def test_placement_of_one_cell_at_whole_numbers(instances):
     # DTrans(3, 4) with two integers would be rotation 3 and a mirror at the origin
     drawing = Drawing("probe")
     cell = drawing.pcell("ptap1", w="1u", l="1u")
@@ -49,7 +39,7 @@ def test_placement_of_one_cell_at_whole_numbers():
         f"{name} placed at ({x:.3f}, {y:.3f}) r{rotation * 90} mirror={mirrored}, expected (3.000, 4.000) r0"
 
 
-def test_placement_of_every_stage1_instance(built):
+def test_placement_of_every_stage1_instance(built, instances):
     drawing, _layout, top, _lines = built
     read_back = instances(top)
     assert len(read_back) == len(drawing.placed) == 7
