@@ -369,5 +369,6 @@ The whole ``signoff run signoff/lna.toml`` took 3 min 11 s there, with 105
 bench runs and the three faults, and 9 min 40 s of processor time.
 ``.ci/run`` on a clean clone with an empty HOME, held to two cores with
 ``taskset -c 0,1``, took 11 min 40 s at commit f581649 on 2026-12-24, of
-which the lna spec benches took 400 s, so about 48 of CI's 60 minutes are left
-for the layout, the extraction and the optimiser's checks.
+which the lna spec benches took 400 s. With the bias reference's sign-off
+added it took 18 min 31 s at commit a346822, so about 41 of CI's 60 minutes
+are left for the LNA's layout, its extraction and the optimiser's checks.

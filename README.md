@@ -11,7 +11,7 @@ You need the tools below on your PATH and the IHP SG13G2 kit under `$PDK_ROOT` (
 | Command | What it does | Time |
 |---|---|---|
 | `make stage` | Draws `build/gds/stage1.gds` from the schematic and runs `signoff run signoff/stage.toml` on it | 20 s |
-| `make test` | Runs the pytest suite, prints the hand equations of both configurations (`make hand`), renders their netlists (`make netlist`), signs off the central cells (`make stage`, `make spiral`, `make bias`) and runs `signoff run signoff/lna.toml` (`make lna`) | 10 min |
+| `make test` | Runs the pytest suite, prints the hand equations of both configurations (`make hand`), renders their netlists (`make netlist`), signs off the central cells (`make stage`, `make spiral`, `make bias`) and runs `signoff run signoff/lna.toml` (`make lna`) | 18 min |
 
 The times were taken on this machine with the runs held to two cores (`taskset -c 0,1`), as in CI, on 2026-12-24. These targets are also useful on their own:
 
@@ -23,7 +23,7 @@ The times were taken on this machine with the runs held to two cores (`taskset -
 | `make lna` | Renders the netlists and runs `signoff run signoff/lna.toml`, which prints nothing until it ends | 5.5 min |
 | `make batch CONFIG=NAME` | Runs `kasol batch NAME`, the sizing of a configuration through the batch decks at its corners, and prints its figures and the worst corner of each row | 2 s |
 | `make spiral` | Draws `build/gds/spiral_ld.gds`, extracts it with `kasol.extract`, runs the guard-ring check `rules/guard_ring.py` on every built layout (`make rules`) and runs `signoff run signoff/spiral.toml` | 15 s |
-| `make bias` | Draws `build/gds/bias_ref.gds` and runs `signoff run signoff/bias.toml` | BIAS_TIME |
+| `make bias` | Draws `build/gds/bias_ref.gds` and runs `signoff run signoff/bias.toml` | 10 min |
 
 `kasol NAME` takes a configuration by its name (`configs/NAME.toml`) or by the path of a `.toml` file. A bare name that has no file is refused with the list of the configurations that exist. Each configuration writes only into its own folder: `designs/NAME/` beside the `configs/` folder that holds its file, and the schematic into its `cells` folder where the file names one (`wsn-0v6-fbb` names `cells/`). `kasol netlist wsn-0v6-fbb` typed by hand therefore writes exactly what `make netlist` writes.
 
@@ -40,7 +40,7 @@ These one-off runs are kept outside CI:
 | `make characterise WORKERS=3` | The full p1db and iip3 sweeps at every corner, with the output power plotted | 16 min with three workers on eight cores |
 | `make compression WORKERS=4` | The hand-sized LNA at slow_cold with more room for M1 or M3, against IP1dB | 4 min with four workers |
 | `make bias-variants` | `bias_ref` with its PMOS n-well on VB and without its start-up device, dc and start-up benches at every corner | 20 s |
-| `make bias-gain` | The hand-sized LNA fed by `bias_ref`, with rppd de-Q loads across the tanks, S21 and power at every corner and supply end | 30 s |
+| `make bias-gain` | The hand-sized LNA fed by `bias_ref`, with rppd de-Q loads across the tanks, S21 and power at every corner and supply end | 20 s |
 
 ## Tools
 
