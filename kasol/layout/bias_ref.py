@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from ..spice import SpiceError, number, read_subckt
-from .kit import Drawing, LayoutError, snap
+from .kit import NTAP, NWELL, PTAP, PTAP_TO_NWELL, Drawing, LayoutError, snap
 from .mos import Mos, pcell_params
 from .stage1 import PAIR, Route, pair, resistor
 
@@ -28,9 +28,6 @@ LINE_PITCH = 1.40
 MS3_BELOW_BUS = 0.50
 SU_OFFSET = 0.60
 INNER_MARGIN = 0.80
-PTAP, NWELL, NTAP = 0.60, 2.00, 0.60
-PTAP_TO_NWELL = 0.60
-NBL_INSET = 1.00
 WELL_GAP = 3.00
 NWELL_OVER_NTAP = 0.50
 OUTER_GAP = 1.50
@@ -240,16 +237,7 @@ def build(schematic, gds, log=print):
     found = extent(drawing, -1e4, well_top)
     inner = (snap(found.left - INNER_MARGIN), snap(found.bottom - INNER_MARGIN), snap(found.right + INNER_MARGIN),
              well_top)
-    ptap = (inner[0] - PTAP, inner[1] - PTAP, inner[2] + PTAP, inner[3] + PTAP)
-    drawing.tap_ring("ptap", *ptap, PTAP)
-    well_in = (ptap[0] - PTAP_TO_NWELL, ptap[1] - PTAP_TO_NWELL, ptap[2] + PTAP_TO_NWELL, ptap[3] + PTAP_TO_NWELL)
-    well_out = (well_in[0] - NWELL, well_in[1] - NWELL, well_in[2] + NWELL, well_in[3] + NWELL)
-    drawing.ring("NWell", *well_out, NWELL)
-    tap_inset = (NWELL - NTAP) / 2
-    ntap = (well_out[0] + tap_inset, well_out[1] + tap_inset, well_out[2] - tap_inset, well_out[3] - tap_inset)
-    drawing.tap_ring("ntap", *ntap, NTAP)
-    drawing.box("nBuLay", well_out[0] + NBL_INSET, well_out[1] + NBL_INSET, well_out[2] - NBL_INSET,
-                well_out[3] - NBL_INSET)
+    ptap, _well_in, well_out, ntap = drawing.isolated_well(inner)
 
     # draw the PMOS well with its ntap ring and a strip above every row
     found = extent(drawing, row0 - 2 * GATE_DEPTH, 1e4)

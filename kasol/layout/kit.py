@@ -21,6 +21,11 @@ LAYERS = {
 
 # Rules that the drawing below relies on, in um
 CONT, CONT_SPACE, CONT_IN_ACTIV, CONT_IN_POLY = 0.16, 0.18, 0.07, 0.07
+
+# isolated p-well: ptap ring width, NWell ring width, ntap ring width, ptap ring to NWell, nBuLay inset, um
+PTAP, NWELL, NTAP = 0.60, 2.00, 0.60
+PTAP_TO_NWELL = 0.60
+NBL_INSET = 1.00
 VIA1, VIA1_ENDCAP = 0.19, 0.05
 PSD_OVER_ACTIV = 0.03
 
@@ -188,6 +193,22 @@ class Drawing:
             self.box("pSD", x1 - grow, y1 - grow, x2 + grow, y2 + grow)
         self.box("Metal1", x1, y1, x2, y2)
         self.contacts(x1 + inset, y1 + inset, x2 - inset, y2 - inset)
+
+    def isolated_well(self, inner):
+        """An nBuLay-isolated p-well around the box inner: a ptap ring that carries the bulk, an NWell ring with an
+        ntap ring on it, and nBuLay under both. Returns the (left, bottom, right, top) of the ptap ring, the NWell
+        ring's inner and outer edges and the ntap ring."""
+        ptap = (inner[0] - PTAP, inner[1] - PTAP, inner[2] + PTAP, inner[3] + PTAP)
+        self.tap_ring("ptap", *ptap, PTAP)
+        well_in = (ptap[0] - PTAP_TO_NWELL, ptap[1] - PTAP_TO_NWELL, ptap[2] + PTAP_TO_NWELL, ptap[3] + PTAP_TO_NWELL)
+        well_out = (well_in[0] - NWELL, well_in[1] - NWELL, well_in[2] + NWELL, well_in[3] + NWELL)
+        self.ring("NWell", *well_out, NWELL)
+        inset = (NWELL - NTAP) / 2
+        ntap = (well_out[0] + inset, well_out[1] + inset, well_out[2] - inset, well_out[3] - inset)
+        self.tap_ring("ntap", *ntap, NTAP)
+        self.box("nBuLay", well_out[0] + NBL_INSET, well_out[1] + NBL_INSET, well_out[2] - NBL_INSET,
+                 well_out[3] - NBL_INSET)
+        return ptap, well_in, well_out, ntap
 
     def label(self, metal, text, x, y, pin=True):
         """A net name on metal; a port also gets a small box on the metal's pin layer."""

@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from ..spice import SpiceError, read_subckt
-from .kit import VIA1_ENDCAP, Drawing, LayoutError, snap
+from .kit import NTAP, PTAP, VIA1_ENDCAP, Drawing, LayoutError, snap
 from .mos import Mos
 
 PORTS = ["G", "S", "D", "VDD", "VSS", "VB", "IBIAS"]
@@ -15,9 +15,6 @@ ROW_GAP = 1.60
 COLUMN_GAP = 2.00
 EXIT = 1.20
 INNER_MARGIN = 0.80
-PTAP, NWELL, NTAP = 0.60, 2.00, 0.60
-PTAP_TO_NWELL = 0.60
-NBL_INSET = 1.00
 OUTER_GAP = 1.50
 RESISTOR_GAP = 1.50
 STUB = 1.00
@@ -120,15 +117,7 @@ def build(schematic, gds, log=print):
     log("stage1: isolated well")
     inner = (snap(x_d - 0.45 - 0.2 - INNER_MARGIN), snap(g_bus[0] - 0.2 - INNER_MARGIN - 0.25),
              snap(x_vdd + 0.2 + INNER_MARGIN), snap(d_high[1] + 0.2 + INNER_MARGIN))
-    ptap = (inner[0] - PTAP, inner[1] - PTAP, inner[2] + PTAP, inner[3] + PTAP)
-    drawing.tap_ring("ptap", *ptap, PTAP)
-    well_in = (ptap[0] - PTAP_TO_NWELL, ptap[1] - PTAP_TO_NWELL, ptap[2] + PTAP_TO_NWELL, ptap[3] + PTAP_TO_NWELL)
-    well_out = (well_in[0] - NWELL, well_in[1] - NWELL, well_in[2] + NWELL, well_in[3] + NWELL)
-    drawing.ring("NWell", *well_out, NWELL)
-    tap_inset = (NWELL - NTAP) / 2
-    ntap = (well_out[0] + tap_inset, well_out[1] + tap_inset, well_out[2] - tap_inset, well_out[3] - tap_inset)
-    drawing.tap_ring("ntap", *ntap, NTAP)
-    drawing.box("nBuLay", well_out[0] + NBL_INSET, well_out[1] + NBL_INSET, well_out[2] - NBL_INSET, well_out[3] - NBL_INSET)
+    ptap, well_in, well_out, ntap = drawing.isolated_well(inner)
 
     # place the bias resistors outside the well
     log("stage1: bias resistors")
