@@ -8,7 +8,7 @@ WORKERS ?= 2
 GDS := build/gds
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: venv hand netlist lna batch pytest compression bias bias-variants bias-gain characterise stage layout rules spiral spiral-layout spiral-extract spiral-rules spiral-table test test-placement test-worst bench-batch crossings stage-mc stage-sweep nmos-l clean
+.PHONY: venv hand netlist lna batch optimize pytest compression bias bias-variants characterise stage layout rules spiral spiral-layout spiral-extract spiral-rules spiral-table test test-placement test-worst bench-batch crossings stage-mc stage-sweep nmos-l clean
 
 # The pins live in pyproject.toml, and a .pth file and the kasol command point at the source tree.
 # The stamp is a copy of pyproject.toml, so a copied tree with new file times keeps its environment.
@@ -71,13 +71,21 @@ netlist: $(VENV)
 # -v prints the rows met on the schematic too, with their figures at every corner and over the samples
 lna: netlist
 	@echo "lna: signoff run signoff/lna.toml runs the six benches at three corners, 30 mismatch samples and the faults;"
-	@echo "lna: the p1db transients take about 3.5 minutes of each core's time, and nothing is printed until the run ends"
+	@echo "lna: it takes about 11 minutes on two cores, most of it in the p1db transients, and prints nothing until it ends"
 	$(SIGNOFF) run signoff/lna.toml -v
 
 # the sizing of one configuration through the batch decks at its corners
 CONFIG ?= wsn-0v6-fbb
 batch: $(VENV)
 	$(PYTHON) -m kasol batch $(CONFIG) --workers $(WORKERS)
+
+# outside CI: the worst-case sizing search of one configuration, written to designs/NAME/sizing.toml and front.csv;
+# a stopped run resumes from its study in build/optimize/NAME
+TRIALS ?= 480
+SEED ?= 1
+BATCH ?= 12
+optimize: $(VENV)
+	$(PYTHON) -m kasol optimize $(CONFIG) --trials $(TRIALS) --seed $(SEED) --workers $(WORKERS) --batch $(BATCH)
 
 # the pytest suite alone
 pytest: $(VENV)
@@ -110,12 +118,9 @@ characterise: netlist
 compression: netlist
 	$(PYTHON) -m kasol.study.compression --workers $(WORKERS)
 
-# outside CI: bias_ref with its PMOS n-well on VB and without its start-up device, and the LNA fed by it
+# outside CI: bias_ref with its PMOS n-well on VB and without its start-up device
 bias-variants: $(VENV)
 	$(PYTHON) -m kasol.study.bias_variants --workers $(WORKERS)
-
-bias-gain: netlist
-	$(PYTHON) -m kasol.study.bias_gain --workers $(WORKERS)
 
 # outside CI: the same candidates in batch decks and one ngspice run each, WORKERS at a time
 bench-batch: $(VENV)

@@ -1,19 +1,16 @@
 * LNA figure of merit: linear gain over (F - 1) times power in mW, from one run
 
-* supply through the bond wire, bulk bias, and IBIAS from a kit PMOS mirror
+* supply through the bond wire and bulk bias; the LNA makes its own reference current
 VSUP sup 0 {vdd}
 LBOND sup bond 1n
 RBOND bond vdd 0.5
 VBULK vb 0 {vbulk}
-XP1 pref pref vdd vdd sg13_lv_pmos w=400u l=2u ng=40
-XP2 ibias pref vdd vdd sg13_lv_pmos w=400u l=2u ng=40
-IREF pref 0 {iref}
 
 * noiseless 50 ohm source and load, as in the noise bench
 VIN src 0 dc 0 ac 1
 RS src rfin 50 noisy=0
 RL rfout 0 50 noisy=0
-XDUT rfin rfout vdd 0 vb ibias lna
+XDUT rfin rfout vdd 0 vb lna
 
 .control
 set num_threads=1

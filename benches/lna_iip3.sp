@@ -1,20 +1,17 @@
 * LNA input third-order intercept by two tones at 2.38 and 2.42 GHz
 
-* supply through the bond wire, bulk bias, and IBIAS from a kit PMOS mirror
+* supply through the bond wire and bulk bias; the LNA makes its own reference current
 VSUP sup 0 {vdd}
 LBOND sup bond 1n
 RBOND bond vdd 0.5
 VBULK vb 0 {vbulk}
-XP1 pref pref vdd vdd sg13_lv_pmos w=400u l=2u ng=40
-XP2 ibias pref vdd vdd sg13_lv_pmos w=400u l=2u ng=40
-IREF pref 0 {iref}
 
 * two tones in series behind the 50 ohm source, and the 50 ohm load; the amplitudes are set for each level
 VTONE1 src 0 dc 0 sin(0 1m 2.38e9)
 VTONE2 tone src dc 0 sin(0 1m 2.42e9)
 RS tone rfin 50
 RL rfout 0 50
-XDUT rfin rfout vdd 0 vb ibias lna
+XDUT rfin rfout vdd 0 vb lna
 
 * levels of available power per tone in dBm; full = 1 for the full sweep
 .param full = 0

@@ -1,19 +1,16 @@
 * LNA input 1 dB compression point at 2.4 GHz by a swept single tone
 
-* supply through the bond wire, bulk bias, and IBIAS from a kit PMOS mirror
+* supply through the bond wire and bulk bias; the LNA makes its own reference current
 VSUP sup 0 {vdd}
 LBOND sup bond 1n
 RBOND bond vdd 0.5
 VBULK vb 0 {vbulk}
-XP1 pref pref vdd vdd sg13_lv_pmos w=400u l=2u ng=40
-XP2 ibias pref vdd vdd sg13_lv_pmos w=400u l=2u ng=40
-IREF pref 0 {iref}
 
 * 50 ohm source and load; the source's amplitude is set for each level
 VIN src 0 dc 0 sin(0 1m 2.4g)
 RS src rfin 50
 RL rfout 0 50
-XDUT rfin rfout vdd 0 vb ibias lna
+XDUT rfin rfout vdd 0 vb lna
 
 * levels of available input power in dBm, the first for the small-signal gain; full = 1 for the full sweep
 .param full = 0
@@ -22,8 +19,14 @@ XDUT rfin rfout vdd 0 vb ibias lna
 * keep the transient on the step grid, which linearize then only copies
 .options trtol=1e4
 
+* report the metal that the spiral model ran with, at target unless a row sets it
+.csparam tm2_mohm = {rsh_tm2 * 1000}
+.csparam tm1_mohm = {rsh_tm1 * 1000}
+.csparam tv2_ohm = {r_tv2}
+
 .control
 set num_threads=1
+print tm2_mohm tm1_mohm tv2_ohm
 set numdgt=12
 
 * fixed step of 6.25 ps; each level settles for 500 ns, five times RB3 (CC + Cgs3), and is written from 400 ns

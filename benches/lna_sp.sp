@@ -1,21 +1,24 @@
 * LNA S-parameters at 2.4 GHz and stability from 0.1 to 10 GHz
 
-* supply through the bond wire, bulk bias, and IBIAS from a kit PMOS mirror
+* supply through the bond wire and bulk bias; the LNA makes its own reference current
 VSUP sup 0 {vdd}
 LBOND sup bond 1n
 RBOND bond vdd 0.5
 VBULK vb 0 {vbulk}
-XP1 pref pref vdd vdd sg13_lv_pmos w=400u l=2u ng=40
-XP2 ibias pref vdd vdd sg13_lv_pmos w=400u l=2u ng=40
-IREF pref 0 {iref}
 
 * 50 ohm ports
 VPORT1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 VPORT2 rfout 0 dc 0 ac 0 portnum 2 z0 50
-XDUT rfin rfout vdd 0 vb ibias lna
+XDUT rfin rfout vdd 0 vb lna
+
+* report the metal that the spiral model ran with, at target unless a row sets it
+.csparam tm2_mohm = {rsh_tm2 * 1000}
+.csparam tm1_mohm = {rsh_tm1 * 1000}
+.csparam tv2_ohm = {r_tv2}
 
 .control
 set num_threads=1
+print tm2_mohm tm1_mohm tv2_ohm
 
 * figures at the design frequency
 sp lin 1 2.4g 2.4g

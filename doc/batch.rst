@@ -2,8 +2,9 @@ LNA netlist and batch simulation
 ================================
 
 The LNA is a Jinja2 template, ``templates/lna.spice.j2``, that holds the
-two cascode stages of the plan with kit devices and the project's
-``inductor2`` only. ``kasol netlist NAME`` renders it from the sizing of a
+two cascode stages of the plan and their own constant-gm reference
+``bias_ref`` (``templates/bias_ref.spice.j2``) with kit devices and the
+project's ``inductor2`` only. ``kasol netlist NAME`` renders it from the sizing of a
 configuration, and the batch decks render it once more with every size as a
 parameter, so that the optimiser can evaluate a whole batch of candidates
 with one ngspice process per corner.
@@ -25,16 +26,18 @@ The cell
    * - VSS
      - Ground, the spirals' substrate and the resistors' bulk
    * - VB
-     - Bulk bias of both isolated wells, through RW1 and RW2
-   * - IBIAS
-     - Reference current sunk into both replica stacks
+     - Bulk bias of both isolated wells, through RW1 and RW2, and of the
+       reference's well
 
 Each stage sits in its own well (``well1``, ``well2``). The input device M1
 has LS at its source and LG with CIN at its gate, and M3 is grounded. M2
-and M4 have their gates on VDD. IBIAS flows into the drains of MR2 and MR4,
-whose gates are on VDD, and drives the gates of MR1 and MR3, so both
-replica stacks share IBIAS in the ratio of their widths. RB1 and RB3 carry
-that gate voltage to M1 and M3.
+and M4 have their gates on VDD. The reference's output IBIAS, an internal
+node, flows into the drains of MR2 and MR4, whose gates are on VDD, and
+drives the gates of MR1 and MR3, so both replica stacks share IBIAS in the
+ratio of their widths. RB1 and RB3 carry that gate voltage to M1 and M3.
+RQ1 and RQ2 lie across the load tanks. The output is nearly lossless at both
+ends of the band, where mu would approach 1, so RLO loads RFOUT at the
+bottom, where COUT opens, and RSH in series with CSH at the top.
 
 ``kasol netlist NAME`` reads ``designs/NAME/sizing.toml``, or
 ``designs/NAME/hand.toml`` until the optimiser has written one, and draws
@@ -49,8 +52,8 @@ the sizes as follows.
      - N times a whole number of fingers of about 5 µm, the finger on the
        10 nm grid; MR1 and MR3 take 1/N of those fingers
    * - M2, M4
-     - Fingers of about 5 µm on the 10 nm grid; MR2 and MR4 take the
-       nearest whole number to 1/N of them
+     - N times a whole number of fingers of about 5 µm on the 10 nm grid;
+       MR2 and MR4 take 1/N of those fingers
    * - LG, LS, LD1, LD2
      - The legal ``inductor2`` row of the sizing, whose model inductance
        must lie within 0.5 % of the sizing's value
@@ -61,9 +64,13 @@ the sizes as follows.
        1.30 µm² area rule)
    * - CD
      - As many equal ``cap_cmim`` as the 8 pF limit needs
-   * - RB1, RB3, RW1, RW2
-     - ``rppd`` 0.5 µm wide, R = 260 Ω · l / (w + 0.012 µm) + 2 · 70 Ω at
-       res_typ
+   * - RB1, RB3, RW1, RW2, RQ1, RQ2, RLO, RREF
+     - ``rppd`` 0.5 µm wide, R = 260 Ω · l / (w + 0.012 µm) + 2 · 35 Ω · µm / w
+       at res_typ
+   * - RSH
+     - ``rppd`` 2 µm wide by the same expression, at least 0.5 µm long
+   * - MP3 of ``bias_ref``
+     - 8 times the mirror ratio in fingers of 10 µm / 2 µm, as MP1
 
 The MIM and rppd expressions are those of the kit's models
 (``capacitors_mod.lib``, ``resistors_mod.lib``), and the test
@@ -72,27 +79,40 @@ the cell to 1 % of a kit simulation. A size that the sizing lacks, a key
 that it does not know, a spiral outside the legal table or a template value
 that is not given stops the rendering with an error that names it.
 
-``make netlist`` writes ``cells/lna.spice`` for ``wsn-0v6-fbb``,
-``designs/wsn-1v2-nobias/lna.spice`` for the other configuration, and
-``designs/NAME/bias.spice`` for both. The bias file holds VB of the
-configuration (``vbulk``) and the reference current of the sizing
-(``iref``), which must lie in the configuration's IBIAS range. Every bench
-reads it through ``spice.include``, so a change of VB in the configuration
-reaches what sign-off simulates. CI checks that the committed files are
-the ones that ``make netlist`` writes.
+``make netlist`` writes ``cells/lna.spice``, ``cells/bias_ref.spice`` and
+``cells/stage1.spice`` for ``wsn-0v6-fbb``, the same three in
+``designs/wsn-1v2-nobias/`` for the other configuration, and
+``designs/NAME/bias.spice`` and ``designs/NAME/stage.spice`` for both. The
+LNA cell holds ``bias_ref`` before ``lna``, and the central cells are the
+same rendering of the same sizing, so that their own sign-off judges the
+LNA's devices. The bias file holds VB of the configuration (``vbulk``).
+Every bench reads it through ``spice.include``, so a change of VB in the
+configuration reaches what sign-off simulates. The stage file holds the
+stage-1 replica's share of IBIAS at tt, slow_cold and fast_hot, which the
+stage bench feeds at the corner nearest its temperature, and N. CI checks
+that the committed files are the ones that ``make netlist`` writes.
 
 Batch decks
 -----------
 
-``kasol.batch`` writes one deck per corner from ``templates/batch.sp.j2``.
+``kasol.batch`` writes one deck per point of the search from
+``templates/batch.sp.j2``: the configuration's corners and its further
+points (*Sizing search*), whose spiral metal resistances are set by
+``.param`` lines after the spiral model.
 The deck loads the kit's models once, with the kit's ``.spiceinit`` copied
 beside it, and sets each candidate after the first with ``alterparam`` for
 every size that changed, followed by ``reset``. Each candidate is one
-operating point and one S-parameter sweep, framed by the lines
-``kasol candidate N begin`` and ``kasol candidate N end``. The testbench
-feeds VDD through a 1 nH, 0.5 Ω bond wire, VB from an ideal source and
-IBIAS from a ``sg13_lv_pmos`` mirror (400 µm / 2 µm) fed by the ideal
-reference current.
+operating point, one S-parameter sweep, one noise analysis at the design
+frequency and, at the points that judge IP1dB, one transient, framed by
+the lines ``kasol candidate N begin`` and ``kasol candidate N end``. The
+testbench feeds VDD through a 1 nH, 0.5 Ω bond wire and VB from an ideal
+source, and the LNA makes its own reference current. The ports are
+noiseless and act as 50 Ω sources in the transient too, so the noise
+figure is referred to 290 K as in the noise bench. The transient drives
+−20 dBm of available power, the IP1dB row's limit, in steps of 12.5 ps for
+205 ns, and the fundamental over the last 12 periods gives the large-signal
+gain. At slow_cold this reads within 0.1 dB of 500 ns in steps of
+6.25 ps.
 
 .. list-table::
    :header-rows: 1
@@ -111,14 +131,26 @@ reference current.
    * - mirror_error_m1_pct, _m3_pct
      - Current density of M1 (M3) against its replica MR1 (MR3), so the
        stage current against N times the replica's
+   * - vds1_mv
+     - VDS of M1, which the stage-1 cell's own row holds
+   * - iout_ua, ibias1_ua, bias_margin_mv
+     - The reference's output, stage 1's replica current, and VDS − VDSsat
+       of the reference's MN2, its binding branch
    * - s21_db, s11_db, s22_db
      - At the design frequency, which is a point of the sweep
    * - mu_min, mu_min_ghz
-     - Least μ over the sweep points from 0.1 to 10 GHz, and where it lies
+     - Least μ over the sweep points from the first point at or below
+       0.1 GHz to the first at or above 10 GHz, and where it lies
+   * - nf_db
+     - At the design frequency
+   * - gain_large_db, compression_db
+     - The gain at −20 dBm, and S21 less that gain, the IP1dB proxy
 
 The sweep has 20 points per decade and starts a whole number of points
 below the design frequency (at 95.5 MHz for 2.4 GHz), so a single sweep
-gives both the design-frequency figures and μ. Decks are spread over a
+gives both the design-frequency figures and μ. The least μ lies at the
+bottom of the band, and the grid has no point at 0.1 GHz, so the point at
+95.5 MHz is counted, which reads μ about 0.001 below the sign-off bench. Decks are spread over a
 fixed number of workers through spicelib's ngspice interface, each in its
 own run folder with one thread and a fixed seed. spicelib's ``SimRunner``
 is not used, because its wait loop needs a time limit in seconds and it
@@ -162,11 +194,13 @@ Figures of the hand sizing
 --------------------------
 
 ``kasol batch NAME`` runs the configuration's sizing through the batch
-decks at its corners and prints the worst corner of each row that the decks
-measure, marked met, missed or failed. It exits with 1 when a binding row
-is missed or failed. These are the optimiser's figures, not sign-off's, which come from
-the benches in ``benches/``. For the hand sizing of ``wsn-0v6-fbb``
-(``kasol batch wsn-0v6-fbb``):
+decks at every point of the search and prints the worst corner of each row
+that the decks measure over the specification's corners, marked met,
+missed or failed. It exits with 1 when a binding row is missed or failed.
+These are the optimiser's figures, not sign-off's, which come from the
+benches in ``benches/``. For the hand sizing of ``wsn-0v6-fbb`` on its own
+reference (``kasol batch`` on a copy of the configuration with
+``hand.toml`` alone, on 2026-12-24):
 
 .. list-table::
    :header-rows: 1
@@ -175,63 +209,62 @@ the benches in ``benches/``. For the hand sizing of ``wsn-0v6-fbb``
      - tt
      - slow_cold
      - fast_hot
+     - fast_hot, 0.63 V
+     - slow_cold, 0.57 V
    * - power_mw
-     - 0.5105
-     - 0.4957
-     - 0.5499
+     - 0.385
+     - 0.251
+     - 0.585
+     - 0.629
+     - 0.235
+   * - iout_ua
+     - 62.8
+     - 41.2
+     - 90.8
+     - 91.6
+     - 40.6
    * - s21_db
-     - 14.88
-     - 18.32
-     - 12.72
+     - 11.11
+     - 9.38
+     - 13.08
+     - 13.41
+     - 9.07
    * - s11_db
-     - −18.85
-     - −23.34
-     - −16.73
-   * - s22_db
-     - −16.41
-     - −12.60
-     - −19.12
-   * - mu_min (at 0.107 GHz)
-     - 1.00013
-     - 1.00012
-     - 1.00012
-   * - vds_margin_m1_mv
-     - 102.3
-     - 40.1
-     - 158.7
-   * - ibias_room_mv
-     - 291.3
-     - 195.0
-     - 380.3
+     - −15.22
+     - −12.70
+     - −17.26
+     - −17.20
+     - −13.02
+   * - nf_db
+     - 4.41
+     - 4.04
+     - 4.53
+     - 4.48
+     - 4.10
+   * - mu_min (at 95.5 MHz)
+     - 1.0572
+     - 1.0547
+     - 1.0608
+     - 1.0608
+     - 1.0547
+   * - compression_db
+     - −0.81
+     - −0.47
+     - +0.76
+     -
+     -
    * - mirror_error_m1_pct
-     - +0.84
-     - +0.07
-     - +8.52
-   * - mirror_error_m3_pct
-     - +1.95
-     - +1.00
-     - +9.88
+     - +1.35
+     - +0.73
+     - +6.82
+     - +8.47
+     - +0.59
 
-Every binding row that the decks measure holds at all three corners, and
-S21 binds at fast_hot with 0.7 dB to spare. μ sits at 1.0001 at the bottom
-of the band, as the first design review foresaw, so the optimiser treats it
-as a constraint. The idealised LNA of the hand-equation tests gave 16.3 dB
-of S21 at tt, and this cell gives 14.9 dB, because its schematic carries no
-winding capacitance (the extraction adds it) and its bias comes through the
-replicas, RB and the PMOS mirror.
-
-At fast_hot each stage draws 8.5 to 9.9 % more than N times its replica.
-IBIAS sits at VGS of MR1 (0.22 V), which leaves MR2 only about 12 mV of
-VDS, so MR2 leaves saturation and holds MR1 at 0.21 V, while M1 sits at
-0.31 V. The stage-1 cell shows the same effect at 0.63 V
-(``stage:spec:mirror_error_supply``). The power still holds, and the
-optimiser is to keep the error as a constraint.
-
-The same run for ``wsn-1v2-nobias`` gives 5.1 to 9.7 dB of S21 and
-0.69 mW at fast_hot, where the replica error is +41 % in stage 1 and +42 %
-in stage 2, since M1 sits at about 0.7 V and MR1 at 0.25 V. That
-configuration's hand sizing misses S21 and power (``lna-1v2:spec`` in
-``signoff/pending``).
+The reference's output rises 2.2 times from slow_cold to fast_hot, so the
+hand sizing, drawn for a fixed 77 µA, loses 3.7 dB of S21 at slow_cold and
+is 5 % over the power row at fast_hot and 0.63 V. The stages still draw
+6.8 to 10 % more than N times their replicas at fast_hot (design review
+R6-1). The sizing search starts from this point.
 
 Batch against one run per candidate
 -----------------------------------

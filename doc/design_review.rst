@@ -905,6 +905,101 @@ was being drawn.
        not at fast_hot.
      - *Planted fault* in *Constant-gm bias reference*.
 
+Rows R9-1 to R9-8 come from a review of the sizing search: the LNA template
+with ``bias_ref`` inside, its new loads, the batch decks at the further
+points and ``kasol.optimize``, by a reviewer who had no part in them. It
+ran the batch decks against the plain sp, noise, dc and p1db benches at
+three corners, the metal crossings, variants of the hand sizing, the
+stage-1 bench on a sizing from the search, ``judge()`` on two candidates
+and 3,200 draws through the problem's mapping to drawn netlists. It read
+``choose()`` and did not run a search.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - R9-1
+     - The batch deck never read mu at 0.1 GHz.
+     - minor
+     - The sweep starts at 95.5 MHz, which the band filter dropped, so the
+       least mu came from 0.107 GHz and read 0.0007 to 0.0012 above the sp
+       bench at 0.1 GHz, where the least mu lies at every corner.
+     - The first point at or below each band edge counts, which reads mu
+       about 0.001 below the bench.
+     - *Batch decks* in *LNA netlist and batch simulation*;
+       ``test_stability_factor_against_the_sweep``.
+   * - R9-2
+     - The compression proxy outweighed the other rows.
+     - moderate
+     - The IP1dB margin was (1 − c)/1, so 1 dB of compression weighed as
+       12 dB of S21; a candidate with 3 dB of compression at
+       slow_cold_metal_low read −2.01 and hid an S21 shortfall of −0.019.
+     - The margin is the input power at which a cubic compression would
+       reach 1 dB, against the −20 dBm limit over 20 dB.
+     - ``test_compression_margin_weighs_a_db_of_ip1db_as_a_db_of_gain``.
+   * - R9-3
+     - The stage-1 bench fed the tt share of IBIAS at every corner.
+     - moderate
+     - On a sizing of the search the LNA had VDS(M1) = 106.7 mV at
+       slow_cold and the stage bench 92.7 mV, because the LNA carries
+       about two thirds of the tt current there; the hand sizing's
+       mirror error at fast_hot was 10.5 % on the bench and 6.8 % in the
+       LNA.
+     - ``designs/NAME/stage.spice`` holds the share at tt, slow_cold and
+       fast_hot from the sizing's points, and the bench feeds the one of
+       the corner nearest its temperature.
+     - ``test_stage_bench_file_carries_the_replica_share_and_ratio``;
+       ``signoff run signoff/stage.toml``.
+   * - R9-4
+     - The cascode replicas were off 1/N.
+     - minor
+     - In about 24 % of draws MR2 or MR4 was off 1/N of its cascode by more
+       than 5 % (N = 8, M4 of 44 fingers, MR4 of 6), because the cascode's
+       fingers were rounded without N.
+     - M2 and M4 are drawn in N times a whole number of fingers, as M1
+       and M3.
+     - ``test_replicas_share_the_finger_of_their_device``.
+   * - R9-5
+     - No check of the rppd's least length.
+     - minor
+     - RSH at its 0.1 kΩ bound draws exactly 0.5 µm, the PCell's least
+       length, and nothing stopped a shorter one.
+     - ``rppd_length`` refuses a length below 0.5 µm.
+     - ``netlist.rppd_length``.
+   * - R9-6
+     - The template's comment on RSH was wrong.
+     - minor
+     - With the hand sizing's CSH, RSH and CSH corner at 0.73 GHz, so at
+       2.4 GHz the branch is a shunt of about 300 − j91 Ω and costs
+       0.47 dB of S21 at tt.
+     - The comment says that RSH costs gain at 2.4 GHz; its value is left
+       to the search.
+     - ``templates/lna.spice.j2``.
+   * - R9-7
+     - Power is judged at its nominal value.
+     - moderate
+     - ``budget.supply_3sigma_ma`` is not used, and no 30-sample screening
+       precedes the choice, as the plan and finding B3 ask.
+     - None yet; the screening belongs to the next step of the optimiser.
+     - ``kasol:screen`` in ``signoff/pending``.
+   * - R9-8
+     - The gain is still not ratiometric.
+     - major
+     - On the hand sizing S21 is 9.35, 11.10 and 13.10 dB at slow_cold, tt
+       and fast_hot; with RQ at 3, 1.5 and 0.8 kΩ the spread is 3.50,
+       3.23 and 2.88 dB while slow_cold S21 falls to 7.6, 5.9 and 3.3 dB.
+       gm1 · RREF is 174, 182 and 194, so the reference at L = 4 µm does
+       not hold gm of M1 at 0.35 µm. The pair's sizes and the n-well bias
+       of ``bias_ref`` are not variables of the search.
+     - None in this step; the search's result is recorded with its
+       figures (*Sizing search*).
+     - ``kasol:bias_gain`` in ``signoff/pending``.
+
 Notes
 -----
 

@@ -42,8 +42,8 @@ compares with ``signoff/lna.limits.toml``.
        configuration's rendered schematics (``cells`` for ``wsn-0v6-fbb``).
        Without it they go to ``designs/NAME/``
    * - ``[ibias]``
-     - ``min_ua`` and ``max_ua``, the range of the reference current that
-       the chip can sink into the IBIAS port
+     - ``min_ua`` and ``max_ua``, the range of the reference current into
+       both replica stacks that the hand equations aim at
    * - ``[budget]``
      - ``supply_ma``, the nominal supply current with both replica branches
        and the bench reference; ``supply_3sigma_ma``; ``replica_ratio_max``;
@@ -51,15 +51,24 @@ compares with ``signoff/lna.limits.toml``.
        ``vdd_min``, the lowest supply at which the bias bounds must hold;
        ``vds_margin_mv``, the least VDS − VDSsat of M1; ``ibias_room_mv``,
        the least VDD − V(IBIAS); ``spiral_outer_max_um``, the largest outer
-       size of a spiral
+       size of a spiral; ``mu_min``, the least mu of the search;
+       ``stage_vds_mv`` and ``replica_error_pct``, the stage-1 cell's own
+       limits on VDS of M1 and on the stage current against N times its
+       replica
    * - ``[[corner]]``
      - The corners of the search, as in the specification
    * - ``[[target]]``
      - The rows, as in the specification; every binding row must be there
+   * - ``[[point]]``
+     - Optional: further points of the search, each a corner with its
+       ``vdd`` or its spiral metal resistances (``metal``, within the
+       process range) moved, and the binding rows that it judges (``rows``)
    * - ``[bounds]``
      - ``{min, max}`` of each design variable: widths and lengths of M1 to
        M4 in µm, the replica ratio N, LG, LS, LD1 and LD2 in nH, CIN, CEX,
-       CC, COUT, CSH and CD in pF, RB and RW in kΩ
+       CC, COUT, CSH and CD in pF, RB and RW in kΩ, the de-Q loads RQ1 and
+       RQ2, the output loads RLO and RSH and the reference's RREF in kΩ, and
+       the reference's output mirror ratio
 
 An unknown key, a missing key or target, a bound with its minimum above its
 maximum, a value of the wrong type, a value that is not finite or has the
@@ -244,6 +253,15 @@ that meet the headroom, the IBIAS range and the match. Stage 2 takes the
 sizes of stage 1, and LD2, COUT and CSH are chosen so that the tap presents
 the lower of Rp(LD2) and the load that the output swing allows for S21 =
 14 dB (the row's 12 dB and 2 dB of margin).
+
+The parts that the equations do not size start where a probe or the
+signed-off cell put them: RQ1 and RQ2 at their upper bound, where they load
+the tanks least, RLO at 2 kΩ and RSH at 0.3 kΩ, which lift mu above 1.05 at
+both ends of the band on the hand sizing, and RREF and the mirror as
+``bias_ref`` was signed off (34.67 kΩ, 32). The search keeps LG, LS, LD1,
+LD2, CIN, CC, COUT and CSH within 0.75 to 1.35 times their starting values,
+because a draw over the configuration's whole range almost never matches
+the input or tunes the tanks.
 
 .. list-table:: Starting points (make hand)
    :header-rows: 1

@@ -26,17 +26,28 @@ SEED = 1
 SPREAD = ("w1_um", "w2_um", "w3_um", "w4_um", "cin_pf", "cc_pf", "cout_pf", "csh_pf")
 
 # one sweep gives the figures at the design frequency and mu over the band; it starts a whole number of points
-# below the design frequency, so that one point falls on it, and ends at or above the band
+# below the design frequency, so that one point falls on it, and ends at or above the band. mu is taken from the
+# first point at or below each band edge, because the least mu lies at the edge and the grid misses it
 PER_DECADE = 20
 BAND_HZ = (0.1e9, 10e9)
 
 # a node voltage more than this beyond either rail fails the candidate, V
 RAIL_MARGIN = 0.1
 
-DC_FIGURES = ("power_mw", "ibulk_ua", "vds_margin_m1_mv", "vds_margin_m3_mv", "vds_margin_mr1_mv",
-              "vds_margin_mr3_mv", "ibias_room_mv", "mirror_error_m1_pct", "mirror_error_m3_pct")
+DC_FIGURES = ("power_mw", "ibulk_ua", "vds1_mv", "vds_margin_m1_mv", "vds_margin_m3_mv", "vds_margin_mr1_mv",
+              "vds_margin_mr3_mv", "ibias_room_mv", "mirror_error_m1_pct", "mirror_error_m3_pct", "iout_ua",
+              "ibias1_ua", "bias_margin_mv")
 SP_FIGURES = ("s21_db", "s11_db", "s22_db", "design_ghz", "mu_min", "mu_min_ghz")
-FIGURES = DC_FIGURES + SP_FIGURES
+NOISE_FIGURES = ("nf_db",)
+LARGE_FIGURES = ("gain_large_db",)
+FIGURES = DC_FIGURES + SP_FIGURES + NOISE_FIGURES
+
+# the compression proxy: one transient at the IP1dB row's available power, in steps of 12.5 ps, settled for 200 ns
+# and read over the last 12 periods (5 ns); at slow_cold this reads within 0.1 dB of 500 ns in steps of 6.25 ps
+STEP_S = 12.5e-12
+SETTLE_S = 200e-9
+WINDOW_S = 5e-9
+SOURCE_OHM = 50.0
 
 # lines of an ngspice log that fail the candidate they appear in; an error line outside every candidate fails
 # the whole deck
@@ -74,6 +85,15 @@ def failed(reason):
 
 # rendering
 
+def with_compression(result):
+    """The result with compression_db, the small-signal S21 less the gain at the IP1dB row's power."""
+    if result.failed or "gain_large_db" not in result.figures:
+        return result
+    figures = dict(result.figures)
+    figures["compression_db"] = figures["s21_db"] - figures["gain_large_db"]
+    return Result(figures)
+
+
 def header(corner, signoff=False):
     """Model libraries and temperature of a configuration corner; with signoff, also the libraries, bondpads and
     seed that sign-off writes, which the LNA's devices do not use."""
@@ -101,14 +121,19 @@ def parameters(candidate):
     """Template parts and deck parameters of one candidate (sizes and spirals, as in a sizing file)."""
     parts, flags = netlist.drawn(candidate.sizes, candidate.spirals)
     values = {name: netlist.spelled(name, value) for name, value in parts.items()}
-    values["iref"] = netlist.reference(candidate.sizes)
     return values, flags
 
 
-def deck_text(config, corner, indexed, title):
-    """One corner's deck for candidates that share their optional parts: (index, values, flags) each."""
+def amplitude(config):
+    """Peak source voltage of the IP1dB row's available power into 50 ohm."""
+    power = 10 ** (config.target("ip1db").min / 10) * 1e-3
+    return math.sqrt(8 * SOURCE_OHM * power)
+
+
+def deck_text(config, point, indexed, title, compression=True):
+    """One point's deck for candidates that share their optional parts: (index, values, flags) each."""
     flags = indexed[0][2]
-    parts = {name: 0.0 for name in indexed[0][1] if name != "iref"}
+    parts = {name: 0.0 for name in indexed[0][1]}
     lna = netlist.render("LNA with every size a parameter", parts, flags, names=True)
     lna = "\n".join(line for line in lna.splitlines()[1:])
     candidates, previous = [], {}
@@ -116,13 +141,17 @@ def deck_text(config, corner, indexed, title):
         changes = {name: value for name, value in values.items() if previous and previous[name] != value}
         candidates.append({"index": index, "changes": changes})
         previous = values
-    start, stop, point = sweep(config.frequency)
+    start, stop, design = sweep(config.frequency)
+    stop_s = SETTLE_S + WINDOW_S
     return netlist.render_template(TEMPLATE, {
-        "title": title, "header": header(corner), "inductor": INDUCTOR, "vdd": f"{corner.vdd:g}",
+        "title": title, "header": header(point.corner), "inductor": INDUCTOR,
+        "metal": [(name, f"{value:g}") for name, value in point.metal], "vdd": f"{point.corner.vdd:g}",
         "vbulk": f"{config.vb:g}", "first": indexed[0][1], "lna": lna.strip() + "\n", "seed": SEED, "marker": MARKER,
         "candidates": candidates, "per_decade": PER_DECADE, "sweep_start": f"{start:.12g}",
-        "sweep_stop": f"{stop:.12g}", "design_point": point, "band_low": f"{BAND_HZ[0]:g}",
-        "band_high": f"{BAND_HZ[1]:g}"})
+        "sweep_stop": f"{stop:.12g}", "design_point": design, "band_low": f"{start * (1 - 1e-9):.12g}",
+        "band_high": f"{stop * (1 + 1e-9):.12g}", "frequency": f"{config.frequency:.12g}", "compression": compression,
+        "amplitude": f"{amplitude(config):.9g}", "step": f"{STEP_S:g}", "stop": f"{stop_s:g}",
+        "early": f"{SETTLE_S:g}"})
 
 
 # reading a run
@@ -260,12 +289,18 @@ def run_decks(paths, workers):
         return list(pool.map(run_deck, paths))
 
 
-def evaluate(config, candidates, folder, workers=2, per_deck=None, progress=print):
-    """Every candidate at every corner of the configuration: a list of {corner: Result}, in the candidates' order.
+def evaluate(config, candidates, folder, workers=2, per_deck=None, progress=print, points=None, compression=True):
+    """Every candidate at every point of the configuration (its corners and further points, or those given): a list
+    of {point name: Result}, in the candidates' order. With compression, the points that judge IP1dB run the
+    proxy's transient too.
 
     Candidates that share their optional parts share a deck; per_deck = 1 gives one ngspice run per candidate."""
     folder = Path(folder)
+    points = list(points or config.points)
     results = [{} for _ in candidates]
+
+    def transient(point):
+        return compression and "ip1db" in point.rows
 
     # fail a candidate that cannot be drawn before it reaches a deck, where its reset would stop the deck
     prepared, table = [], inductor.load_table(inductor.TABLE)
@@ -274,48 +309,50 @@ def evaluate(config, candidates, folder, workers=2, per_deck=None, progress=prin
             netlist.check_spirals(candidate, table)
             prepared.append((index, *parameters(candidate)))
         except netlist.NetlistError as error:
-            results[index] = {corner.name: failed(f"not drawn: {error}") for corner in config.corners}
+            results[index] = {point.name: failed(f"not drawn: {error}") for point in points}
 
-    # group the candidates by their optional parts; a group is split only when there are more workers than corners
+    # group the candidates by their optional parts; a group is split only when there are more workers than points
     groups = {}
     for item in prepared:
         groups.setdefault(tuple(sorted(item[2].items())), []).append(item)
     batches = []
     for group in groups.values():
-        size = per_deck or math.ceil(len(group) / math.ceil(workers / len(config.corners)))
+        size = per_deck or math.ceil(len(group) / math.ceil(workers / len(points)))
         batches += [group[start:start + size] for start in range(0, len(group), size)]
 
     # run the decks; the candidates after a failed one run again in a deck of their own, because a reset that
     # fails leaves ngspice without a circuit for every later candidate
-    waiting = [(corner, batch) for corner in config.corners for batch in batches]
+    waiting = [(point, batch) for point in points for batch in batches]
     decks = 0
     while waiting:
         jobs = []
-        for corner, batch in waiting:
-            path = folder / f"{corner.name}_{decks}" / "batch.sp"
+        for point, batch in waiting:
+            path = folder / f"{point.name}_{decks}" / "batch.sp"
             decks += 1
             if path.parent.exists():
                 shutil.rmtree(path.parent)
             path.parent.mkdir(parents=True)
-            title = (f"Batch of {len(batch)} LNA candidates of {config.name} at {corner.name}, generated by "
+            title = (f"Batch of {len(batch)} LNA candidates of {config.name} at {point.name}, generated by "
                      f"kasol.batch from templates/{TEMPLATE}")
-            path.write_text(deck_text(config, corner, batch, title))
-            jobs.append((corner, batch, path))
-        progress(f"batch: {sum(len(batch) for _, batch, _ in jobs)} runs at {len(config.corners)} corners in "
+            path.write_text(deck_text(config, point, batch, title, transient(point)))
+            jobs.append((point, batch, path))
+        progress(f"batch: {sum(len(batch) for _, batch, _ in jobs)} runs at {len(points)} points in "
                  f"{len(jobs)} decks over {workers} workers")
         codes = run_decks([path for _, _, path in jobs], workers)
 
         # read every run
         waiting = []
-        for (corner, batch, path), code in zip(jobs, codes):
-            found = read_run(path.with_suffix(".log"), [index for index, _, _ in batch], corner.vdd, code)
+        for (point, batch, path), code in zip(jobs, codes):
+            figures = FIGURES + (LARGE_FIGURES if transient(point) else ())
+            found = read_run(path.with_suffix(".log"), [index for index, _, _ in batch], point.corner.vdd, code,
+                             figures)
             for index, result in found.items():
-                results[index][corner.name] = result
+                results[index][point.name] = with_compression(result)
             first = next((position for position, item in enumerate(batch) if found[item[0]].failed), None)
             if first is not None and first + 1 < len(batch):
-                waiting.append((corner, batch[first + 1:]))
+                waiting.append((point, batch[first + 1:]))
     failures = sum(result.failed for corners in results for result in corners.values())
-    progress(f"batch: {failures} of {len(candidates) * len(config.corners)} runs failed")
+    progress(f"batch: {failures} of {len(candidates) * len(points)} runs failed")
     return results
 
 
@@ -353,12 +390,12 @@ def bench(name, count, workers, folder):
                             for key, value in found.figures.items()]
     failures = [mode for mode, found in results.items()
                 if any(result.failed for corners in found for result in corners.values())]
-    print(f"bench-batch: {count} candidates of {config.name} at {len(config.corners)} corners, {workers} workers")
+    print(f"bench-batch: {count} candidates of {config.name} at {len(config.points)} points, {workers} workers")
     print(f"batch decks             {times['batch']:8.2f} s")
     print(f"one run per candidate   {times['single']:8.2f} s")
     print(f"ratio                   {times['single'] / times['batch']:8.2f}")
     print(f"largest relative difference between the modes {max(differences, default=float('nan')):.2g}")
-    if failures or len(differences) != count * len(config.corners) * len(FIGURES):
+    if failures or len(differences) != count * len(config.points) * (len(FIGURES) + len(LARGE_FIGURES) + 1):
         print("bench-batch: a run failed in " + (", ".join(failures) or "neither mode, but figures are missing"),
               file=sys.stderr)
         return 1

@@ -5,7 +5,7 @@ import math
 import sys
 from pathlib import Path
 
-from . import batch, hand, inductor, netlist, worst
+from . import batch, hand, inductor, netlist, optimize, worst
 from .config import ConfigError, ROOT, load, shown_root
 from .device import DeviceError
 
@@ -101,25 +101,28 @@ def batch_command(args):
     netlist.check_spirals(sizing, inductor.TABLE)
     runs = Path(args.runs or ROOT / "build" / "batch" / config.name)
     results = batch.evaluate(config, [sizing], runs, workers=args.workers)[0]
+    points = config.points
     print(f"Batch figures of {config.name} from {shown_root(path)}")
     print("")
-    print(f"{'figure':<20} " + " ".join(f"{corner.name:>12}" for corner in config.corners))
-    for name in batch.FIGURES:
-        cells = [f"{results[corner.name].figures[name]:>12.6g}" if not results[corner.name].failed else f"{'failed':>12}"
-                 for corner in config.corners]
+    print(f"{'figure':<20} " + " ".join(f"{point.name[:12]:>12}" for point in points))
+    for name in batch.FIGURES + batch.LARGE_FIGURES + ("compression_db",):
+        cells = [f"{'failed':>12}" if results[point.name].failed else
+                 f"{results[point.name].figures[name]:>12.6g}" if name in results[point.name].figures else f"{'-':>12}"
+                 for point in points]
         print(f"{name:<20} " + " ".join(cells))
-    for corner in config.corners:
-        if results[corner.name].failed:
-            print(f"{corner.name}: failed, {results[corner.name].failure}")
+    for point in points:
+        if results[point.name].failed:
+            print(f"{point.name}: failed, {results[point.name].failure}")
 
-    # worst corner of each row that the batch decks measure
+    # worst corner of each row that the batch decks measure, over the specification's corners
     print("")
     print(f"{'row':<8} {'limit':>10} {'worst':>12}  {'corner':<10} status")
     status = 0
+    corners = {corner.name: results[corner.name] for corner in config.corners}
     for row in config.targets:
         if row.samples or row.measure not in batch.FIGURES:
             continue
-        found = worst.worst(row, results)
+        found = worst.worst(row, corners)
         limit = " ".join(part for part in (f">= {row.min:g}" if row.min is not None else "",
                                            f"<= {row.max:g}" if row.max is not None else "") if part)
         if found.failed:
@@ -130,6 +133,11 @@ def batch_command(args):
         print(f"{row.name:<8} {limit:>10} {value:>12}  {found.corner:<10} {verdict}{' (stretch)' if row.stretch else ''}")
         status |= verdict != "met" and not row.stretch
     return 1 if status else 0
+
+
+def optimize_command(args):
+    optimize.run(args.name, args.trials, args.seed, args.workers, args.batch)
+    return 0
 
 
 def main(argv=None):
@@ -147,12 +155,19 @@ def main(argv=None):
     command.add_argument("name", help="configuration name (configs/NAME.toml) or path")
     command.add_argument("--workers", type=int, default=2, help="ngspice runs at a time (2)")
     command.add_argument("--runs", help="folder of the runs (build/batch/NAME)")
+    command = commands.add_parser("optimize", help="worst-case sizing search, written to designs/NAME/sizing.toml")
+    command.add_argument("name", help="configuration name (configs/NAME.toml) or path")
+    command.add_argument("--trials", type=int, required=True, help="trials in all, those of a resumed study included")
+    command.add_argument("--seed", type=int, default=1, help="sampler seed (1)")
+    command.add_argument("--workers", type=int, default=2, help="ngspice runs at a time (2)")
+    command.add_argument("--batch", type=int, help="trials asked and told together (the workers, at least 2)")
     args = parser.parse_args(argv)
-    run = {"hand": hand_command, "netlist": netlist_command, "batch": batch_command}[args.command]
+    run = {"hand": hand_command, "netlist": netlist_command, "batch": batch_command,
+           "optimize": optimize_command}[args.command]
     try:
         return run(args)
     except (ConfigError, DeviceError, hand.HandError, netlist.NetlistError, inductor.SpiralError,
-            batch.BatchError) as error:
+            batch.BatchError, optimize.OptimizeError) as error:
         print(f"kasol: {error}", file=sys.stderr)
         return 1
 

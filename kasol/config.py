@@ -2,25 +2,32 @@
 
 import math
 import tomllib
-from dataclasses import dataclass, fields
+from dataclasses import dataclass, fields, replace
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
 DESIGN_VARIABLES = ("w1_um", "l1_um", "w2_um", "l2_um", "w3_um", "l3_um", "w4_um", "l4_um", "ratio",
                     "lg_nh", "ls_nh", "ld1_nh", "ld2_nh", "cin_pf", "cex_pf", "cc_pf", "cout_pf", "csh_pf", "cd_pf",
-                    "rb_kohm", "rw_kohm")
+                    "rb_kohm", "rw_kohm", "rq1_kohm", "rq2_kohm", "rlo_kohm", "rsh_kohm", "rref_kohm", "mirror")
+WHOLE_BOUNDS = ("ratio", "mirror")
 BINDING_SENSE = {"s21": "min", "nf": "max", "s11": "max", "power": "max", "mu": "min", "ip1db": "min", "ibulk": "max"}
 BINDING_TARGETS = tuple(BINDING_SENSE)
 ZERO_BOUNDS = ("cex_pf", "csh_pf")
 
 TOP_KEYS = ("name", "vdd", "vb", "frequency_ghz", "ibias", "budget", "corner", "target", "bounds")
-TOP_OPTIONS = ("cells",)
+TOP_OPTIONS = ("cells", "point")
 IBIAS_KEYS = ("min_ua", "max_ua")
 CORNER_KEYS = ("name", "process", "vdd", "temp")
 CORNER_OPTIONS = ("res", "cap")
 TARGET_KEYS = ("name", "figure")
 TARGET_OPTIONS = ("min", "max", "unit", "samples", "stretch", "about")
+POINT_KEYS = ("name", "corner", "rows")
+POINT_OPTIONS = ("vdd", "metal")
+
+# sheet and via resistances of models/inductor2.lib that a point may set, and their process range (SG13G2
+# Process Specification, sections 2.13 and 2.14)
+METAL = {"rsh_tm2": (7.5e-3, 14.5e-3), "rsh_tm1": (15e-3, 21e-3), "r_tv2": (0.5, 2.2)}
 
 # corner names of cornerMOSlv.lib, cornerRES.lib and cornerCAP.lib
 PROCESS_CORNERS = ("tt", "ss", "ff", "sf", "fs")
@@ -49,6 +56,9 @@ class Budget:
     vds_margin_mv: float
     ibias_room_mv: float
     spiral_outer_max_um: float
+    mu_min: float
+    stage_vds_mv: float
+    replica_error_pct: float
 
 
 BUDGET_KEYS = tuple(item.name for item in fields(Budget))
@@ -62,6 +72,18 @@ class Corner:
     temp: float
     res: str = "typ"
     cap: str = "typ"
+
+
+@dataclass(frozen=True)
+class Point:
+    """A corner of the search: a configuration corner, perhaps at another supply or metal resistance, and the
+    target rows that it judges besides the constraints."""
+
+    name: str
+    corner: Corner
+    rows: tuple
+    metal: tuple = ()
+    specified: bool = False
 
 
 @dataclass(frozen=True)
@@ -94,6 +116,13 @@ class Config:
     targets: list
     bounds: dict
     cells: str = ""
+    extra: tuple = ()
+
+    @property
+    def points(self):
+        """Every point of the search: the corners, each judging every row, then the further points."""
+        rows = tuple(row.name for row in self.targets if not row.samples and not row.stretch)
+        return [Point(corner.name, corner, rows, specified=True) for corner in self.corners] + list(self.extra)
 
     @property
     def home(self):
@@ -300,7 +329,8 @@ class Reader:
         data = self.table(data, "budget", BUDGET_KEYS)
         checks = {"supply_ma": self.positive, "supply_3sigma_ma": self.positive, "vdd_min": self.positive,
                   "replica_ratio_max": self.whole, "stage_sigma_pct": self.positive, "vds_margin_mv": self.unsigned,
-                  "ibias_room_mv": self.unsigned, "spiral_outer_max_um": self.positive}
+                  "ibias_room_mv": self.unsigned, "spiral_outer_max_um": self.positive, "mu_min": self.positive,
+                  "stage_vds_mv": self.unsigned, "replica_error_pct": self.positive}
         budget = Budget(**{key: checks[key](data, key, f"budget.{key}") for key in BUDGET_KEYS})
         if budget.vdd_min > vdd:
             self.fail(f"budget.vdd_min is {budget.vdd_min:g}, and it must not exceed vdd {vdd:g}")
@@ -309,12 +339,31 @@ class Reader:
     def bound(self, data, key):
         where = f"bounds.{key}"
         bound = self.table(data, where, ("min", "max"))
-        if key == "ratio":
+        if key in WHOLE_BOUNDS:
             low, high = self.whole(bound, "min", f"{where}.min"), self.whole(bound, "max", f"{where}.max")
         else:
             least = self.unsigned if key in ZERO_BOUNDS else self.positive
             low, high = least(bound, "min", f"{where}.min"), self.number(bound, "max", f"{where}.max")
         return self.ordered(low, high, where)
+
+    def point(self, row, index, corners, targets):
+        where = self.label(row, "point", index)
+        self.table(row, where, POINT_KEYS, POINT_OPTIONS)
+        base = corners.get(self.choice(row, "corner", f"{where}.corner", tuple(corners)))
+        vdd = self.positive(row, "vdd", f"{where}.vdd") if "vdd" in row else base.vdd
+        rows = row["rows"]
+        if not isinstance(rows, list) or not all(isinstance(name, str) for name in rows):
+            self.fail(f"{where}.rows must be an array of target names, not {spelled(rows)}")
+        for name in rows:
+            if name not in targets:
+                self.fail(f"{where}.rows names {name}, which is not a target")
+        metal = ()
+        if "metal" in row:
+            found = self.table(row["metal"], f"{where}.metal", (), tuple(METAL))
+            metal = tuple((key, self.within(found, key, f"{where}.metal.{key}", METAL[key])) for key in found)
+        if "vdd" not in row and not metal:
+            self.fail(f"{where} moves neither vdd nor metal, so it repeats corner.{base.name}")
+        return Point(row["name"], replace(base, vdd=vdd), tuple(rows), metal)
 
     def unique(self, rows, section):
         seen = set()
@@ -358,8 +407,18 @@ class Reader:
         if Path(cells).is_absolute() or ".." in Path(cells).parts:
             self.fail(f'cells is "{cells}", and it must be a folder inside the project')
 
+        # further points of the search
+        extra = []
+        if "point" in data:
+            by_name = {corner.name: corner for corner in corners}
+            extra = [self.point(row, index, by_name, names) for index, row in enumerate(self.rows(data, "point"))]
+            self.unique(extra, "point")
+            for point in extra:
+                if point.name in by_name:
+                    self.fail(f"point.{point.name} has the name of a corner")
+
         return Config(name=name, path=self.path, vdd=vdd, vb=vb, frequency=frequency, ibias=ibias, budget=budget,
-                      corners=corners, targets=targets, bounds=bounds, cells=cells)
+                      corners=corners, targets=targets, bounds=bounds, cells=cells, extra=tuple(extra))
 
 
 def locate(config):

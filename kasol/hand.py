@@ -30,6 +30,16 @@ FINGER_UM = device.FINGER_UM
 # a tank's share of the winding capacitance, as in the spiral model's self-resonance
 WINDING_SHARE = 0.5
 
+# starting output loads, from a probe of mu at both ends of the band, and bias_ref as it was signed off
+OUTPUT_SHUNT_KOHM = 2.0
+TAP_LOSS_KOHM = 0.3
+REFERENCE_KOHM = 34.67
+REFERENCE_MIRROR = 32
+
+# parts held within this span of their hand values in the search
+SPANNED = ("lg_nh", "ls_nh", "ld1_nh", "ld2_nh", "cin_pf", "cc_pf", "cout_pf", "csh_pf")
+SPAN = (0.75, 1.35)
+
 
 # Symbols and equations
 
@@ -868,9 +878,16 @@ def design(config, kit, table=None, progress=print):
     }
     hand.spirals = {"lg": found["lg"], "ls": found["ls"], "ld1": ld1, "ld2": ld2}
 
+    # loads that the hand equations leave out start light, and bias_ref starts as its signed-off drawing
+    def clamped(name, value):
+        return min(max(value, bounds[name].min), bounds[name].max)
+
+    hand.start.update({"rq1_kohm": bounds["rq1_kohm"].max, "rq2_kohm": bounds["rq2_kohm"].max,
+                       "rlo_kohm": clamped("rlo_kohm", OUTPUT_SHUNT_KOHM), "rsh_kohm": clamped("rsh_kohm", TAP_LOSS_KOHM),
+                       "rref_kohm": clamped("rref_kohm", REFERENCE_KOHM), "mirror": clamped("mirror", REFERENCE_MIRROR)})
+
     # reference current into IBIAS, shared by both replicas
     ibias = 2 * current / ratio * 1e6
-    hand.start["ibias_ua"] = ibias
 
     # misses of the bounds at the starting point
     if not config.ibias.min <= ibias <= config.ibias.max:
@@ -885,7 +902,6 @@ def design(config, kit, table=None, progress=print):
 
     # bounds that the hand equations set
     hand.bounds = {name: (bound.min, bound.max) for name, bound in bounds.items()}
-    hand.bounds["ibias_ua"] = (config.ibias.min, config.ibias.max)
     least_width = next((candidate for candidate in fingers(bounds["w1_um"].min, bounds["w1_um"].max)
                         if room_met(current, candidate)), None)
     least_cascode = next((candidate for candidate in cascodes if headroom_met(current, width, candidate)), None)
@@ -899,6 +915,13 @@ def design(config, kit, table=None, progress=print):
             hand.bounds[name] = (max(bounds[name].min, least_cascode), bounds[name].max)
     hand.bounds["lg_nh"] = (bounds["lg_nh"].min,
                             min(bounds["lg_nh"].max, max(coil.inductance for coil in lg_coils) * 1e9))
+
+    # the match, the tanks and the output tap stay within a span of their hand values, because a draw over the
+    # configuration's whole range almost never matches the input or tunes the tanks
+    for name in SPANNED:
+        low, high = hand.bounds[name]
+        start = hand.start[name]
+        hand.bounds[name] = (max(low, start * SPAN[0]), min(high, start * SPAN[1]))
 
     stage = found["stage"]
     zin = found["zin"]
@@ -921,7 +944,7 @@ def design(config, kit, table=None, progress=print):
         "stage_gain1": stage_gain_at(found["gm"], ld1.parallel_resistance),
         "node1_ff": node1 * 1e15, "gate3_ff": gate3 * 1e15, "load2_ohm": load, "swing_v": worst_swing,
         "drain1_gain_db": 20 * math.log10(gain1), "drain1_gain_max_db": gain1_max,
-        "s21_db": 20 * math.log10(s21), "s21_max_db": s21_max, "ip1db_dbm": ip1db_start,
+        "s21_db": 20 * math.log10(s21), "s21_max_db": s21_max, "ip1db_dbm": ip1db_start, "ibias_ua": ibias,
     }
     return hand
 

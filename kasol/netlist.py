@@ -2,7 +2,7 @@
 
 import functools
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import jinja2
@@ -13,9 +13,10 @@ from .config import DESIGN_VARIABLES, ROOT, Reader, load, shown, shown_root
 
 TEMPLATES = ROOT / "templates"
 TEMPLATE = "lna.spice.j2"
+REFERENCE_TEMPLATE = "bias_ref.spice.j2"
+STAGE_TEMPLATE = "stage1.spice.j2"
 
-# sizes of the sizing file besides the design variables
-SIZES = DESIGN_VARIABLES + ("ibias_ua",)
+SIZES = DESIGN_VARIABLES
 SPIRALS = ("lg", "ls", "ld1", "ld2")
 SPIRAL_KEYS = ("w_um", "s_um", "d_um", "nr_r")
 SPIRAL_OPTIONS = ("l_nh", "q")
@@ -40,6 +41,23 @@ RPPD_SHEET_OHM = 260.0
 RPPD_WIDTH_OFFSET_UM = 0.012
 RPPD_END_OHM_UM = 35.0
 
+# the output's series loss is an rppd this wide, to reach a few hundred ohm, and no rppd is shorter than the
+# PCell's least length
+RPPD_WIDE_UM = 2.0
+RPPD_LENGTH_MIN_UM = 0.5
+
+# bias_ref's output device in fingers of its mirror branch, 10 um wide and 2 um long
+MIRROR_FINGERS = 8
+MIRROR_FINGER_UM = 10.0
+
+# parts that belong to bias_ref, and those of the stage-1 cell
+REFERENCE_PARTS = ("rref_w", "rref_l", "mp3_w", "mp3_ng")
+STAGE_PARTS = ("m1_w", "m1_l", "m1_ng", "m2_w", "m2_l", "m2_ng", "mr1_w", "mr1_ng", "mr2_w", "mr2_ng", "rb_w", "rb_l",
+               "rw_w", "rw_l")
+
+# the stage-1 bench's reference at the corners of the stage's specification, by the LNA's point names
+STAGE_CORNERS = {"typical": "tt", "cold": "slow_cold", "hot": "fast_hot"}
+
 # inductance of a spiral against the sizing's value
 INDUCTANCE_TOLERANCE = 0.005
 
@@ -56,6 +74,7 @@ class Sizing:
     path: Path
     sizes: dict
     spirals: dict
+    figures: dict = field(default_factory=dict)
 
 
 class SizingReader(Reader):
@@ -93,7 +112,23 @@ def read_sizing(path):
             spirals[name] = inductor.Spiral(*values)
         except inductor.SpiralError as error:
             reader.fail(f"spiral.{name}: {error}")
-    return Sizing(path, sizes, spirals)
+
+    # the stage-1 replica's share of IBIAS at each corner, measured by the optimiser, or the hand equations' one
+    # value for all three
+    currents = {}
+    if table == "sizing":
+        for name, corner in STAGE_CORNERS.items():
+            row = data.get("point", {}).get(corner, {})
+            if "ibias1_ua" not in row:
+                reader.fail(f"no point.{corner}.ibias1_ua, the current of the stage-1 replica")
+            currents[name] = reader.positive(row, "ibias1_ua", f"point.{corner}.ibias1_ua")
+    else:
+        row = data.get("figures", {})
+        if "stage_current_ua" not in row:
+            reader.fail("no figures.stage_current_ua, the hand equations' stage current")
+        current = reader.positive(row, "stage_current_ua", "figures.stage_current_ua") / sizes["ratio"]
+        currents = {name: current for name in STAGE_CORNERS}
+    return Sizing(path, sizes, spirals, {"stage1_ibias_ua": currents})
 
 
 def sizing_path(config):
@@ -128,18 +163,21 @@ def cmim_capacitance(side_um):
     return (CMIM_AREA_FF * side_um ** 2 + 4 * CMIM_EDGE_FF * side_um) * 1e-3
 
 
-def rppd_length(resistance_kohm):
-    """Length of an rppd of the fixed width with that resistance at res_typ, on the grid."""
-    body = resistance_kohm * 1e3 - 2 * RPPD_END_OHM_UM / RPPD_WIDTH_UM
+def rppd_length(resistance_kohm, width_um=RPPD_WIDTH_UM):
+    """Length of an rppd of that width with that resistance at res_typ, on the grid."""
+    body = resistance_kohm * 1e3 - 2 * RPPD_END_OHM_UM / width_um
     if body <= 0:
-        raise NetlistError(f"{resistance_kohm:g} kohm is below the ends of an rppd {RPPD_WIDTH_UM:g} um wide")
-    return on_grid(body * (RPPD_WIDTH_UM + RPPD_WIDTH_OFFSET_UM) / RPPD_SHEET_OHM)
+        raise NetlistError(f"{resistance_kohm:g} kohm is below the ends of an rppd {width_um:g} um wide")
+    length = on_grid(body * (width_um + RPPD_WIDTH_OFFSET_UM) / RPPD_SHEET_OHM)
+    if length < RPPD_LENGTH_MIN_UM - 1e-9:
+        raise NetlistError(f"{resistance_kohm:g} kohm draws an rppd {width_um:g} um wide only {length:g} um long, "
+                           f"below the PCell's {RPPD_LENGTH_MIN_UM:g} um")
+    return length
 
 
-def rppd_resistance(length_um):
-    """Resistance of an rppd of the fixed width at res_typ, kohm."""
-    return (RPPD_SHEET_OHM * length_um / (RPPD_WIDTH_UM + RPPD_WIDTH_OFFSET_UM)
-            + 2 * RPPD_END_OHM_UM / RPPD_WIDTH_UM) / 1e3
+def rppd_resistance(length_um, width_um=RPPD_WIDTH_UM):
+    """Resistance of an rppd of that width at res_typ, kohm."""
+    return (RPPD_SHEET_OHM * length_um / (width_um + RPPD_WIDTH_OFFSET_UM) + 2 * RPPD_END_OHM_UM / width_um) / 1e3
 
 
 def check_spirals(sizing, table):
@@ -168,10 +206,10 @@ def drawn(sizes, spirals):
         parts[f"mr{2 * stage - 1}_ng"] = parts[f"{signal}_ng"] // ratio
         parts[f"mr{2 * stage - 1}_w"] = parts[f"{signal}_w"] / ratio
         width, length = sizes[f"w{2 * stage}_um"], sizes[f"l{2 * stage}_um"]
-        parts[f"{cascode}_w"], parts[f"{cascode}_ng"] = transistor(width, device.finger_count(width))
+        parts[f"{cascode}_w"], parts[f"{cascode}_ng"] = transistor(width, ratio * max(1, round(width / device.FINGER_UM / ratio)))
         parts[f"{cascode}_l"] = on_grid(length)
-        parts[f"mr{2 * stage}_ng"] = max(1, round(parts[f"{cascode}_ng"] / ratio))
-        parts[f"mr{2 * stage}_w"] = parts[f"{cascode}_w"] / parts[f"{cascode}_ng"] * parts[f"mr{2 * stage}_ng"]
+        parts[f"mr{2 * stage}_ng"] = parts[f"{cascode}_ng"] // ratio
+        parts[f"mr{2 * stage}_w"] = parts[f"{cascode}_w"] / ratio
 
     # spirals as drawn
     for name, spiral in spirals.items():
@@ -193,10 +231,16 @@ def drawn(sizes, spirals):
     flags["cd_count"] = math.ceil(sizes["cd_pf"] / CMIM_MAX_PF)
     parts["cd_side"] = cmim_side(sizes["cd_pf"] / flags["cd_count"])
 
-    # bias resistors
-    for name in ("rb", "rw"):
+    # bias, de-Q and output resistors, and bias_ref's own resistor
+    for name in ("rb", "rw", "rq1", "rq2", "rlo", "rref"):
         parts[f"{name}_w"] = RPPD_WIDTH_UM
         parts[f"{name}_l"] = rppd_length(sizes[f"{name}_kohm"])
+    parts["rsh_w"] = RPPD_WIDE_UM
+    parts["rsh_l"] = rppd_length(sizes["rsh_kohm"], RPPD_WIDE_UM)
+
+    # bias_ref's output mirror in whole fingers of its branch
+    parts["mp3_ng"] = MIRROR_FINGERS * round(sizes["mirror"])
+    parts["mp3_w"] = MIRROR_FINGER_UM * parts["mp3_ng"]
     return parts, flags
 
 
@@ -207,11 +251,6 @@ def count(name):
 def spelled(name, value):
     """A template number as SPICE reads it: a count, or um with the u suffix."""
     return f"{round(value)}" if count(name) else f"{value:.8g}u"
-
-
-def reference(sizes):
-    """The IBIAS reference current as SPICE reads it."""
-    return f"{sizes['ibias_ua']:.8g}u"
 
 
 @functools.cache
@@ -236,22 +275,46 @@ def render_template(name, values):
         raise NetlistError(f"templates/{name}: {error.message}") from None
 
 
+def values_of(parts, names):
+    return {name: f"{{{name}}}" if names else spelled(name, value) for name, value in parts.items()}
+
+
+def render_reference(title, parts, names=False):
+    """The bias_ref subcircuit, under a title line when one is given."""
+    values = values_of({name: parts[name] for name in REFERENCE_PARTS}, names)
+    return render_template(REFERENCE_TEMPLATE, {"title": title, **values})
+
+
 def render(title, parts, flags, names=False):
-    """The LNA subcircuit with numbers, or with each size as the parameter of its own name."""
-    values = {name: f"{{{name}}}" if names else spelled(name, value) for name, value in parts.items()}
-    return render_template(TEMPLATE, {"title": title, **values, **flags})
+    """The LNA subcircuit after its bias_ref, with numbers, or with each size as the parameter of its own name."""
+    values = values_of({name: value for name, value in parts.items() if name not in REFERENCE_PARTS}, names)
+    return render_template(TEMPLATE, {"title": title, "bias_ref": render_reference("", parts, names).strip() + "\n",
+                                      **values, **flags})
+
+
+def render_stage(title, parts):
+    values = values_of({name: parts[name] for name in STAGE_PARTS}, False)
+    return render_template(STAGE_TEMPLATE, {"title": title, **values})
 
 
 def bias_text(config, sizing, command):
-    ibias = sizing.sizes["ibias_ua"]
-    if not config.ibias.min <= ibias <= config.ibias.max:
-        raise NetlistError(f"{shown(sizing.path)}: ibias_ua is {ibias:g}, outside the configuration's "
-                           f"{config.ibias.min:g} to {config.ibias.max:g} uA")
-    return (f"* LNA bias of {config.name}, generated by {command} from {shown_root(config.path)} and "
-            f"{shown_root(sizing.path)}\n\n"
-            f"* bulk bias of the isolated wells and the reference current into the bench's PMOS mirror\n"
-            f".param vbulk = {config.vb:g}\n"
-            f".param iref = {reference(sizing.sizes)}\n")
+    return (f"* LNA bias of {config.name}, generated by {command} from {shown_root(config.path)}\n\n"
+            f"* bulk bias of the isolated wells\n"
+            f".param vbulk = {config.vb:g}\n")
+
+
+def stage_text(config, sizing, parts, command):
+    """The stage-1 bench's reference currents, its share of the LNA's IBIAS at each corner, and the replica ratio."""
+    currents = sizing.figures.get("stage1_ibias_ua")
+    if not currents:
+        raise NetlistError(f"{shown(sizing.path)}: no figure stage1_ibias_ua, the share of IBIAS in the "
+                           "stage-1 replica")
+    lines = [f"* Stage-1 bench bias of {config.name}, generated by {command} from {shown_root(sizing.path)}", "",
+             "* the stage's share of IBIAS at the typical, cold and hot corner, and its replica ratio"]
+    lines += [f".param iref_{name} = {currents[name]:.6g}u" for name in STAGE_CORNERS]
+    lines += [f".param nratio = {parts['m1_ng'] // parts['mr1_ng']}", "", "* LS of the sizing, at the stage's source"]
+    lines += [f".param ls_{name} = {spelled('ls_' + name, parts['ls_' + name])}" for name in ("w", "s", "d", "nr")]
+    return "\n".join(lines) + "\n"
 
 
 def texts(config, cell=None):
@@ -262,9 +325,15 @@ def texts(config, cell=None):
     parts, flags = drawn(sizing.sizes, sizing.spirals)
     command = f"kasol netlist {config.called}" + (f" --cell {cell}" if cell else "")
     cell = Path(cell) if cell else (config.home / config.cells if config.cells else config.folder) / "lna.spice"
-    title = (f"LNA of {config.name}, generated by {command} from {shown_root(sizing.path)} and "
-             f"templates/{TEMPLATE}")
-    return {cell: render(title, parts, flags), config.folder / "bias.spice": bias_text(config, sizing, command)}
+
+    def titled(what, template):
+        return f"{what} of {config.name}, generated by {command} from {shown_root(sizing.path)} and templates/{template}"
+
+    return {cell: render(titled("LNA", TEMPLATE), parts, flags),
+            cell.parent / "bias_ref.spice": render_reference(titled("Bias reference", REFERENCE_TEMPLATE), parts),
+            cell.parent / "stage1.spice": render_stage(titled("Stage-1 cascode cell", STAGE_TEMPLATE), parts),
+            config.folder / "bias.spice": bias_text(config, sizing, command),
+            config.folder / "stage.spice": stage_text(config, sizing, parts, command)}
 
 
 def write(name, cell=None, progress=print):
@@ -274,6 +343,6 @@ def write(name, cell=None, progress=print):
     for path, text in written.items():
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
-    progress(f"netlist: wrote {' and '.join(shown_root(path) for path in written)} "
+    progress(f"netlist: wrote {', '.join(shown_root(path) for path in written)} "
              f"from {shown_root(sizing_path(config))}")
     return list(written)

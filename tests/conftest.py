@@ -1,9 +1,14 @@
 """Shared test fixtures"""
 
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
+from kasol import netlist
 from kasol.layout.kit import library
+
+HAND_SIZING = Path(__file__).resolve().parents[1] / "designs/wsn-0v6-fbb/hand.toml"
 
 
 @pytest.fixture(scope="module")
@@ -28,3 +33,21 @@ def instances():
         return found
 
     return read
+
+
+@pytest.fixture(scope="session")
+def sized_cells():
+    """Write stage1.spice and bias_ref.spice of the hand sizing, with some sizes changed, into a folder."""
+
+    def write(folder, **changes):
+        sizing = netlist.read_sizing(HAND_SIZING)
+        parts, _flags = netlist.drawn({**sizing.sizes, **changes}, sizing.spirals)
+        title = ", ".join(f"{key} = {value:g}" for key, value in changes.items()) or "no change"
+        stage = folder / "stage1.spice"
+        stage.write_text(netlist.render_stage(f"Stage-1 cascode cell of the hand sizing, {title}", parts))
+        reference = folder / "bias_ref.spice"
+        reference.write_text(netlist.render_reference(f"Bias reference of the hand sizing, {title}", parts))
+        print(f"  wrote {stage.name} and {reference.name} with {title}")
+        return stage, reference
+
+    return write

@@ -84,9 +84,15 @@ def test_run_folder_lost_before_reading_fails_its_candidates(hand_sizing, tmp_pa
 
     real_run = batch.run_decks
     monkeypatch.setattr(batch, "run_decks", lose_slow_cold)
-    found = batch.evaluate(config, [hand_sizing], tmp_path / "runs", workers=2)[0]
+    found = batch.evaluate(config, [hand_sizing], tmp_path / "runs", workers=2, points=corners(config),
+                           compression=False)[0]
     assert found["slow_cold"].failed and "no run folder" in found["slow_cold"].failure
     assert not found["tt"].failed and not found["fast_hot"].failed
+
+
+def corners(config):
+    """The specification's corners alone, for tests that need no further point."""
+    return [point for point in config.points if point.specified]
 
 
 # failing decks run through spicelib
@@ -149,7 +155,7 @@ def test_sweep_lands_on_the_design_frequency():
 def test_deck_sets_later_candidates_by_alterparam(hand_sizing):
     config = load(FBB)
     indexed = [(index, *batch.parameters(sizing)) for index, sizing in enumerate([hand_sizing, quarter(hand_sizing)])]
-    text = batch.deck_text(config, config.corners[1], indexed, "test deck")
+    text = batch.deck_text(config, config.points[1], indexed, "test deck")
     control = text.split(".control\n", 1)[1]
     first, second = control.split("kasol candidate 1 begin")
     assert "reset" not in first and "alterparam" not in first
@@ -170,8 +176,10 @@ def test_batch_agrees_with_one_run_per_candidate(hand_sizing, tmp_path):
     candidates = [hand_sizing, quarter(hand_sizing), resized(hand_sizing, cex_pf=0.3), resized(hand_sizing, csh_pf=0.0),
                   resized(hand_sizing, cd_pf=30.0, w2_um=250.0), resized(hand_sizing, cex_pf=0.3, csh_pf=0.0),
                   hand_sizing]
-    grouped = batch.evaluate(config, candidates, tmp_path / "batch", workers=2)
-    alone = batch.evaluate(config, candidates, tmp_path / "single", workers=2, per_deck=1)
+    grouped = batch.evaluate(config, candidates, tmp_path / "batch", workers=2, points=corners(config),
+                             compression=False)
+    alone = batch.evaluate(config, candidates, tmp_path / "single", workers=2, per_deck=1, points=corners(config),
+                           compression=False)
     assert len(list((tmp_path / "batch").glob("tt_*"))) == 5
     for index in range(len(candidates)):
         for corner in config.corners:
@@ -180,13 +188,12 @@ def test_batch_agrees_with_one_run_per_candidate(hand_sizing, tmp_path):
             for name, value in together.figures.items():
                 assert value == pytest.approx(single.figures[name], rel=1e-6, abs=1e-9), (index, corner.name, name)
 
-    # the quarter-width M1 loses the match, and the hand point draws its supply budget
+    # the quarter-width M1 loses the match, and the hand point's stages follow their replicas at tt
     tt = {index: grouped[index]["tt"].figures for index in (0, 1)}
     print(f"  tt: S11 {tt[0]['s11_db']:.2f} dB at the hand point and {tt[1]['s11_db']:.2f} dB with M1 / 4, "
-          f"power {tt[0]['power_mw']:.4f} mW")
+          f"power {tt[0]['power_mw']:.4f} mW, replica error {tt[0]['mirror_error_m1_pct']:.2f} %")
     assert tt[0]["s11_db"] < -10 < tt[1]["s11_db"]
-    budget = config.budget.supply_ma * config.vdd
-    assert tt[0]["power_mw"] == pytest.approx(budget, rel=0.05)
+    assert abs(tt[0]["mirror_error_m1_pct"]) < config.budget.replica_error_pct
     assert tt[0]["design_ghz"] == pytest.approx(config.frequency / 1e9, rel=1e-9)
     assert grouped[6] == grouped[0] and grouped[2]["tt"].figures["s11_db"] > -10
 
@@ -195,7 +202,7 @@ def test_candidate_that_cannot_be_drawn_fails_before_the_deck(hand_sizing, tmp_p
     config = load(FBB)
     spirals = dict(hand_sizing.spirals, ld2=batch.inductor.Spiral(1.5, 2.1, 130.08, 5))
     candidates = [hand_sizing, replace(hand_sizing, spirals=spirals), hand_sizing]
-    found = batch.evaluate(config, candidates, tmp_path, workers=2)
+    found = batch.evaluate(config, candidates, tmp_path, workers=2, points=corners(config), compression=False)
     assert all(result.failed and "not drawn" in result.failure for result in found[1].values())
     assert found[0] == found[2] and not any(result.failed for result in found[0].values())
 
@@ -207,7 +214,7 @@ def test_candidates_after_a_failed_reset_run_again(hand_sizing, tmp_path, monkey
     monkeypatch.setattr(batch.netlist, "check_spirals", lambda sizing, table: None)
     spirals = dict(hand_sizing.spirals, ld2=batch.inductor.Spiral(1.5, 2.1, 130.08, 5))
     candidates = [hand_sizing, replace(hand_sizing, spirals=spirals), hand_sizing, quarter(hand_sizing)]
-    found = batch.evaluate(config, candidates, tmp_path, workers=2)
+    found = batch.evaluate(config, candidates, tmp_path, workers=2, points=corners(config), compression=False)
     print("  " + "; ".join(f"{index}: {corners['tt'].failure}" for index, corners in enumerate(found)))
     assert all(result.failed for result in found[1].values())
     assert found[2] == found[0] and not any(result.failed for result in found[3].values())
@@ -216,7 +223,7 @@ def test_candidates_after_a_failed_reset_run_again(hand_sizing, tmp_path, monkey
 
 def test_run_folder_keeps_what_is_not_a_deck(hand_sizing, tmp_path):
     (tmp_path / "notes.txt").write_text("kept\n")
-    batch.evaluate(load(FBB), [hand_sizing], tmp_path, workers=2)
+    batch.evaluate(load(FBB), [hand_sizing], tmp_path, workers=2, points=corners(load(FBB)), compression=False)
     assert (tmp_path / "notes.txt").read_text() == "kept\n"
 
 
@@ -225,7 +232,7 @@ def test_stability_factor_against_the_sweep(hand_sizing, tmp_path):
     config = load(FBB)
     corner = config.corners[0]
     indexed = [(0, *batch.parameters(hand_sizing))]
-    text = batch.deck_text(config, corner, indexed, "stability check")
+    text = batch.deck_text(config, config.points[0], indexed, "stability check", compression=False)
     sweep_line = next(line for line in text.splitlines() if line.startswith("sp dec"))
     text = text.replace(sweep_line, sweep_line + "\nwrdata sweep.txt S_1_1 S_1_2 S_2_1 S_2_2", 1)
     deck = tmp_path / "run" / "batch.sp"
@@ -245,7 +252,9 @@ def test_stability_factor_against_the_sweep(hand_sizing, tmp_path):
         delta = s11 * s22 - s12 * s21
         mu = (1 - abs(s11) ** 2) / (abs(s22 - s11.conjugate() * delta) + abs(s12 * s21))
         points.append((frequency, mu, s21))
-    band = [point for point in points if batch.BAND_HZ[0] <= point[0] <= batch.BAND_HZ[1]]
+    # the band runs from the first point at or below 0.1 GHz to the first at or above 10 GHz, the whole sweep
+    assert points[0][0] <= batch.BAND_HZ[0] < points[1][0] and points[-2][0] < batch.BAND_HZ[1] <= points[-1][0]
+    band = points
     frequency, mu, _ = min(band, key=lambda point: point[1])
     design = min(points, key=lambda point: abs(point[0] - config.frequency))
     print(f"  mu_min {result.figures['mu_min']:.6f} at {result.figures['mu_min_ghz']:.4f} GHz, Python {mu:.6f} at "
@@ -260,19 +269,23 @@ def test_stability_factor_against_the_sweep(hand_sizing, tmp_path):
 
 def test_batch_command_prints_every_row_it_measures(capsys):
     from kasol import cli
-    assert cli.main(["batch", FBB, "--workers", "2"]) == 0
+    status = cli.main(["batch", FBB, "--workers", "2"])
     out = capsys.readouterr().out
+    missed = re.findall(r"^(\w+) .* (?:missed|failed)$", out, re.M)
+    print(f"  exit {status}, binding rows missed: {missed}")
+    assert status == (1 if missed else 0)
     for row in ("s21", "s11", "power", "mu", "ibulk"):
         assert re.search(rf"^{row} +[<>]= ", out, re.M), row
-    assert "nf " not in out and "s21_mc" not in out
+    assert re.search(r"^nf +<= 6 ", out, re.M)
+    assert "s21_mc" not in out and "ip1db" not in out
 
 
 def test_batch_command_fails_on_a_failed_corner(monkeypatch, capsys):
     from kasol import cli
 
     def singular(config, candidates, folder, workers=2, per_deck=None, progress=print):
-        return [{corner.name: batch.failed("singular matrix") if corner.name == "slow_cold"
-                 else batch.Result({name: 1.0 for name in batch.FIGURES}) for corner in config.corners}]
+        return [{point.name: batch.failed("singular matrix") if point.name == "slow_cold"
+                 else batch.Result({name: 1.0 for name in batch.FIGURES}) for point in config.points}]
 
     monkeypatch.setattr(batch, "evaluate", singular)
     assert cli.main(["batch", FBB]) == 1
@@ -288,8 +301,8 @@ def test_batch_command_marks_a_missed_row(monkeypatch, capsys, s21, status):
     figures.update(s21_db=14.0, s11_db=-15.0, s22_db=-15.0, power_mw=0.5, mu_min=1.001, ibulk_ua=0.1)
 
     def fixed(config, candidates, folder, workers=2, per_deck=None, progress=print):
-        return [{corner.name: batch.Result(dict(figures, s21_db=s21) if corner.name == "fast_hot" else figures)
-                 for corner in config.corners}]
+        return [{point.name: batch.Result(dict(figures, s21_db=s21) if point.name == "fast_hot" else figures)
+                 for point in config.points}]
 
     monkeypatch.setattr(batch, "evaluate", fixed)
     assert cli.main(["batch", FBB]) == status

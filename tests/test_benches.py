@@ -7,7 +7,7 @@ import numpy
 import pytest
 import skrf
 
-from kasol import bench, spice
+from kasol import batch, bench, netlist, spice
 from kasol.config import ROOT, Corner, load
 
 BENCHES = ROOT / "benches"
@@ -93,7 +93,8 @@ def test_nf_of_a_matched_attenuator(tmp_path, corner, factor):
 
 def dc_with(tmp_path, corner, extra=""):
     """The dc bench on the LNA cell, printing the supply and VB currents too, with extra lines in the testbench."""
-    text = (BENCHES / "lna_dc.sp").read_text().replace("print power_mw", "print i(vsup) i(vbulk)\nprint power_mw", 1)
+    text = (BENCHES / "lna_dc.sp").read_text().replace("print power_mw",
+                                                       "set numdgt=12\nprint i(vsup) i(vbulk)\nprint power_mw", 1)
     tmp_path.mkdir(parents=True, exist_ok=True)
     deck = tmp_path / "lna_dc.sp"
     deck.write_text(text.replace("XDUT rfin", f"{extra}XDUT rfin", 1))
@@ -114,23 +115,54 @@ def test_power_is_vdd_times_the_supply_current(tmp_path):
         if extra:
             assert -found["i(vbulk)"] == pytest.approx(config.vb / 1e3, rel=1e-3)
         else:
-            assert found["power_mw"] == pytest.approx(config.budget.supply_ma * corner.vdd, rel=0.05)
+            plain = found["power_mw"]
+
+    # the batch deck's power of the same sizing at the same corner
+    sizing = netlist.read_sizing(netlist.sizing_path(config))
+    deck = batch.evaluate(config, [sizing], tmp_path / "batch", workers=1, points=config.points[:1],
+                          compression=False)[0]["tt"]
+    print(f"  batch deck: power {deck.figures['power_mw']:.5f} mW against the bench's {plain:.5f} mW")
+    assert deck.figures["power_mw"] == pytest.approx(plain, rel=1e-4)
+
+
+def test_batch_deck_against_the_plain_benches(tmp_path):
+    """The batch deck's noise figure, reference figures and S-parameters of the sizing at slow_cold against the
+    plain noise, dc and sp benches of sign-off."""
+    config = load("wsn-0v6-fbb")
+    corner = config.corners[1]
+    sizing = netlist.read_sizing(netlist.sizing_path(config))
+    deck = batch.evaluate(config, [sizing], tmp_path / "batch", workers=1, points=config.points[1:2],
+                          compression=False)[0][corner.name]
+    assert not deck.failed, deck.failure
+    cell = [ROOT / "cells" / "lna.spice"]
+    plain = bench.run(BENCHES / "lna_noise.sp", cell, corner, tmp_path / "noise", ["nf_db"], INCLUDES)
+    plain |= bench.run(BENCHES / "lna_dc.sp", cell, corner, tmp_path / "dc", ["iout_ua", "bias_margin_mv",
+                                                                            "ibias_room_mv"], INCLUDES)
+    plain |= bench.run(BENCHES / "lna_sp.sp", cell, corner, tmp_path / "sp", ["s21_db", "s11_db", "mu_min"], INCLUDES)
+    for name, value in plain.items():
+        print(f"  {name}: batch {deck.figures[name]:.6g}, bench {value:.6g}")
+    for name in ("nf_db", "s21_db", "s11_db"):
+        assert deck.figures[name] == pytest.approx(plain[name], abs=0.01)
+    for name in ("iout_ua", "bias_margin_mv", "ibias_room_mv"):
+        assert deck.figures[name] == pytest.approx(plain[name], rel=1e-3)
+
+    # the batch deck reads mu at 95.5 MHz, below the bench's first point at 0.1 GHz, where mu is least
+    assert plain["mu_min"] - 0.003 < deck.figures["mu_min"] <= plain["mu_min"]
 
 
 def test_fom_of_a_matched_attenuator(tmp_path):
-    """The 10 dB pad at 290 K with 1 kohm on VB: G = 0.1 and F - 1 = 9, and the power is the reference and mirror
-    branches, 2 IREF from 0.6 V, plus 0.3 V over 1 kohm."""
+    """The 10 dB pad at 290 K with 1 kohm on VB: G = 0.1 and F - 1 = 9, and the power is its 2 kohm supply load
+    behind the bond wire's 0.5 ohm, plus 0.3 V over 1 kohm."""
     deck = tmp_path / "lna_fom.sp"
     deck.write_text((BENCHES / "lna_fom.sp").read_text().replace("XDUT rfin", "RVBLOAD vb 0 1k\nXDUT rfin", 1))
     names = ["fom_per_mw", "gain_db", "nf_db", "power_mw"]
     found = bench.run(deck, [CASES / "pad_10db.spice"], ROOM, tmp_path / "run", names, INCLUDES)
-    iref = spice.number(re.search(r"iref = (\S+)", BIAS.read_text())[1])
-    by_hand = (ROOM.vdd * 2 * iref + 0.3 * 0.3e-3) * 1e3
+    by_hand = (ROOM.vdd ** 2 / (2e3 + 0.5) + 0.3 * 0.3e-3) * 1e3
     print(f"  pad: gain {found['gain_db']:.4f} dB, NF {found['nf_db']:.4f} dB, power {found['power_mw']:.5f} mW "
           f"(by hand {by_hand:.5f}), FOM {found['fom_per_mw']:.4f} per mW")
     assert found["gain_db"] == pytest.approx(-10.0, abs=0.01)
     assert found["nf_db"] == pytest.approx(10.0, abs=0.01)
-    assert found["power_mw"] == pytest.approx(by_hand, rel=0.05)
+    assert found["power_mw"] == pytest.approx(by_hand, rel=1e-4)
     assert found["fom_per_mw"] == pytest.approx(0.1 / (9 * found["power_mw"]), rel=1e-4)
 
 

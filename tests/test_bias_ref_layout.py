@@ -58,17 +58,49 @@ def covers(layout, top, layer, datatype, x, y):
     return not (db.Region(top.shapes(index)) & db.Region(point)).is_empty()
 
 
-# placement
-
-def test_placement_of_every_instance(built, instances):
-    drawing, _layout, top, _lines = built
+def check_placement(schematic, drawing, top, instances):
     read_back = instances(top)
-    assert len(read_back) == len(drawing.placed) == placements(SCHEMATIC)
+    assert len(read_back) == len(drawing.placed) == placements(schematic)
     for (name, x, y, rotation), (name_back, x_back, y_back, rotation_back, mirrored) in zip(sorted(drawing.placed),
                                                                                           sorted(read_back)):
         print(f"  {name}: intended ({x:.3f}, {y:.3f}) r{rotation * 90}, read back ({x_back:.3f}, {y_back:.3f})")
         assert (name_back, x_back, y_back, rotation_back, mirrored) == (name, x, y, rotation, False), \
             f"{name} placed at ({x_back:.3f}, {y_back:.3f}), expected ({x:.3f}, {y:.3f})"
+
+
+def check_sizes(schematic, top):
+    """The transistors add up to the schematic by kind, length and finger width, and each resistor is one PCell of
+    the schematic's size."""
+    drawn, wanted = {}, {}
+    resistors = []
+    for instance in top.each_inst():
+        params = instance.cell.pcell_parameters_by_name()
+        if instance.cell.name.startswith(("nmos", "pmos")):
+            key = (instance.cell.name[:4], round(number(params["l"]) * 1e6, 4), round(number(params["ws"]) * 1e6, 4))
+            drawn[key] = drawn.get(key, 0) + number(params["w"]) * 1e6
+        elif instance.cell.name.startswith("rppd"):
+            resistors.append((round(number(params["w"]) * 1e6, 4), round(number(params["l"]) * 1e6, 4)))
+    size = bias_ref.sizes(schematic)
+    for name, entry in size.items():
+        if "ng" in entry:
+            kind = "pmos" if bias_ref.DEVICES[name].endswith("pmos") else "nmos"
+            key = (kind, round(entry["l"], 4), round(entry["w"] / entry["ng"], 4))
+            wanted[key] = wanted.get(key, 0) + entry["w"]
+    for key in sorted(wanted):
+        print(f"  {key[0]} l={key[1]:g} finger={key[2]:g}: schematic w={wanted[key]:g}, drawn w={drawn.get(key, 0):g}")
+    assert drawn.keys() == wanted.keys()
+    for key, width in wanted.items():
+        assert drawn[key] == pytest.approx(width, rel=0.01), f"{key}: drawn w={drawn[key]:g} against {width:g}"
+    expected = sorted((round(size[name]["w"], 4), round(size[name]["l"], 4)) for name in ("RREF", "RW"))
+    print(f"  rppd drawn {sorted(resistors)}, schematic {expected}")
+    assert sorted(resistors) == expected
+
+
+# placement
+
+def test_placement_of_every_instance(built, instances):
+    drawing, _layout, top, _lines = built
+    check_placement(SCHEMATIC, drawing, top, instances)
 
 
 def test_placement_keeps_transistors_apart(built):
@@ -84,22 +116,22 @@ def test_placement_keeps_transistors_apart(built):
 
 def test_split_devices_add_up_to_the_schematic(built):
     _drawing, _layout, top, _lines = built
-    drawn, wanted = {}, {}
-    for instance in top.each_inst():
-        if instance.cell.name.startswith(("nmos", "pmos")):
-            params = instance.cell.pcell_parameters_by_name()
-            key = (instance.cell.name[:4], round(number(params["l"]) * 1e6, 4), round(number(params["ws"]) * 1e6, 4))
-            drawn[key] = drawn.get(key, 0) + number(params["w"]) * 1e6
-    for name, entry in bias_ref.sizes(SCHEMATIC).items():
-        if "ng" in entry:
-            kind = "pmos" if bias_ref.DEVICES[name].endswith("pmos") else "nmos"
-            key = (kind, round(entry["l"], 4), round(entry["w"] / entry["ng"], 4))
-            wanted[key] = wanted.get(key, 0) + entry["w"]
-    for key in sorted(wanted):
-        print(f"  {key[0]} l={key[1]:g} finger={key[2]:g}: schematic w={wanted[key]:g}, drawn w={drawn.get(key, 0):g}")
-    assert drawn.keys() == wanted.keys()
-    for key, width in wanted.items():
-        assert drawn[key] == pytest.approx(width, rel=0.01), f"{key}: drawn w={drawn[key]:g} against {width:g}"
+    check_sizes(SCHEMATIC, top)
+
+
+# sizes at the ends of the optimiser's ranges
+@pytest.mark.parametrize("changes", [
+    {"rref_kohm": 28},
+    {"rref_kohm": 45},
+    {"mirror": 16},
+    {"mirror": 48, "rref_kohm": 45},
+], ids=["shortest_rref", "longest_rref", "mirror_16", "mirror_48"])
+def test_extreme_sizes_are_drawn_as_the_schematic(tmp_path, sized_cells, instances, changes):
+    _stage, schematic = sized_cells(tmp_path, **changes)
+    drawing, layout, top, _lines = build(schematic, tmp_path)
+    check_placement(schematic, drawing, top, instances)
+    check_sizes(schematic, top)
+    assert off_grid(layout, top) == []
 
 
 def test_mirror_stays_centred_under_mp3_with_ms2_beside_it(built):

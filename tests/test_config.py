@@ -202,6 +202,9 @@ EDGES = [
     pytest.param("ratio = {min = 4, max = 12}", "ratio = {{min = 4, max = {}}}", 12, 12.5,
                  lambda config: config.bounds["ratio"].max, "bounds.ratio.max is 12.5, and it must be a whole number",
                  id="ratio max whole"),
+    pytest.param("mirror = {min = 16, max = 48}", "mirror = {{min = {}, max = 48}}", 16, 16.5,
+                 lambda config: config.bounds["mirror"].min, "bounds.mirror.min is 16.5, and it must be a whole number",
+                 id="mirror min whole"),
     pytest.param("cex_pf = {min = 0, max = 1}", "cex_pf = {{min = {}, max = 1}}", 0, -0.001,
                  lambda config: config.bounds["cex_pf"].min, "bounds.cex_pf.min is -0.001, and it must be 0 or more",
                  id="cex_pf min at 0"),
@@ -222,7 +225,7 @@ def test_value_at_its_limit(draft, old, new, legal, illegal, read, words):
     refused(draft((old, new.format(illegal))), words)
 
 
-POSITIVE_BOUNDS = [key for key in DESIGN_VARIABLES if key not in ("ratio", "cex_pf", "csh_pf")]
+POSITIVE_BOUNDS = [key for key in DESIGN_VARIABLES if key not in ("ratio", "mirror", "cex_pf", "csh_pf")]
 
 
 @pytest.mark.parametrize("key", POSITIVE_BOUNDS)

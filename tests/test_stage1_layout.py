@@ -10,11 +10,14 @@ import pytest
 
 from kasol.layout import stage1
 from kasol.layout.kit import Drawing, LayoutError, off_grid
-from kasol.spice import SpiceError
+from kasol.spice import SpiceError, number
 
 ROOT = Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "cells/stage1.spice"
 CASES = ROOT / "tests/cases"
+
+# M1, the two rows of M2, MR1 and MR2
+TRANSISTORS = 5
 
 
 @pytest.fixture(scope="module")
@@ -25,6 +28,56 @@ def built(tmp_path_factory):
     layout = db.Layout()
     layout.read(str(gds))
     return drawing, layout, layout.top_cell(), lines
+
+
+def check_placement(drawing, top, instances):
+    read_back = instances(top)
+    assert len(read_back) == len(drawing.placed)
+    for (name, x, y, rotation), (name_back, x_back, y_back, rotation_back, mirrored) in zip(sorted(drawing.placed), sorted(read_back)):
+        print(f"  {name}: intended ({x:.3f}, {y:.3f}) r{rotation * 90}, read back ({x_back:.3f}, {y_back:.3f})")
+        assert (x_back, y_back, rotation_back, mirrored) == (x, y, rotation, False), \
+            f"{name} placed at ({x_back:.3f}, {y_back:.3f}), expected ({x:.3f}, {y:.3f})"
+
+
+def check_sizes(schematic, top):
+    """The PCells add up to the schematic: the nmos by length and finger width, RB1's rows below the well and RW1's
+    above it."""
+    size = stage1.sizes(schematic)
+    transistors = [instance for instance in top.each_inst() if instance.cell.name.startswith("nmos")]
+    resistors = [instance for instance in top.each_inst() if instance.cell.name.startswith("rppd")]
+    assert len(transistors) == TRANSISTORS
+    assert len(transistors) + len(resistors) == len(list(top.each_inst()))
+
+    # compare the transistors
+    drawn, wanted = {}, {}
+    for instance in transistors:
+        params = instance.cell.pcell_parameters_by_name()
+        key = (round(number(params["l"]) * 1e6, 4), round(number(params["ws"]) * 1e6, 4))
+        drawn[key] = drawn.get(key, 0) + number(params["w"]) * 1e6
+    for name in ("M1", "M2", "MR1", "MR2"):
+        entry = size[name]
+        key = (round(entry["l"], 4), round(entry["w"] / entry["ng"], 4))
+        wanted[key] = wanted.get(key, 0) + entry["w"]
+    for key in sorted(wanted):
+        print(f"  nmos l={key[0]:g} finger={key[1]:g}: schematic w={wanted[key]:g}, drawn w={drawn.get(key, 0):g}")
+    assert drawn.keys() == wanted.keys()
+    for key, width in wanted.items():
+        assert drawn[key] == pytest.approx(width, rel=1e-6), f"{key}: drawn w={drawn[key]:g} against {width:g}"
+
+    # compare the resistor rows on either side of the well
+    bottom = min(instance.dbbox().bottom for instance in transistors)
+    rows = {"RB1": [], "RW1": []}
+    for instance in resistors:
+        params = instance.cell.pcell_parameters_by_name()
+        assert number(params["b"]) == 0, f"{instance.cell.name} is drawn with bends"
+        name = "RB1" if instance.dbbox().top < bottom else "RW1"
+        rows[name].append((number(params["w"]) * 1e6, number(params["l"]) * 1e6))
+    for name, found in rows.items():
+        length = sum(piece for _width, piece in found)
+        print(f"  {name}: {len(found)} rows, {length:g} um against l={size[name]['l']:g} um")
+        assert len(found) % 2 == 1, f"{name} is drawn in {len(found)} rows, and its ends fall on one side"
+        assert all(width == pytest.approx(size[name]["w"]) for width, _piece in found), f"{name} rows are {found}"
+        assert length == pytest.approx(size[name]["l"], abs=0.001)
 
 
 # placement
@@ -41,22 +94,46 @@ def test_placement_of_one_cell_at_whole_numbers(instances):
 
 def test_placement_of_every_stage1_instance(built, instances):
     drawing, _layout, top, _lines = built
-    read_back = instances(top)
-    assert len(read_back) == len(drawing.placed) == 7
-    for (name, x, y, rotation), (name_back, x_back, y_back, rotation_back, mirrored) in zip(sorted(drawing.placed), sorted(read_back)):
-        print(f"  {name}: intended ({x:.3f}, {y:.3f}) r{rotation * 90}, read back ({x_back:.3f}, {y_back:.3f})")
-        assert (x_back, y_back, rotation_back, mirrored) == (x, y, rotation, False), \
-            f"{name} placed at ({x_back:.3f}, {y_back:.3f}), expected ({x:.3f}, {y:.3f})"
+    check_placement(drawing, top, instances)
+
+
+def test_drawn_devices_add_up_to_the_schematic(built):
+    _drawing, _layout, top, _lines = built
+    check_sizes(SCHEMATIC, top)
 
 
 def test_placement_keeps_devices_apart(built):
     _drawing, layout, top, _lines = built
     activ = layout.layer(1, 0)
     boxes = [instance.dbbox_per_layer(activ) for instance in top.each_inst() if instance.cell.name.startswith("nmos")]
-    assert len(boxes) == 5
+    assert len(boxes) == TRANSISTORS
     for index, box in enumerate(boxes):
         for other in boxes[index + 1:]:
             assert not box.overlaps(other), f"nmos Activ {box} overlaps {other}"
+
+
+# sizes at the ends of the optimiser's ranges
+@pytest.mark.parametrize("changes", [
+    {"rb_kohm": 10, "rw_kohm": 5},
+    {"rb_kohm": 100, "rw_kohm": 50},
+    {"ratio": 4},
+    {"ratio": 12},
+    {"w2_um": 400, "l2_um": 0.13},
+    {"w1_um": 200, "l1_um": 0.7},
+    {"w2_um": 225},
+    {"w1_um": 130, "w2_um": 220, "l2_um": 0.13, "ratio": 12, "rb_kohm": 100, "rw_kohm": 50},
+], ids=["short_resistors", "long_resistors", "ratio_4", "ratio_12", "widest_cascode", "widest_input", "odd_cascode",
+        "small_well_long_resistors"])
+def test_extreme_sizes_are_drawn_as_the_schematic(tmp_path, sized_cells, instances, changes):
+    schematic, _reference = sized_cells(tmp_path, **changes)
+    gds = tmp_path / "stage1.gds"
+    drawing = stage1.build(schematic, gds, log=print)
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    check_placement(drawing, top, instances)
+    check_sizes(schematic, top)
+    assert off_grid(layout, top) == []
 
 
 # grid

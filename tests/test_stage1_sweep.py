@@ -46,8 +46,14 @@ def test_headroom_is_the_least_margin_in_either_place(corner, key):
     assert sweep.headroom(figures(**{f"{corner}__{key}": -3.0})) == -3.0
 
 
-def test_present_sizing_from_the_schematic():
-    schematic = Path(__file__).resolve().parents[1] / "cells/stage1.spice"
+def test_present_sizing_from_the_schematic(tmp_path):
+    schematic = tmp_path / "stage1.spice"
+    schematic.write_text("* Stage-1 case\n.subckt stage1 G S D VDD VSS VB IBIAS\n"
+                         "XM1 mid G S well sg13_lv_nmos w=80u l=0.35u ng=16\n"
+                         "XM2 D VDD mid well sg13_lv_nmos w=120u l=0.18u ng=48\n"
+                         "XMR1 rmid IBIAS VSS well sg13_lv_nmos w=10u l=0.35u ng=2\n"
+                         "XMR2 IBIAS VDD rmid well sg13_lv_nmos w=15u l=0.18u ng=6\n"
+                         "XRB1 IBIAS G VSS rppd w=0.5u l=20u\nXRW1 VB well VSS rppd w=0.5u l=20u\n.ends stage1\n")
     assert sweep.present(schematic) == (5.0, 16, 0.35, 2.5, 48, 0.18)
 
 

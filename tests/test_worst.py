@@ -101,7 +101,7 @@ def test_batch_command_reads_the_figure_as_worst_does(tmp_path, monkeypatch, cap
     """kasol batch picks the rows that the batch decks measure and prints their worst corner; a row whose figure
     has two dots must reach both readers as the same name."""
     from kasol import batch, cli
-    from kasol.config import ROOT
+    from kasol.config import ROOT, load
 
     config = tmp_path / "configs" / "wsn-0v6-fbb.toml"
     config.parent.mkdir()
@@ -115,8 +115,9 @@ def test_batch_command_reads_the_figure_as_worst_does(tmp_path, monkeypatch, cap
     figures = batch.FIGURES + ("mu.min_ghz",)
     corners = {"tt": 1.2, "slow_cold": 1.1, "fast_hot": 0.9}
     monkeypatch.setattr(batch, "FIGURES", figures)
+    points = [point.name for point in load(str(config)).points]
     monkeypatch.setattr(batch, "evaluate", lambda *args, **kwargs: [
-        {corner: Result({name: value for name in figures}) for corner, value in corners.items()}])
+        {point: Result({name: corners.get(point, 1.3) for name in figures}) for point in points}])
     cli.main(["batch", str(config), "--runs", str(tmp_path / "runs")])
     rows = [line.split() for line in capsys.readouterr().out.splitlines() if line.startswith("mu_ghz ")]
     print(f"  {rows}")

@@ -35,6 +35,7 @@ RESISTOR_GAP = 1.50
 STUB = 1.00
 STRAP = 2.00
 NR_STRAP = 2.00
+NR_ROOM = 0.50
 BRIDGE, BRIDGE_PITCH = 2.00, 20.00
 
 # The kit draws a finger under 0.3 um without contacts unless it is a multiple of 10 nm
@@ -277,17 +278,25 @@ def build(schematic, gds, log=print):
     drawing.vias("Via1", supply[0] - PAIR / 2, ntap[1], supply[0] + PAIR / 2, ntap[1] + NTAP, above="Metal2")
 
     # place the resistors below the well, RREF ending under MN1's sources
+    # RREF stays one straight body, since it sets the current. When it is too long to reach the sources of MN2a
+    # from there, it is moved right, and a line along its row takes its VSS end back to x_vss.
     log("bias_ref: resistors")
     x_vss = middle(vss_plate)
     y_resistors = snap(well_out[1] - RESISTOR_GAP)
     rref = drawing.pcell("rppd", w=f"{size['RREF']['w']:g}u", l=f"{size['RREF']['l']:g}u")
-    rref_pads = resistor(drawing, rref, x_vss, y_resistors, below=True)
+    x_rref = max(x_vss, snap(nr_plates[0].left + NR_ROOM + pad_span(drawing, rref)))
+    rref_pads = resistor(drawing, rref, x_rref, y_resistors, below=True)
     if not nr_plates[0].left <= rref_pads[1][0] <= nr_plates[0].right:
         raise LayoutError("XRREF is too long to end under the sources of MN2")
+    if x_rref > x_vss:
+        log(f"  RREF moved {x_rref - x_vss:.2f} um right of the sources of MN1")
+        route.horizontal(rref_pads[0][1], x_vss, x_rref)
     route.vertical(rref_pads[1][0], rref_pads[1][1], y_nr)
     rw = drawing.pcell("rppd", w=f"{size['RW']['w']:g}u", l=f"{size['RW']['l']:g}u")
     rw_length = pad_span(drawing, rw)
-    rw_pads = resistor(drawing, rw, snap(x_vss + RESISTOR_GAP + 1.0 + rw_length), y_resistors, below=True)
+    rw_pads = resistor(drawing, rw, snap(x_rref + RESISTOR_GAP + 1.0 + rw_length), y_resistors, below=True)
+    if rw_pads[0][0] + RESISTOR_GAP > ground[0]:
+        raise LayoutError("XRW reaches the VSS line of MS3")
     x_well = rw_pads[1][0]
     drawing.via1(x_well, snap(ptap[1] + PTAP / 2))
     route.vertical(x_well, rw_pads[1][1], snap(ptap[1] + PTAP / 2))

@@ -102,11 +102,14 @@ class Mos:
         self.drawing.vias("Via1", left, bus[0], right, bus[1], below="Metal1")
         return db.DBox(left, bus[0], right, bus[1])
 
-    def via(self, strips):
-        """Put a column of Via1 on each given strip; returns the box the vias span, to be covered by Metal2."""
+    def via(self, strips, top_margin=0.35):
+        """Put a column of Via1 on each given strip; returns the box the vias span, to be covered by Metal2.
+
+        The last via centre stays top_margin below the top of the Activ.
+        """
         centres = []
         y = self.bottom + 0.35
-        while y <= self.top - 0.35 + 1e-9:
+        while y <= self.top - top_margin + 1e-9:
             centres.append(snap(y))
             y += VIA_PITCH
         if not centres:

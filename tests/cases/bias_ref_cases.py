@@ -1,24 +1,28 @@
 """Bias reference schematic test cases"""
 
+import re
 from pathlib import Path
 
-from schematic_cases import write_cases
+from schematic_cases import device_line, write_cases
 
 HERE = Path(__file__).resolve().parent
 SCHEMATIC = HERE.parents[1] / "cells/bias_ref.spice"
 
-# each case changes one line of the schematic
-CASES = {
-    "garbled_w": ("XMN2 nb na nr well sg13_lv_nmos w=160u", "XMN2 nb na nr well sg13_lv_nmos w=16x0u"),
-    "fractional_ng": ("w=2560u l=2u ng=256", "w=2560u l=2u ng=25.6"),
-    "no_rw": ("XRW VB well VSS rppd w=0.5u l=20u\n", ""),
-    "no_ms1": ("XMS1 na su VDD VDD sg13_lv_pmos w=2u l=1u ng=1\n", ""),
-    "wide_ms2": ("XMS2 su nb VDD VDD sg13_lv_pmos w=10u", "XMS2 su nb VDD VDD sg13_lv_pmos w=12u"),
-}
+
+def cases():
+    """Each case changes one line of the schematic, whatever its sizes."""
+    mn2, mp3, rw, ms1, ms2 = (device_line(SCHEMATIC, name) for name in ("MN2", "MP3", "RW", "MS1", "MS2"))
+    return {
+        "garbled_w": (mn2, re.sub(r" w=\S+", " w=16x0u", mn2, count=1)),
+        "fractional_ng": (mp3, re.sub(r" ng=\S+", " ng=25.6", mp3, count=1)),
+        "no_rw": (rw, ""),
+        "no_ms1": (ms1, ""),
+        "wide_ms2": (ms2, ms2.replace(" w=10u", " w=12u", 1)),
+    }
 
 
 def main():
-    write_cases(SCHEMATIC, CASES, "bias_ref", "Bias reference test case", "bias_ref_cases")
+    write_cases(SCHEMATIC, cases(), "bias_ref", "Bias reference test case", "bias_ref_cases")
 
 
 if __name__ == "__main__":

@@ -5,6 +5,14 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 
 
+def device_line(schematic, name):
+    """The line of device X{name} in a schematic, with its newline."""
+    found = [line for line in Path(schematic).read_text().splitlines() if line.startswith(f"X{name} ")]
+    if len(found) != 1:
+        raise SystemExit(f"{schematic}: {len(found)} lines of X{name}, expected one")
+    return found[0] + "\n"
+
+
 def write_cases(schematic, cases, prefix, title, generator):
     """Write PREFIX_NAME.spice for each case, the schematic with one piece of text replaced."""
     base = Path(schematic).read_text()

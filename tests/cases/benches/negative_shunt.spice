@@ -1,7 +1,7 @@
 * Unstable two-port in place of the LNA: series 50 ohm and a shunt -40 ohm at port 2
 
-.subckt lna RFIN RFOUT VDD VSS VB IBIAS
+.subckt lna RFIN RFOUT VDD VSS VB
 R1 RFIN RFOUT 50
 R2 RFOUT VSS -40
-RIB IBIAS VSS 5k
+RDD VDD VSS 2k
 .ends lna

@@ -1,0 +1,392 @@
+Sizing search
+=============
+
+``kasol optimize`` sizes the LNA of a configuration for the worst case of
+every point of the search, with the least margin of the binding rows as
+its first objective and the worst power as its second. It runs Optuna's
+multi-objective TPE sampler over the batch decks of *LNA netlist and batch
+simulation*, asks and tells its trials in batches so that a batch runs as
+one deck per point, and writes the chosen sizing to
+``designs/NAME/sizing.toml``. From then on ``kasol netlist`` renders
+``cells/lna.spice``, ``cells/bias_ref.spice`` and ``cells/stage1.spice``
+from that file, and sign-off judges it.
+
+You run it with::
+
+    make optimize CONFIG=wsn-0v6-fbb WORKERS=6
+
+which calls ``kasol optimize wsn-0v6-fbb --trials 480 --seed 1 --workers 6
+--batch 12``. The trial count is the total of the study, so a run that was
+stopped resumes from ``build/optimize/NAME/study-seedS.db`` to the same
+count, and a run that has reached it only writes its results again. Each
+batch prints one line with the trials done, the feasible count, the best
+feasible margin and the failed count.
+
+The LNA on its own reference
+----------------------------
+
+The template ``templates/lna.spice.j2`` holds the reference ``bias_ref``
+(XREF) on the internal IBIAS node, so the LNA has five ports (RFIN, RFOUT,
+VDD, VSS, VB) and the benches feed it from VDD through the bond wire and
+VB alone. The search adds these parts to the hand-sized cell:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Drawn as
+     - Role
+   * - RQ1, RQ2
+     - rppd 0.5 µm wide, VDD to d1 and d2
+     - De-Q loads across the tanks, which make the gain follow the
+       reference's RREF
+   * - RLO
+     - rppd 0.5 µm wide, RFOUT to VSS
+     - Loss at the bottom of the band, where COUT opens and mu would
+       approach 1/\|S22\|
+   * - RSH
+     - rppd 2 µm wide in series with CSH
+     - Loss at the top of the band, at some cost in gain at 2.4 GHz
+   * - RREF, MP3 of ``bias_ref``
+     - rppd 0.5 µm wide; 8 fingers of 10 µm / 2 µm per unit of the mirror
+       ratio
+     - The reference current and its output mirror
+
+The other devices of ``bias_ref`` (the pair at K = 8, the PMOS mirror, the
+start-up circuit) and the n-well bias of its PMOS devices (VDD) stay as
+the cell was signed off. The study of *Constant-gm bias reference* found
+that n-wells on VB give 50 mV more margin but worse line regulation and
+junction current, so the configuration does not offer that choice.
+
+The problem
+-----------
+
+The variables and their bounds are those of ``designs/NAME/hand.toml``
+(*Hand equations*), and the hand sizing is the first trial. The first
+batch holds it and draws around it, each size scaled by a log-normal
+factor of 15 % spread and each whole number moved by up to two, because
+uniform draws over the bounds almost never match the input. The sampler
+starts modelling after that batch. Widths, lengths and capacitors are
+searched on a linear scale, the resistors RB, RW, RQ1, RQ2, RLO and RSH
+on a log scale, and N and the mirror ratio as whole numbers. A spiral is
+asked for by its inductance and drawn as the legal ``inductor2`` row of
+the highest Q within 3 % of it that fits the outer-size budget, else the
+nearest row, and its inductance is the model's.
+
+Each trial is simulated at every point of the configuration:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Corner
+     - Change
+     - Rows in the first objective
+   * - tt, slow_cold, fast_hot
+     - the specification's
+     - none
+     - s21, nf, s11, ip1db
+   * - fast_hot_high_supply
+     - fast_hot
+     - VDD = 0.63 V
+     - none (the constraints only)
+   * - slow_cold_low_supply
+     - slow_cold
+     - VDD = 0.57 V
+     - s21
+   * - fast_hot_metal_high
+     - fast_hot
+     - TopMetal2, TopMetal1 and TopVia2 at 14.5 mΩ/sq, 21 mΩ/sq, 2.2 Ω
+     - s21, nf
+   * - slow_cold_metal_low
+     - slow_cold
+     - the same at 7.5 mΩ/sq, 15 mΩ/sq, 0.5 Ω
+     - ip1db
+
+For each row the worst point is taken in the row's own sense with
+``kasol.worst``. A margin is the distance to the limit over the limit's
+magnitude, positive while the row holds. IP1dB enters as the compression
+at −20 dBm of available power, S21 less the large-signal gain of one short
+transient, which must be below 1 dB. Its margin is the input power at
+which a cubic compression would reach 1 dB, against the −20 dBm limit over
+20 dB, so a dB of IP1dB weighs about as much as a dB of S21, and gain
+expansion reads as a large margin. The test
+``test_compression_proxy_against_the_p1db_bench`` holds the proxy within
+0.5 dB of the p1db bench at tt (−0.83 dB against −0.82 dB on the hand
+sizing).
+
+The constraints hold at every point, each scaled so that a violation is a
+share of its limit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constraint
+     - Limit
+     - Points
+   * - rows
+     - the first objective at or above 0, counted at a tenth
+     - every point
+   * - mu
+     - mu_min ≥ 1.05 from 0.1 to 10 GHz
+     - every point
+   * - power
+     - ≤ 0.6 mW
+     - every point
+   * - ibulk
+     - ≤ 10 µA
+     - every point
+   * - headroom
+     - VDS − VDSsat ≥ 0 of M1, M3, MR1 and MR3
+     - every point
+   * - bias_branch
+     - VDS − VDSsat ≥ 0 of MN2 in ``bias_ref``
+     - every point
+   * - ibias_room
+     - VDD − V(IBIAS) ≥ 150 mV
+     - every point
+   * - replica_error_low, _high
+     - each stage within ±5 % of N times its replica
+     - the three corners, where the stage-1 cell's own row holds it
+   * - stage_vds
+     - VDS of M1 ≥ 100 mV
+     - the three corners, as the stage-1 cell's own row
+
+The rows count at a tenth in an infeasible trial's violation, so that the
+sampler holds the power row and the bias constraints first and then closes
+the rows. A candidate that fails at any point is infeasible, with a margin
+of −10 and a power of 10 mW, never a good value. Optuna 5 replaces the
+sampler's ``constraints_func`` by ``Trial.set_constraint``, which the
+search uses.
+
+The result is the feasible trial of the largest margin. Without one, it
+is the trial of the least violation of the rows and the power among those
+that hold every other constraint, because those carry the central cells'
+own rows, and else the least violation of all. ``sizing.toml`` holds its
+sizes and spirals, the run (engine, seed, trials, trial, commit, margin,
+power and each constraint's value) and every point's figures, not only the
+worst. ``front.csv`` holds the feasible trials that no other feasible
+trial beats in both margin and power.
+
+Power is judged at its nominal value. The plan's screening of the final
+candidates over 30 mismatch samples, with power at mean + 3σ, is not
+written yet (``kasol:screen`` in ``signoff/pending``).
+
+The run for wsn-0v6-fbb
+-----------------------
+
+``make optimize CONFIG=wsn-0v6-fbb WORKERS=6`` ran 480 trials with seed 1
+in batches of 12 on 2026-12-24, in 50 minutes on six cores of this
+machine (192 minutes of core time, about 24 s of core time per trial over
+seven points). No trial was feasible, and none failed. The chosen trial is
+number 94, one of the three trials that hold every constraint besides the
+rows and the power, with a least margin of −0.33 (set by the compression)
+and a worst power of 1.020 mW. ``front.csv`` is therefore empty. Its
+figures in the batch decks:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow cold
+     - fast hot
+     - fast hot high supply
+     - slow cold low supply
+     - fast hot metal high
+     - slow cold metal low
+   * - S21 (dB)
+     - 15.20
+     - 14.38
+     - 15.95
+     - 16.22
+     - 13.98
+     - 13.55
+     - 16.12
+   * - NF (dB)
+     - 3.58
+     - 3.05
+     - 3.98
+     - 3.95
+     - 3.10
+     - 4.62
+     - 2.69
+   * - S11 (dB)
+     - −22.10
+     - −36.83
+     - −15.79
+     - −15.75
+     - −36.52
+     - −14.65
+     - −22.34
+   * - Compression at −20 dBm (dB)
+     - 2.31
+     - 3.75
+     - 2.85
+     - 
+     - 
+     - 
+     - 4.59
+   * - Power (mW)
+     - 0.644
+     - 0.421
+     - 0.953
+     - 1.020
+     - 0.393
+     - 0.950
+     - 0.421
+   * - mu_min
+     - 1.0542
+     - 1.0535
+     - 1.0561
+     - 1.0561
+     - 1.0535
+     - 1.0562
+     - 1.0534
+   * - Reference output (µA)
+     - 81.5
+     - 53.4
+     - 117.8
+     - 118.9
+     - 52.5
+     - 117.8
+     - 53.4
+   * - Replica error, stage 1 (%)
+     - +0.34
+     - +0.21
+     - +3.24
+     - +4.45
+     - +0.11
+     - +2.60
+     - +0.47
+   * - Replica error, stage 2 (%)
+     - +1.65
+     - +1.14
+     - +3.92
+     - +4.94
+     - +1.13
+     - +3.90
+     - +1.14
+   * - VDS − VDSsat of MR3 (mV)
+     - 59.3
+     - 29.2
+     - 54.5
+     - 63.7
+     - 4.4
+     - 54.5
+     - 29.2
+   * - VDS − VDSsat of MN2 (mV)
+     - 93.9
+     - 59.7
+     - 131.2
+     - 160.1
+     - 30.7
+     - 131.2
+     - 59.7
+   * - VDD − V(IBIAS) (mV)
+     - 272.6
+     - 202.0
+     - 330.5
+     - 360.2
+     - 171.2
+     - 330.5
+     - 202.0
+
+The binding rows hold on the schematic at the three corners for S21, NF,
+S11, mu and the bulk current, and sign-off confirms them
+(``signoff run signoff/lna.toml``, *LNA benches*). Power is 0.953 mW at
+fast_hot, and IP1dB is −30.4 dBm at slow_cold by the full p1db bench, as
+the compression proxy foretold (3.75 dB at −20 dBm). At the four further
+points:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Row
+     - Figure
+     - Margin
+   * - fast_hot_high_supply
+     - power
+     - 1.020 mW
+     - 0.420 mW over
+   * - slow_cold_low_supply
+     - s21
+     - 13.98 dB
+     - 1.98 dB
+   * - fast_hot_metal_high
+     - s21, nf
+     - 13.55 dB, 4.62 dB
+     - 1.55 dB, 1.38 dB
+   * - slow_cold_metal_low
+     - ip1db (proxy)
+     - 4.59 dB of compression
+     - 3.59 dB over
+   * - every point
+     - mu
+     - 1.0534 to 1.0562
+     - 0.0034 above the search's 1.05
+
+The central cells drawn from the same sizing pass their own sign-off:
+``bias_ref`` with RREF = 31.95 kΩ and a mirror of 38
+(``signoff run signoff/bias.toml``, SIGNOFF PASS) and ``stage1`` with
+N = 12, whose supply-end rows now hold as well (4.61 % at fast_hot and
+0.63 V, 153.1 mV at slow_cold and 0.57 V).
+
+Why no trial meets every row
+----------------------------
+
+The reference's output rises 2.2 times from slow_cold at 0.57 V to fast_hot
+at 0.63 V (52.5 to 118.9 µA on the chosen sizing), and the stage currents
+follow it. Over the 480 trials:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trials that hold
+     - Count
+     - Best of the other row
+   * - power ≤ 0.6 mW at every point
+     - 12
+     - S21 of at most 6.1 dB
+   * - power ≤ 0.6 mW at the three corners
+     - 18
+     - S21 of at most 9.07 dB (the hand sizing)
+   * - S21 ≥ 12 dB at every point that judges it
+     - 11
+     - power of at least 0.876 mW, with 4.6 dB of compression
+   * - compression below 1 dB at every point that judges it
+     - 53
+     - S21 of at most 9.07 dB
+
+No trial held S21 and the compression together, at any power. Gain at
+slow_cold needs current there, and the constant-gm slope then puts fast_hot
+over the power row, while the same gain at slow_cold compresses the output
+at −20 dBm. The de-Q loads that were to make the gain ratiometric settled
+near their 30 kΩ bound in the chosen trial (27.0 and 23.7 kΩ), because
+heavier loads cost more gain than they recover (design review R8-4,
+R9-8). The replica error at fast_hot, which the stage-1 cell's own row
+holds, falls with the current density of the replicas, so the trials that
+hold it draw more current still. The rows that miss stand in
+``signoff/pending`` with these figures (``lna:spec:power``,
+``lna:spec:ip1db``, ``kasol:bias_gain``). A flatter reference, such as the
+plan's blended second branch, and the pair's sizes and n-well bias as
+variables are the next things to try.
+
+The hand sizing on the same reference, the first trial, meets power
+(0.585 mW at fast_hot) and IP1dB (−19.4 dBm) at the three corners but
+misses S21 (9.38 dB at slow_cold), and its stages draw 6.8 % above their
+replicas at fast_hot, which the stage-1 cell's own row does not allow.
+
+Tests
+-----
+
+``tests/test_optimize.py`` holds the margins and each constraint just past
+and just within its limit, the worst point and the worst power in both
+orders, mu at 1.049 and 1.051 while S21 still steers the margin, a failed
+or missing point, the choice with and without a feasible trial in both
+orders, the drawing of legal spirals, a garbled bound, zero trials and the
+configuration ``nokit``, which leave no ``sizing.toml``, the same first
+batch from the same seed and a resumed run on a stand-in for the
+simulations, the compression proxy against the p1db bench, and a search of
+two batches of two trials with ngspice (about 4 minutes on two cores).

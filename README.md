@@ -2,7 +2,7 @@
 
 KASOL sizes low-power 2.4 GHz receiver blocks on IHP SG13G2. It runs batch ngspice under an optimiser to find transistor, inductor and bias values, and carries the chosen sizing through layout, extraction and sign-off. Its first block is a two-stage cascode LNA with forward body bias for a 0.6 V supply, which you can re-size for each supply and chip.
 
-The project has three central cells. The stage-1 cascode cell (`stage1`) holds the input device M1, its cascode M2 and the cascode replica MR1, MR2 in one nBuLay-isolated p-well whose bulk is fed from VB. Its schematic is `cells/stage1.spice`, its layout is drawn by `kasol/layout/stage1.py`, and `benches/stage_dc.sp` judges its bias over the corners (`doc/stage1.rst`). The load spiral cell (`spiral_ld`) is the kit's `inductor2` PCell with a VSS guard ring, simulated with the project's own lumped model `models/inductor2.lib`, chosen from the table of legal PCell parameters `models/inductor2_legal.csv`, extracted by `kasol/extract.py`, and judged by `benches/spiral_z.sp` (`doc/spiral_ld.rst`). The constant-gm bias reference (`bias_ref`) makes the LNA's own reference current. It is a beta multiplier with its NMOS pair in an isolated well at VB, a start-up circuit and an output mirror. Its schematic is `cells/bias_ref.spice`, its layout is drawn by `kasol/layout/bias_ref.py`, `benches/bias_dc.sp` and `benches/bias_startup.sp` judge it, `kasol.reference` holds its hand equations, and `signoff/bias.toml` signs it off after extraction (`doc/bias_ref.rst`). The first step of the tool is in place too: the named configurations `configs/wsn-0v6-fbb.toml` (0.6 V, VB = 0.3 V) and `configs/wsn-1v2-nobias.toml` (1.2 V, VB = 0 V), read by `kasol/config.py`, and the hand equations of `kasol/hand.py`, which fit the kit's `sg13_lv_nmos` and give the optimiser its starting point and bounds (`doc/hand_equations.rst`). The second step renders the LNA from a sizing: `templates/lna.spice.j2` holds its two cascode stages, `kasol netlist` writes `cells/lna.spice` and the bench bias file `designs/NAME/bias.spice`, and `kasol.batch` evaluates batches of candidates at every corner with one ngspice process per corner and catches every run that fails (`doc/batch.rst`). `signoff/lna.toml` judges the LNA's schematic with the benches `benches/lna_sp.sp`, `lna_noise.sp`, `lna_dc.sp`, `lna_fom.sp`, `lna_p1db.sp` and `lna_iip3.sp` at three corners and over 30 mismatch samples, and `kasol.large_signal` works out IP1dB and IIP3 from the transient runs (`doc/lna_benches.rst`). The hand sizing meets every small-signal and DC row on the schematic and misses IP1dB at tt and slow_cold. The optimiser and the LNA layout are not built yet; `signoff/pending` lists every part of the plan that is still open.
+The project has three central cells. The stage-1 cascode cell (`stage1`) holds the input device M1, its cascode M2 and the cascode replica MR1, MR2 in one nBuLay-isolated p-well whose bulk is fed from VB. Its schematic is `cells/stage1.spice`, its layout is drawn by `kasol/layout/stage1.py`, and `benches/stage_dc.sp` judges its bias over the corners (`doc/stage1.rst`). The load spiral cell (`spiral_ld`) is the kit's `inductor2` PCell with a VSS guard ring, simulated with the project's own lumped model `models/inductor2.lib`, chosen from the table of legal PCell parameters `models/inductor2_legal.csv`, extracted by `kasol/extract.py`, and judged by `benches/spiral_z.sp` (`doc/spiral_ld.rst`). The constant-gm bias reference (`bias_ref`) makes the LNA's own reference current. It is a beta multiplier with its NMOS pair in an isolated well at VB, a start-up circuit and an output mirror. Its schematic is `cells/bias_ref.spice`, its layout is drawn by `kasol/layout/bias_ref.py`, `benches/bias_dc.sp` and `benches/bias_startup.sp` judge it, `kasol.reference` holds its hand equations, and `signoff/bias.toml` signs it off after extraction (`doc/bias_ref.rst`). The first step of the tool is in place too: the named configurations `configs/wsn-0v6-fbb.toml` (0.6 V, VB = 0.3 V) and `configs/wsn-1v2-nobias.toml` (1.2 V, VB = 0 V), read by `kasol/config.py`, and the hand equations of `kasol/hand.py`, which fit the kit's `sg13_lv_nmos` and give the optimiser its starting point and bounds (`doc/hand_equations.rst`). The second step renders the LNA from a sizing: `templates/lna.spice.j2` holds its two cascode stages on their own `bias_ref`, `kasol netlist` writes `cells/lna.spice`, the central cells `cells/bias_ref.spice` and `cells/stage1.spice` from the same sizing, and the bench files `designs/NAME/bias.spice` and `designs/NAME/stage.spice`, and `kasol.batch` evaluates batches of candidates at every point of the search with one ngspice process per point and catches every run that fails (`doc/batch.rst`). The third step is the sizing search: `kasol optimize NAME` runs Optuna's multi-objective TPE over the worst case of every point and writes `designs/NAME/sizing.toml` and `designs/NAME/front.csv` (`doc/optimize.rst`). `signoff/lna.toml` judges the LNA's schematic with the benches `benches/lna_sp.sp`, `lna_noise.sp`, `lna_dc.sp`, `lna_fom.sp`, `lna_p1db.sp` and `lna_iip3.sp` at three corners and over 30 mismatch samples, and `kasol.large_signal` works out IP1dB and IIP3 from the transient runs (`doc/lna_benches.rst`). The LNA layout is not built yet, and `signoff/pending` lists every part of the plan that is still open, among them the rows that the sizing misses.
 
 ## Set-up
 
@@ -10,18 +10,18 @@ You need the tools below on your PATH and the IHP SG13G2 kit under `$PDK_ROOT` (
 
 | Command | What it does | Time |
 |---|---|---|
-| `make stage` | Draws `build/gds/stage1.gds` from the schematic and runs `signoff run signoff/stage.toml` on it | 20 s |
+| `make stage` | Draws `build/gds/stage1.gds` from the schematic and runs `signoff run signoff/stage.toml` on it | 30 s |
 | `make test` | Runs the pytest suite, prints the hand equations of both configurations (`make hand`), renders their netlists (`make netlist`), signs off the central cells (`make stage`, `make spiral`, `make bias`) and runs `signoff run signoff/lna.toml` (`make lna`) | 18 min |
 
 The times were taken on this machine with the runs held to two cores (`taskset -c 0,1`), as in CI, on 2026-12-24. These targets are also useful on their own:
 
 | Command | What it does | Time |
 |---|---|---|
-| `make pytest` | Runs the pytest suite alone | 1.5 min |
+| `make pytest` | Runs the pytest suite alone, a short search of two batches with ngspice included | 8 min |
 | `make hand` | Runs `kasol hand NAME` for every configuration, which prints the starting point and bounds and writes `designs/NAME/hand.toml` | 20 s |
-| `make netlist` | Runs `kasol netlist NAME` for every configuration, which writes the LNA schematic and `designs/NAME/bias.spice` | 2 s |
-| `make lna` | Renders the netlists and runs `signoff run signoff/lna.toml`, which prints nothing until it ends | 5.5 min |
-| `make batch CONFIG=NAME` | Runs `kasol batch NAME`, the sizing of a configuration through the batch decks at its corners, and prints its figures and the worst corner of each row | 2 s |
+| `make netlist` | Runs `kasol netlist NAME` for every configuration, which writes the LNA, `bias_ref` and stage-1 schematics and `designs/NAME/bias.spice` and `stage.spice` | 2 s |
+| `make lna` | Renders the netlists and runs `signoff run signoff/lna.toml`, which prints nothing until it ends | 11 min |
+| `make batch CONFIG=NAME` | Runs `kasol batch NAME`, the sizing of a configuration through the batch decks at every point of the search, and prints its figures and the worst corner of each row | 30 s |
 | `make spiral` | Draws `build/gds/spiral_ld.gds`, extracts it with `kasol.extract`, runs the guard-ring check `rules/guard_ring.py` on every built layout (`make rules`) and runs `signoff run signoff/spiral.toml` | 15 s |
 | `make bias` | Draws `build/gds/bias_ref.gds` and runs `signoff run signoff/bias.toml` | 10 min |
 
@@ -33,6 +33,7 @@ These one-off runs are kept outside CI:
 
 | Command | What it does | Time |
 |---|---|---|
+| `make optimize CONFIG=NAME WORKERS=6` | Runs `kasol optimize NAME --trials 480 --seed 1` (change them with `TRIALS=` and `SEED=`), which writes `designs/NAME/sizing.toml` and `front.csv`; a stopped run resumes from its study in `build/optimize/NAME` | 50 min with six workers on eight cores |
 | `make crossings` | The stage bench at both ends of the supply range at every corner; it exits with 1 while the stage's supply-end rows of `signoff/pending` miss | 10 s |
 | `make stage-mc` | The stage bench over 300 mismatch samples at tt | 1 min |
 | `make spiral-table` | Redraws every candidate spiral into the legal table | 1 min |
@@ -40,7 +41,6 @@ These one-off runs are kept outside CI:
 | `make characterise WORKERS=3` | The full p1db and iip3 sweeps at every corner, with the output power plotted | 16 min with three workers on eight cores |
 | `make compression WORKERS=4` | The hand-sized LNA at slow_cold with more room for M1 or M3, against IP1dB | 4 min with four workers |
 | `make bias-variants` | `bias_ref` with its PMOS n-well on VB and without its start-up device, dc and start-up benches at every corner | 20 s |
-| `make bias-gain` | The hand-sized LNA fed by `bias_ref`, with rppd de-Q loads across the tanks, S21 and power at every corner and supply end | 20 s |
 
 ## Tools
 
@@ -50,18 +50,18 @@ These one-off runs are kept outside CI:
 | ngspice 45 | Every simulation, with the kit's OSDI models |
 | Magic, Netgen | Extraction and LVS, called by `signoff`; Magic also by `kasol.extract` for layouts with spirals |
 | KLayout 0.30 | DRC, called by `signoff`; the `klayout` Python module draws the layouts with the kit's SG13_dev PCells |
-| Python 3.11 | The `kasol` package; `klayout`, `psutil` (for the klayout module), `sympy`, `mpmath` (for sympy), `jinja2`, `markupsafe` (for Jinja2), `spicelib` and `matplotlib` (for the plot of `make characterise`) from PyPI, and for the tests `pytest` and `scikit-rf` |
+| Python 3.11 | The `kasol` package; `klayout`, `psutil` (for the klayout module), `sympy`, `mpmath` (for sympy), `jinja2`, `markupsafe` (for Jinja2), `spicelib`, `matplotlib` (for the plot of `make characterise`) and `optuna` with the packages that it needs (`alembic`, `sqlalchemy`, `mako`, `colorlog`, `pyyaml`, `tqdm`) from PyPI, and for the tests `pytest` and `scikit-rf` |
 
-The optimiser will import Optuna and pymoo, which are not installed yet.
+The second engine of the plan, pymoo, is not installed yet.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| `kasol/` | The Python package (`kasol.reference` holds the bias reference's hand equations, `kasol.startup` works out its start-up figures, `kasol.config` reads configurations, `kasol.hand` holds the hand equations, `kasol.netlist` renders the LNA, `kasol.batch` runs batch decks, `kasol.worst` takes the worst corner of each row, `kasol.device` characterises the kit's NMOS, `kasol.layout` draws layouts with klayout.db, `kasol.inductor` is the spiral model's twin, `kasol.extract` extracts layouts with spirals) |
+| `kasol/` | The Python package (`kasol.reference` holds the bias reference's hand equations, `kasol.startup` works out its start-up figures, `kasol.config` reads configurations, `kasol.hand` holds the hand equations, `kasol.netlist` renders the LNA, `kasol.batch` runs batch decks, `kasol.worst` takes the worst corner of each row, `kasol.optimize` is the sizing search, `kasol.device` characterises the kit's NMOS, `kasol.layout` draws layouts with klayout.db, `kasol.inductor` is the spiral model's twin, `kasol.extract` extracts layouts with spirals) |
 | `configs/` | Named configurations |
 | `templates/` | Jinja2 templates of the LNA and of the batch decks |
-| `designs/` | Starting point of each configuration (`designs/NAME/hand.toml`, generated by `make hand`) and its bench bias file (`designs/NAME/bias.spice`, generated by `make netlist`) |
+| `designs/` | Starting point of each configuration (`designs/NAME/hand.toml`, generated by `make hand`), its chosen sizing and feasible front (`sizing.toml`, `front.csv`, generated by `make optimize`) and its bench files (`bias.spice`, `stage.spice`, generated by `make netlist`) |
 | `models/` | The lumped spiral model and the legal spiral table |
 | `rules/` | The project's own layout checks (KLayout Python) |
 | `cells/` | Schematic netlists |
