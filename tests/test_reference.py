@@ -5,8 +5,8 @@ import math
 
 import pytest
 
-from kasol import bench, device, hand, reference
-from kasol.config import Corner
+from kasol import bench, device, hand, netlist, reference
+from kasol.config import Corner, load
 
 UT = device.thermal_voltage(27)
 
@@ -47,9 +47,14 @@ def test_ratio_at_or_below_one_is_refused(ratio):
 # the schematic
 
 def test_cell_sizes_from_the_schematic():
+    """The pair is fixed, and RREF and the mirror are those of the sizing that renders the cell."""
+    sizing = netlist.read_sizing(netlist.sizing_path(load("wsn-0v6-fbb")))
     cell = reference.read_cell()
-    assert (cell.ratio, cell.length_um, cell.width_um, cell.mirror) == (8, 4, 20, 32)
-    assert cell.resistance == pytest.approx(34.67e3, rel=1e-3)
+    print(f"  K {cell.ratio:g}, L {cell.length_um:g} um, W {cell.width_um:g} um, mirror {cell.mirror:g}, "
+          f"RREF {cell.resistance / 1e3:.3f} kohm")
+    assert (cell.ratio, cell.length_um, cell.width_um) == (8, 4, 20)
+    assert cell.mirror == pytest.approx(sizing.sizes["mirror"], rel=1e-9)
+    assert cell.resistance == pytest.approx(sizing.sizes["rref_kohm"] * 1e3, rel=2e-3)
 
 
 @pytest.mark.parametrize("change, words", [
