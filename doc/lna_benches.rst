@@ -1,18 +1,18 @@
 LNA benches
 ===========
 
-Sign-off judges the LNA with four plain ngspice decks in ``benches/``. Each
+Sign-off judges the LNA with six plain ngspice decks in ``benches/``. Each
 instantiates ``lna`` by name, and sign-off supplies the cell, the corner's
 models and temperature, ``{vdd}``, the spiral model and
-``designs/wsn-0v6-fbb/bias.spice``, which holds VB (``vbulk``) and the
-reference current (``iref``) of the configuration and its sizing.
+``designs/wsn-0v6-fbb/bias.spice``, which holds VB (``vbulk``) of the
+configuration.
 
 Every bench has the same testbench around the cell. VDD comes from
 ``{vdd}`` through 1 nH and 0.5 Ω, which stand for the bond wire, so the
 on-block decoupling is part of what is judged. VB comes from an ideal
-source. IBIAS comes from a ``sg13_lv_pmos`` mirror (400 µm / 2 µm, 40
-fingers) on the bench's VDD, fed by an ideal reference of ``iref``, so the
-reference branch is inside the supply current and its compliance is real.
+source. The LNA makes its own reference current in ``bias_ref``, so VDD and
+VB are the only sources, and the reference, its start-up and both replica
+stacks are inside the supply current.
 
 .. list-table::
    :header-rows: 1
@@ -35,8 +35,10 @@ reference branch is inside the supply current and its compliance is real.
      - ``benches/lna_dc.sp``
      - Operating point
      - power_mw, ibulk_ua; for the designer vds_margin_m1_mv, _m3_mv,
-       _mr1_mv, _mr3_mv, ibias_room_mv, and mirror_error_m1_pct and _m3_pct
-       (each stage's current density against its replica's)
+       _mr1_mv, _mr3_mv, ibias_room_mv, mirror_error_m1_pct and _m3_pct
+       (each stage's current density against its replica's), iout_ua (the
+       reference's output), ibias1_ua (stage 1's replica current) and
+       bias_margin_mv (VDS − VDSsat of the reference's MN2)
    * - fom
      - ``benches/lna_fom.sp``
      - Operating point, ``.ac`` and ``.noise`` at 2.4 GHz in one run
@@ -94,140 +96,78 @@ iip3 at −45 and −40 dBm per tone. ``make characterise`` runs the full forms
 −15 dBm) at every corner, prints every level, and plots the output power
 against the input power into ``build/characterise/pout_pin.png``.
 
-The hand-sized LNA
-------------------
+The optimised sizing
+--------------------
 
-``cells/lna.spice`` is rendered from ``designs/wsn-0v6-fbb/hand.toml``
-(see *LNA netlist and batch simulation*). Until the LNA is laid out, every
-row is judged on this schematic. The figures below are from
-``signoff run signoff/lna.toml`` (``make lna``) on 2026-12-24, and the
-30-sample rows are at tt.
+``cells/lna.spice`` is rendered from ``designs/wsn-0v6-fbb/sizing.toml``,
+trial 94 of the sizing search (*Sizing search*). Until the LNA is laid out,
+every row is judged on this schematic. The figures below are from
+``signoff run signoff/lna.toml`` on 2026-12-24, and the 30-sample rows are
+at tt.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - tt
-     - slow_cold
-     - fast_hot
-     - 30 samples
-   * - S21 (dB)
-     - ≥ 12
-     - 14.88
-     - 18.32
-     - 12.72
-     - 14.23 to 15.27
-   * - NF (dB)
-     - ≤ 6
-     - 3.95
-     - 2.86
-     - 4.80
-     - 3.89 to 4.09
-   * - S11 (dB)
-     - ≤ −10
-     - −18.85
-     - −23.34
-     - −16.73
-     - −19.62 to −17.15
-   * - Power (mW)
-     - ≤ 0.6
-     - 0.511
-     - 0.496
-     - 0.550
-     - 0.486 to 0.526
-   * - mu_min
-     - ≥ 1
-     - 1.0001
-     - 1.0001
-     - 1.0001
-     -
-   * - Bulk current (µA)
-     - ≤ 10
-     - 8e−6
-     - 3e−8
-     - 6.2e−4
-     -
-   * - S22 (dB), stretch
-     - ≤ −10
-     - −16.41
-     - −12.60
-     - −19.12
-     -
-   * - FOM (1/mW), stretch
-     - ≥ 7.19
-     - 40.6
-     - 147.1
-     - 16.8
-     -
-   * - IP1dB (dBm)
-     - ≥ −20
-     - −20.11
-     - −30.31
-     - −18.42
-     -
-   * - IIP3 (dBm), stretch
-     - ≥ −5
-     - −22.26
-     - −25.12
-     - −19.51
-     -
+     - Worst on the schematic
+     - Verdict
+   * - S21
+     - ≥ 12 dB
+     - 14.38 dB at slow_cold
+     - met
+   * - NF
+     - ≤ 6 dB
+     - 3.98 dB at fast_hot
+     - met
+   * - S11
+     - ≤ −10 dB
+     - −15.79 dB at fast_hot
+     - met
+   * - Power
+     - ≤ 0.6 mW
+     - 0.953 mW at fast_hot
+     - missed
+   * - mu
+     - > 1
+     - 1.0547 at slow_cold
+     - met
+   * - IP1dB
+     - ≥ −20 dBm
+     - −30.36 dBm at slow_cold
+     - missed
+   * - Bulk current
+     - ≤ 10 µA
+     - 0.0008 µA at fast_hot
+     - met
+   * - S21, NF, S11 over 30 samples
+     - as above
+     - 14.62 dB, 3.65 dB, −20.86 dB
+     - met
+   * - Power over 30 samples
+     - ≤ 0.6 mW
+     - 0.670 mW
+     - missed
+   * - S21, NF, mu at fast_hot, largest metal resistance
+     - as above
+     - 13.55 dB, 4.62 dB, 1.0569
+     - met
+   * - IP1dB at slow_cold, least metal resistance
+     - ≥ −20 dBm
+     - −32.13 dBm
+     - missed
+   * - mu at slow_cold, least metal resistance
+     - > 1
+     - 1.0546
+     - met
 
-Every small-signal and DC row is met on the schematic at all three
-corners and over the 30 samples, and so are the stretch rows S22, FOM and
-NF ≤ 4.9 dB (4.80 dB at fast_hot). S21 binds at fast_hot with 0.7 dB to
-spare. mu_min lies at 0.1 GHz, the bottom of the band, where the DC blocks
-leave it just above 1. Every row stays in ``signoff/pending`` until the
-extracted LNA meets it.
-
-IP1dB is missed at tt by 0.1 dB and at slow_cold by 10.3 dB. At slow_cold
-S21 is 18.3 dB, the gain falls 0.1 dB by −40 dBm and 1 dB by −30 dBm, and
-the output saturates near −5 dBm at every corner. The compression comes
-from stage 2. M1 and M3 both have 40 mV of VDS − VDSsat there, but only
-more room for M3 moves IP1dB, as ``make compression`` showed at slow_cold
-with the short p1db sweep on 2026-12-24:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Change to the hand sizing
-     - M1 margin (mV)
-     - M3 margin (mV)
-     - Gain (dB)
-     - IP1dB (dBm)
-   * - none
-     - 40.1
-     - 40.1
-     - 18.31
-     - −30.31
-   * - M2's gate 0.1 V above VDD
-     - 122.2
-     - 40.1
-     - 18.70
-     - −29.95
-   * - M4's gate 0.1 V above VDD
-     - 40.1
-     - 122.2
-     - 19.01
-     - −23.25
-   * - L(M4) = 0.35 µm
-     - 41.7
-     - 91.2
-     - 17.68
-     - −22.88
-
-The raised gates come from an ideal source that only this study adds.
-The hand equations already limit S21 to 14.0 dB for IP1dB at −20 dBm, so
-the optimiser has to trade gain for linearity.
-IIP3 lies 1 to 2 dB below IP1dB at tt and fast_hot, and 5.2 dB above it
-at slow_cold, where a plain cubic would put it 9.6 dB above. In weak
-inversion the third-order term of the input devices expands and cancels
-part of the compression of the fundamental, which shows at tt and
-fast_hot as a gain that rises by up to 0.2 dB before it falls, while the
-third-order products are already large. The full sweeps of ``make
-characterise`` on 2026-12-24 gave IP1dB of −20.10, −30.31 and −18.38 dBm
-and IIP3 of −22.24, −24.97 and −19.46 dBm (from −60 dBm per tone) at tt,
-slow_cold and fast_hot.
+The stretch rows give IIP3 of −24.46 dBm at slow_cold, S22 of −6.28 dB at
+slow_cold, NF of 3.98 dB and a FOM of 27.5 per mW. The metal rows set the
+spiral model's ``rsh_tm2``, ``rsh_tm1`` and ``r_tv2``, and the sp, noise
+and p1db benches print the values they ran with (``tm2_mohm``,
+``tm1_mohm``, ``tv2_ohm``). Before the LNA took ``bias_ref`` inside, the
+hand sizing on an ideal 77.3 µA reference gave 12.72 dB of S21 at fast_hot
+and −30.31 dBm of IP1dB at slow_cold in the same sign-off.
 
 Planted faults
 --------------
@@ -242,32 +182,29 @@ Planted faults
      - slow_cold
      - fast_hot
      - Outcome
-   * - m1_quarter (M1 at 33.75 µm)
+   * - m1_quarter (M1 at a quarter of the sizing's 133 µm)
      - ``make netlist``
      - S11 (dB)
+     - 
      - −0.38
-     - −0.40
-     - −0.38
-     - caught
+     - 
+     - caught, −0.38 to −0.50 dB over the corners
    * - vb_0v6 (VB at 0.6 V)
      - ``make netlist``
      - Power (mW)
-     - 0.521
-     - 0.500
-     - 0.576
-     - not caught
+     - 0.659
+     - 0.431
+     - 1.073
+     - not judged
 
-The quarter-width M1 loses the match at every corner. Since MR1 follows at
-1/N of M1, IBIAS also splits differently between the replicas, and at tt
-M1 draws 135 µA and M3 560 µA, so the fall of S21 to 6.7, 9.9 and 4.2 dB
-is the work of both stages. With VB at 0.6 V, the power rises by 2.0, 0.9 and
-4.8 % against the unpatched design and stays below 0.6 mW, because the
-cascode replica holds the stage current. The bulk current rises to 0.12,
-0.0002 and 3.0 µA, and VDS − VDSsat of M1 to 138, 76 and 190 mV, since
-the lower threshold lowers VGS of the cascode. The fault stays in
-``signoff/pending`` as ``lna:faults:vb_0v6``, and the sizing is not moved
-to catch it. Both sets of figures come from the fault runs of the same
-sign-off (``build/signoff/lna/faults/NAME/run/spec/BENCH/CORNER/run.log``).
+The quarter-width M1 loses the match at every corner. Sign-off cannot judge
+vb_0v6 on this sizing, because the power row already fails without the
+fault (0.953 mW at fast_hot). Its figures come from ``kasol batch`` on a
+copy of the configuration with ``vb = 0.6``: power rises by 2.3, 2.5 and
+12.6 % against the unpatched sizing, mostly through ``bias_ref``, whose pair
+sits in a VB well too, and the VB current reaches 0.14, 0.0002 and 3.7 µA.
+The fault stays in ``signoff/pending`` as ``lna:faults:vb_0v6``, and the
+sizing is not moved to catch it.
 
 Checks of the benches
 ---------------------
