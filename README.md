@@ -11,7 +11,7 @@ You need the tools below on your PATH and the IHP SG13G2 kit under `$PDK_ROOT` (
 | Command | What it does | Time |
 |---|---|---|
 | `make stage` | Draws `build/gds/stage1.gds` from the schematic and runs `signoff run signoff/stage.toml` on it | 30 s |
-| `make test` | Runs the pytest suite, prints the hand equations of both configurations (`make hand`), renders their netlists (`make netlist`), signs off the central cells (`make stage`, `make spiral`, `make bias`) and runs `signoff run signoff/lna.toml` (`make lna`) | 18 min |
+| `make test` | Runs the pytest suite, prints the hand equations of both configurations (`make hand`), renders their netlists (`make netlist`), signs off the central cells (`make stage`, `make spiral`, `make bias`) and runs `signoff run signoff/lna.toml` (`make lna`) | 33 min |
 
 The times were taken on this machine with the runs held to two cores (`taskset -c 0,1`), as in CI, on 2026-12-24. These targets are also useful on their own:
 
