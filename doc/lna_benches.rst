@@ -26,11 +26,12 @@ stacks are inside the supply current.
      - ``.sp`` with two 50 Ω ports, once at 2.4 GHz and once from 0.1 to
        10 GHz at 200 points per decade
      - s21_db, s11_db, s22_db at 2.4 GHz; mu_min (seven digits) and
-       mu_min_ghz over the sweep; the sweep as ``lna.s2p`` in the run folder
+       mu_min_ghz over the sweep; the sweep as ``lna.s2p`` in the run
+       folder; the spiral metal (tm2_mohm, tm1_mohm, tv2_ohm)
    * - noise
      - ``benches/lna_noise.sp``
      - ``.noise`` at 2.4 GHz, referred to the source
-     - nf_db
+     - nf_db; the spiral metal
    * - dc
      - ``benches/lna_dc.sp``
      - Operating point
@@ -47,7 +48,7 @@ stacks are inside the supply current.
    * - p1db
      - ``benches/lna_p1db.sp``
      - One transient at 2.4 GHz per level of available input power
-     - gain_db at the lowest level, ip1db_dbm
+     - gain_db at the lowest level, ip1db_dbm; the spiral metal
    * - iip3
      - ``benches/lna_iip3.sp``
      - One two-tone transient at 2.38 and 2.42 GHz per level
@@ -96,78 +97,174 @@ iip3 at −45 and −40 dBm per tone. ``make characterise`` runs the full forms
 −15 dBm) at every corner, prints every level, and plots the output power
 against the input power into ``build/characterise/pout_pin.png``.
 
-The optimised sizing
---------------------
+The optimised LNA
+-----------------
 
-``cells/lna.spice`` is rendered from ``designs/wsn-0v6-fbb/sizing.toml``,
-trial 94 of the sizing search (*Sizing search*). Until the LNA is laid out,
-every row is judged on this schematic. The figures below are from
-``signoff run signoff/lna.toml`` on 2026-12-24, and the 30-sample rows are
-at tt.
+``cells/lna.spice`` is generated. ``kasol netlist wsn-0v6-fbb`` renders it
+from ``templates/lna.spice.j2`` and ``designs/wsn-0v6-fbb/sizing.toml``,
+which ``kasol optimize`` wrote on 2026-12-24 (Optuna TPE, 480 trials,
+seed 1, trial 94 chosen, *Sizing search*), and renders the central cells
+``cells/bias_ref.spice`` and ``cells/stage1.spice`` from the same sizing.
+Until the LNA is laid out, every row is judged on this schematic. The
+figures below are from ``signoff run signoff/lna.toml`` (``make lna``) on
+2026-12-24 (``build/signoff/lna/spec/BENCH/RUN/``), and the 30-sample rows
+are at tt.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - Worst on the schematic
-     - Verdict
-   * - S21
-     - ≥ 12 dB
-     - 14.38 dB at slow_cold
-     - met
-   * - NF
-     - ≤ 6 dB
-     - 3.98 dB at fast_hot
-     - met
-   * - S11
-     - ≤ −10 dB
-     - −15.79 dB at fast_hot
-     - met
-   * - Power
-     - ≤ 0.6 mW
-     - 0.953 mW at fast_hot
-     - missed
-   * - mu
-     - > 1
-     - 1.0547 at slow_cold
-     - met
-   * - IP1dB
-     - ≥ −20 dBm
-     - −30.36 dBm at slow_cold
-     - missed
-   * - Bulk current
-     - ≤ 10 µA
-     - 0.0008 µA at fast_hot
-     - met
-   * - S21, NF, S11 over 30 samples
-     - as above
-     - 14.62 dB, 3.65 dB, −20.86 dB
-     - met
-   * - Power over 30 samples
-     - ≤ 0.6 mW
-     - 0.670 mW
-     - missed
-   * - S21, NF, mu at fast_hot, largest metal resistance
-     - as above
-     - 13.55 dB, 4.62 dB, 1.0569
-     - met
-   * - IP1dB at slow_cold, least metal resistance
-     - ≥ −20 dBm
-     - −32.13 dBm
-     - missed
-   * - mu at slow_cold, least metal resistance
-     - > 1
-     - 1.0546
-     - met
+     - tt
+     - slow_cold
+     - fast_hot
+     - 30 samples
+   * - S21 (dB)
+     - ≥ 12
+     - 15.20
+     - 14.38
+     - 15.95
+     - 14.62 to 15.62
+   * - NF (dB)
+     - ≤ 6
+     - 3.58
+     - 3.05
+     - 3.98
+     - 3.52 to 3.65
+   * - S11 (dB)
+     - ≤ −10
+     - −22.10
+     - −36.83
+     - −15.79
+     - −23.65 to −20.86
+   * - Power (mW)
+     - ≤ 0.6
+     - 0.644
+     - 0.421
+     - **0.953**
+     - **0.611 to 0.670**
+   * - mu_min
+     - ≥ 1
+     - 1.0552
+     - 1.0547
+     - 1.0568
+     -
+   * - Bulk current (µA)
+     - ≤ 10
+     - 9.4e−6
+     - 3.1e−8
+     - 7.6e−4
+     -
+   * - S22 (dB), stretch
+     - ≤ −10
+     - −8.07
+     - −6.28
+     - −10.43
+     -
+   * - FOM (1/mW), stretch
+     - ≥ 7.19
+     - 40.2
+     - 63.9
+     - 27.5
+     -
+   * - IP1dB (dBm)
+     - ≥ −20
+     - **−24.41**
+     - **−30.36**
+     - **−24.46**
+     -
+   * - IIP3 (dBm), stretch
+     - ≥ −5
+     - −20.61
+     - −24.46
+     - −16.30
+     -
 
-The stretch rows give IIP3 of −24.46 dBm at slow_cold, S22 of −6.28 dB at
-slow_cold, NF of 3.98 dB and a FOM of 27.5 per mW. The metal rows set the
-spiral model's ``rsh_tm2``, ``rsh_tm1`` and ``r_tv2``, and the sp, noise
-and p1db benches print the values they ran with (``tm2_mohm``,
-``tm1_mohm``, ``tv2_ohm``). Before the LNA took ``bias_ref`` inside, the
-hand sizing on an ideal 77.3 µA reference gave 12.72 dB of S21 at fast_hot
-and −30.31 dBm of IP1dB at slow_cold in the same sign-off.
+S21, NF, S11, mu and the bulk current are met at all three corners and
+over the 30 samples, and so are the stretch rows NF ≤ 4.9 dB (3.98 dB at
+fast_hot) and FOM. S21 binds at slow_cold with 2.4 dB to spare. mu_min lies
+at 0.1 GHz, the bottom of the band, where RLO loads the output, and it is
+above 1.05 at every corner. S22 misses its stretch row at tt and
+slow_cold. Every row stays in ``signoff/pending`` until the extracted LNA
+meets it.
+
+Power and IP1dB are missed. The output of ``bias_ref`` rises 2.2 times from
+slow_cold to fast_hot (53.4 to 117.8 µA, ``iout_ua`` of the dc bench), and
+the stage currents follow it, so power reaches 0.953 mW at fast_hot. At
+slow_cold the gain of the p1db bench falls 1 dB by −30.4 dBm. At −20 dBm it
+lies 2.27, 3.71 and 2.81 dB below the small-signal gain at tt, slow_cold
+and fast_hot, against 2.31, 3.75 and 2.85 dB by the compression proxy of
+the search. Of the 480 trials none met S21, IP1dB and power together
+(*Sizing search*), and the misses stand in ``signoff/pending`` as
+``lna:spec:power``, ``lna:spec:ip1db`` and ``kasol:bias_gain``. IIP3 lies
+3.8 to 8.2 dB above IP1dB, where a plain cubic would put it 9.6 dB above.
+The full sweeps of ``make characterise`` have not been run on this sizing.
+
+Before the LNA took ``bias_ref`` inside, the hand sizing, fed from an ideal
+reference through a kit PMOS mirror, met every small-signal and DC row in
+``signoff run signoff/lna.toml`` on 2026-12-24, with S21 of 12.72 to
+18.32 dB and 0.496 to 0.550 mW, and missed IP1dB with −20.11 dBm at tt and
+−30.31 dBm at slow_cold.
+
+Metal crossings
+---------------
+
+The kit's corners do not move the spiral model's sheet and via
+resistances, so ``signoff/lna.toml`` holds five rows of its own that set
+them to the ends of the process range (SG13G2 Process Specification,
+sections 2.13 and 2.14). The largest resistance runs at fast_hot, where NF
+is highest, and the least at slow_cold, where compression is worst. The
+sp, noise and p1db benches print the metal they ran with, so every run log
+shows whether a row took its values. The nominal runs read 11 mΩ/sq for
+TopMetal2, 18 mΩ/sq for TopMetal1 and 1.1 Ω for TopVia2. The figures are
+from the same sign-off run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - TopMetal2, TopMetal1, TopVia2
+     - Limit
+     - Figure
+     - At nominal metal
+   * - s21_metal_high
+     - fast_hot
+     - 14.5 mΩ/sq, 21 mΩ/sq, 2.2 Ω
+     - ≥ 12 dB
+     - 13.55 dB
+     - 15.95 dB
+   * - nf_metal_high
+     - fast_hot
+     - 14.5 mΩ/sq, 21 mΩ/sq, 2.2 Ω
+     - ≤ 6 dB
+     - 4.62 dB
+     - 3.98 dB
+   * - mu_metal_high
+     - fast_hot
+     - 14.5 mΩ/sq, 21 mΩ/sq, 2.2 Ω
+     - ≥ 1
+     - 1.0569
+     - 1.0568
+   * - ip1db_metal_low
+     - slow_cold
+     - 7.5 mΩ/sq, 15 mΩ/sq, 0.5 Ω
+     - ≥ −20 dBm
+     - **−32.13 dBm**
+     - −30.36 dBm
+   * - mu_metal_low
+     - slow_cold
+     - 7.5 mΩ/sq, 15 mΩ/sq, 0.5 Ω
+     - ≥ 1
+     - 1.0546
+     - 1.0547
+
+The largest metal resistance costs 2.4 dB of S21 and 0.64 dB of NF at
+fast_hot. The least adds 1.7 dB of gain at slow_cold (S21 of 16.12 dB),
+which moves IP1dB 1.8 dB lower, and ``lna:spec:ip1db_metal_low`` stands in
+``signoff/pending`` with the other IP1dB rows. Note that S21 of this
+sizing is least at slow_cold, where no run with the largest metal
+resistance is made.
 
 Planted faults
 --------------
@@ -182,29 +279,46 @@ Planted faults
      - slow_cold
      - fast_hot
      - Outcome
-   * - m1_quarter (M1 at a quarter of the sizing's 133 µm)
+   * - m1_quarter (M1 at 33.26 µm in the sizing)
      - ``make netlist``
      - S11 (dB)
-     - 
+     - −0.44
      - −0.38
-     - 
-     - caught, −0.38 to −0.50 dB over the corners
+     - −0.50
+     - caught
    * - vb_0v6 (VB at 0.6 V)
      - ``make netlist``
      - Power (mW)
      - 0.659
      - 0.431
      - 1.073
-     - not judged
+     - open
+   * - worst_swap (worst pick in the wrong sense)
+     - ``make test-worst``
+     - the unit tests of ``kasol.worst``
+     -
+     -
+     -
+     - caught
 
-The quarter-width M1 loses the match at every corner. Sign-off cannot judge
-vb_0v6 on this sizing, because the power row already fails without the
-fault (0.953 mW at fast_hot). Its figures come from ``kasol batch`` on a
-copy of the configuration with ``vb = 0.6``: power rises by 2.3, 2.5 and
-12.6 % against the unpatched sizing, mostly through ``bias_ref``, whose pair
-sits in a VB well too, and the VB current reaches 0.14, 0.0002 and 3.7 µA.
-The fault stays in ``signoff/pending`` as ``lna:faults:vb_0v6``, and the
-sizing is not moved to catch it.
+m1_quarter sets M1 to a quarter of its width in the sizing, and its build
+renders the LNA again, where MR1 follows at 1/N of M1, so IBIAS also
+splits differently between the replicas. The match is lost at every
+corner, and S21 falls to 6.70, 4.80 and 8.08 dB. worst_swap makes
+``kasol.worst`` take the greatest value for a lower limit and the least for
+an upper one, and ``make test-worst`` then fails with "worst corner of s21
+is tt, expected slow_cold". These figures come from the fault runs of the
+same sign-off (``build/signoff/lna/faults/NAME/``).
+
+vb_0v6 is open. ``spec:power`` already fails without the fault (0.953 mW at
+fast_hot), so it can catch nothing, and sign-off keeps
+``lna:faults:vb_0v6`` in ``signoff/pending``. A separate ``kasol batch``
+run of the chosen sizing on a copy of the configuration with
+``vb = 0.6`` gave the power in the table above, against 0.644, 0.421 and
+0.953 mW with VB at 0.3 V (+2.3, +2.6 and +12.6 %), with the VB current at
+0.137, 0.0002 and 3.71 µA. Most of the rise at fast_hot comes through
+``bias_ref``, whose pair sits in a well on VB as well, so its output rises
+from 117.8 to 128.8 µA there. The sizing is not moved to catch the fault.
 
 Checks of the benches
 ---------------------
@@ -235,13 +349,15 @@ whole as sign-off does. Its figures on 2026-12-24
    * - Matched 10 dB pad, −40 °C
      - NF = 10 log(1 + 9 · 233.15/290) = 9.157 dB
      - 9.1570 dB
-   * - LNA at tt, dc bench
+   * - Hand-sized LNA at tt, dc bench, before ``bias_ref`` went inside
      - VDD · I + VB · I(VB) = 0.51055 mW, budget 0.510 mW
      - 0.51055 mW
 
 The pads are not symmetric where it matters (\|S11\| differs from \|S22\|),
 so a swapped port would show, and the −40 °C pad would read 10 dB if the
-source took the corner's temperature.
+source took the corner's temperature. The power test now runs the
+generated LNA and also holds the batch deck's power of the same sizing to
+the dc bench's.
 
 ``tests/test_large_signal.py`` runs both transient benches on a memoryless
 cubic amplifier (``tests/cases/benches/cubic_amplifier.spice``, 50 Ω in and
@@ -251,16 +367,26 @@ v_in² = 4/3 · 10/1000, which are −18.39 and −8.75 dBm of available
 power, 9.6 dB apart. The benches gave −18.46 and −8.76 dBm, a slope of
 2.998 and a small-signal gain of 13.971 dB against 13.979 dB. With ngspice's
 default tolerances the intercept read −8.60 dBm. The same test holds the
-p1db bench's gain at −50 dBm to S21 of the sp bench on the hand-sized LNA
-at tt, 14.909 against 14.878 dB, and ``test_fom_of_a_matched_attenuator``
+p1db bench's gain at −50 dBm within 0.1 dB of S21 of the sp bench on the
+LNA at tt. In the sign-off run of 2026-12-24 the two read 15.228 and
+15.203 dB on the chosen sizing, and ``test_fom_of_a_matched_attenuator``
 runs the fom bench on the 10 dB pad with 1 kΩ on VB (gain −10.0000 dB, NF
 10.0000 dB, power 0.18175 mW against 0.18273 mW by hand).
 
 Run time
 --------
 
-Each deck that ``signoff run signoff/lna.toml`` wrote was run once more,
-one at a time, on the 8-core machine of the run above.
+``signoff run signoff/lna.toml`` on 2026-12-24 took 11 min 0 s and kept
+about two cores busy (21 min 55 s of processor time), beside the stage and
+bias sign-offs on the same 8-core machine. It made 112 bench runs (sp 35,
+noise 34, dc 33, fom 3, p1db 4, iip3 3), of which the spec check took
+646 s, and the three faults took 14 s. The four p1db runs are nearly all of
+it, about five minutes each by the file times of their run folders, since
+every level runs 505 ns at a 6.25 ps step. The fourth is the metal-low
+crossing.
+
+Earlier, each deck of the hand-sized LNA, fed from an ideal reference, was
+run once more, one at a time, on the same machine:
 
 .. list-table::
    :header-rows: 1
@@ -301,11 +427,9 @@ one at a time, on the 8-core machine of the run above.
      - 5.7 s
      -
 
-p1db is nearly all of it, since every level runs 505 ns at a 6.25 ps step.
-The whole ``signoff run signoff/lna.toml`` took 3 min 11 s there, with 105
-bench runs and the three faults, and 9 min 40 s of processor time.
-``.ci/run`` on a clean clone with an empty HOME, held to two cores with
-``taskset -c 0,1``, took 11 min 40 s at commit f581649 on 2026-12-24, of
-which the lna spec benches took 400 s. With the bias reference's sign-off
-added it took 18 min 31 s at commit a346822, so about 41 of CI's 60 minutes
-are left for the LNA's layout, its extraction and the optimiser's checks.
+That sign-off took 3 min 11 s with 105 bench runs and the faults, and
+9 min 40 s of processor time. ``.ci/run`` on a clean clone with an empty
+HOME, held to two cores with ``taskset -c 0,1``, took 11 min 40 s at commit
+f581649 on 2026-12-24, of which the lna spec benches took 400 s, and
+18 min 31 s at commit a346822 with the bias reference's sign-off added.
+The time of ``make test`` on the sizing of the search is listed in *KASOL*.
