@@ -107,7 +107,7 @@ share follow the reference over the corners. The shares below are the
 The search holds the cell's own rows as constraints at tt, slow_cold and
 fast_hot (each stage within ±5 % of N times its replica, VDS of M1 at
 100 mV or more) and keeps VDS − VDSsat of M1 and MR1 at or above zero at
-every point. Four considerations of the cell set its ranges.
+every point. Four considerations of the cell lie behind these ranges.
 
 *Channel length of M1 and MR1.* The kit's ``sg13_lv_nmos`` has a strong
 reverse short-channel effect. At VGS = 0.45 V, VDS = 0.15 V and
@@ -164,8 +164,8 @@ is
    σ(I)/I ≈ (gm/Id) · AVT · √((1 + N) / (W1 · L1))
 
 so a larger N costs spread unless M1 grows with it. N = 12 is the top of
-its range in the search, and W1 · L1 = 47.9 µm² holds the spread at
-2.46 % over the 30 sign-off samples, under the 4 % row.
+its range in the search. With W1 · L1 = 47.9 µm², sign-off measures a
+spread of 2.46 % over its 30 samples, under the 4 % row.
 
 *Bias resistors.* ``kasol netlist`` draws RB1 and RW1 as rppd 0.5 µm wide
 at the length that gives the sizing's ``rb_kohm`` and ``rw_kohm`` at
@@ -208,7 +208,7 @@ nets mid and rmid are single Metal2 plates over each column.
 The isolation is drawn by hand: an nBuLay rectangle, a 2 µm NWell ring with
 an ntap ring on VDD, and an inner ptap ring that carries the bulk net. RB1
 lies below the well and RW1 above it, inside an outer ptap ring on VSS.
-Each is folded into an odd number of straight rppd rows of equal length,
+Each is folded into an odd number of straight rppd rows of nearly equal length,
 stacked away from the well and clear of the G line, and joined in Metal1 at
 alternate ends, so only the two free ends carry a Via1. The script adds two
 rows at a time until the rows fit beside the well. In the present drawing
