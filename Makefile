@@ -8,7 +8,7 @@ WORKERS ?= 2
 GDS := build/gds
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: venv hand netlist lna batch optimize pytest compression bias bias-variants characterise stage layout rules spiral spiral-layout spiral-extract spiral-rules spiral-table test test-placement test-worst bench-batch crossings stage-mc stage-sweep nmos-l clean
+.PHONY: venv hand netlist lna lna-1v2 crosscheck batch optimize mc crossings-lna bench-optimize pytest compression bias bias-variants characterise stage layout rules spiral spiral-layout spiral-extract spiral-rules spiral-table test test-placement test-worst bench-batch crossings stage-mc stage-sweep nmos-l clean
 
 # The pins live in pyproject.toml, and a .pth file and the kasol command point at the source tree.
 # The stamp is a copy of pyproject.toml, so a copied tree with new file times keeps its environment.
@@ -74,6 +74,14 @@ lna: netlist
 	@echo "lna: it takes about 11 minutes on two cores, most of it in the p1db transients, and prints nothing until it ends"
 	$(SIGNOFF) run signoff/lna.toml -v
 
+# the same for wsn-1v2-nobias, on the schematic at its three corners
+lna-1v2: netlist
+	$(SIGNOFF) run signoff/lna-1v2.toml -v
+
+# the chosen sizing of every configuration through the plain sp and noise benches, against the optimiser's figures
+crosscheck: netlist
+	for name in $(CONFIGS); do $(PYTHON) -m kasol.crosscheck $$name || exit 1; done
+
 # the sizing of one configuration through the batch decks at its corners
 CONFIG ?= wsn-0v6-fbb
 batch: $(VENV)
@@ -84,8 +92,24 @@ batch: $(VENV)
 TRIALS ?= 480
 SEED ?= 1
 BATCH ?= 12
+ENGINE ?= tpe
 optimize: $(VENV)
-	$(PYTHON) -m kasol optimize $(CONFIG) --trials $(TRIALS) --seed $(SEED) --workers $(WORKERS) --batch $(BATCH)
+	$(PYTHON) -m kasol optimize $(CONFIG) --trials $(TRIALS) --seed $(SEED) --workers $(WORKERS) --batch $(BATCH) \
+	  --engine $(ENGINE)
+
+# outside CI: 500 mismatch samples of the chosen sizing at tt, reported in build/mc/NAME
+mc: netlist
+	$(PYTHON) -m kasol.mc $(CONFIG) --samples 500 --workers $(WORKERS)
+
+# outside CI: every binding bench at the crossings of process, temperature, supply, passives and metal
+crossings-lna: netlist
+	$(PYTHON) -m kasol.study.crossings_lna --workers $(WORKERS)
+
+# outside CI: TPE, NSGA-II and random search at the same budget with three seeds each, PARALLEL searches at a time
+BENCH_TRIALS ?= 96
+PARALLEL ?= 3
+bench-optimize: $(VENV)
+	$(PYTHON) -m kasol.study.bench_optimize $(CONFIG) --trials $(BENCH_TRIALS) --workers $(WORKERS) --parallel $(PARALLEL)
 
 # the pytest suite alone
 pytest: $(VENV)
@@ -95,10 +119,12 @@ test: $(VENV)
 	$(PYTHON) -m pytest
 	$(MAKE) hand
 	$(MAKE) netlist
+	$(MAKE) crosscheck
 	$(MAKE) stage
 	$(MAKE) spiral
 	$(MAKE) bias
 	$(MAKE) lna
+	$(MAKE) lna-1v2
 
 # outside CI: redraw every candidate spiral, a few minutes
 spiral-table: $(VENV)

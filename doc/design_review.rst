@@ -985,8 +985,13 @@ and 3,200 draws through the problem's mapping to drawn netlists. It read
      - moderate
      - ``budget.supply_3sigma_ma`` is not used, and no 30-sample screening
        precedes the choice, as the plan and finding B3 ask.
-     - None yet; the screening belongs to the next step of the optimiser.
-     - ``kasol:screen`` in ``signoff/pending``.
+     - The first eight trials in the order of choice run 30 mismatch
+       samples at tt before one is written, and power counts at
+       mean + 3σ (*Mismatch screening* in *Sizing search*). The budget's
+       ``supply_3sigma_ma`` stays a figure of the hand equations, because
+       the screen judges the power row itself.
+     - ``test_the_screen_just_past_the_limit``,
+       ``test_a_feasible_candidate_past_the_screen_gives_way``.
    * - R9-8
      - The gain is still not ratiometric.
      - major

@@ -22,6 +22,44 @@ count, and a run that has reached it only writes its results again. Each
 batch prints one line with the trials done, the feasible count, the best
 feasible margin and the failed count.
 
+Engines
+-------
+
+Three engines search the same problem: the same variables and bounds, the
+same first batch (the hand sizing and the draws around it), the same
+points, objectives and constraints, and the same choice and screening.
+You pick one with ``--engine`` (``make optimize ENGINE=...``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``--engine``
+     - Sampler
+     - Recorded as
+     - Resumes
+   * - ``tpe`` (the default)
+     - Optuna's multi-objective TPE, multivariate, modelling after the
+       first batch
+     - ``optuna-tpe``
+     - yes, from ``build/optimize/NAME/study-seedS.db``
+   * - ``pymoo``
+     - pymoo's NSGA-II with a population of one batch and duplicates
+       removed, by ask and tell over the unit cube of the variables (log
+       resistors on a log scale, whole numbers rounded)
+     - ``pymoo-nsga2``
+     - no, because pymoo holds its population in memory; a stopped run
+       is refused until you remove ``study-pymoo-seedS.db``
+   * - ``random``
+     - Optuna's random sampler after the first batch
+     - ``optuna-random``
+     - yes, from ``study-random-seedS.db``
+
+NSGA-II minimises, so it sees the negative margin and the power, and its
+constraint vector G is the constraints of the table below in the same
+order. Every point that pymoo evaluates is added to an Optuna study as a
+finished trial, so the choice, the screening and ``sizing.toml`` are the
+same code for every engine.
+
 The LNA on its own reference
 ----------------------------
 
@@ -168,9 +206,30 @@ power and each constraint's value) and every point's figures, not only the
 worst. ``front.csv`` holds the feasible trials that no other feasible
 trial beats in both margin and power.
 
-Power is judged at its nominal value. The plan's screening of the final
-candidates over 30 mismatch samples, with power at mean + 3σ, is not
-written yet (``kasol:screen`` in ``signoff/pending``).
+Mismatch screening
+------------------
+
+Before a sizing is written, the first eight trials in the order of choice
+run 30 mismatch samples at tt, and power is judged at mean + 3σ against
+the power row. Each sample is one operating-point deck with the kit's
+``_mismatch`` model sections and ``.option seed=K`` (K = 1 to 30) that
+holds every screened trial, as ``alterparam`` and ``reset`` keep a run's
+draws. The seeds are those of sign-off's 30 samples, and on trial 94 the
+batch's samples 1 and 2 read 0.6349815 and 0.6544366 mW against
+sign-off's 0.63498169799 and 0.65443660015 mW of ``power_mc``.
+
+The first feasible trial whose mean + 3σ holds is chosen. Where no
+feasible trial holds it, or none is feasible, the scaled excess of
+mean + 3σ over the limit joins each trial's violation, and the least total
+is chosen. ``sizing.toml`` keeps the chosen trial's mean, σ and bound in
+its ``[screen]`` table and every screened trial's bound in
+``[screen.candidates]``.
+
+On wsn-0v6-fbb only three trials hold every constraint besides the rows
+and the power, so three were screened (``kasol optimize wsn-0v6-fbb
+--trials 480 --seed 1`` on the study of the run below, 15 s on one core).
+Trial 94 stays chosen: 0.6434 mW mean, 0.0134 mW σ, 0.6836 mW at
+mean + 3σ, against 0.7466 and 0.7764 mW for trials 98 and 22.
 
 The run for wsn-0v6-fbb
 -----------------------

@@ -94,18 +94,22 @@ def with_compression(result):
     return Result(figures)
 
 
-def header(corner, signoff=False):
+def header(corner, signoff=False, sample=0):
     """Model libraries and temperature of a configuration corner; with signoff, also the libraries, bondpads and
-    seed that sign-off writes, which the LNA's devices do not use."""
-    libraries = [("cornerMOSlv.lib", f"mos_{corner.process}"), ("cornerRES.lib", f"res_{corner.res}"),
-                 ("cornerCAP.lib", f"cap_{corner.cap}")]
+    seed that sign-off writes, which the LNA's devices do not use. A sample above 0 takes the kit's mismatch
+    sections with that seed, as sign-off's samples do."""
+    drawn = "_mismatch" if sample else ""
+    libraries = [("cornerMOSlv.lib", f"mos_{corner.process}{drawn}"), ("cornerRES.lib", f"res_{corner.res}{drawn}"),
+                 ("cornerCAP.lib", f"cap_{corner.cap}{drawn}")]
     if signoff:
         diode = corner.process if corner.process in ("tt", "ss", "ff") else "tt"
         libraries += [("cornerMOShv.lib", f"mos_{corner.process}"), ("cornerHBT.lib", "hbt_typ"),
                       ("cornerDIO.lib", f"dio_{diode}")]
     lines = [f".lib {name} {section}" for name, section in libraries]
     if signoff:
-        lines += [".include sg13g2_bondpad.lib", ".option seed=1"]
+        lines += [".include sg13g2_bondpad.lib"]
+    if signoff or sample:
+        lines += [f".option seed={sample or SEED}"]
     return "\n".join(lines + [f".temp {corner.temp:g}"])
 
 
@@ -130,8 +134,11 @@ def amplitude(config):
     return math.sqrt(8 * SOURCE_OHM * power)
 
 
-def deck_text(config, point, indexed, title, compression=True):
-    """One point's deck for candidates that share their optional parts: (index, values, flags) each."""
+def deck_text(config, point, indexed, title, compression=True, small_signal=True):
+    """One point's deck for candidates that share their optional parts: (index, values, flags) each. Without
+    small_signal, the deck runs the operating point alone."""
+    if compression and not small_signal:
+        raise BatchError("the compression proxy needs the small-signal S21")
     flags = indexed[0][2]
     parts = {name: 0.0 for name in indexed[0][1]}
     lna = netlist.render("LNA with every size a parameter", parts, flags, names=True)
@@ -144,14 +151,15 @@ def deck_text(config, point, indexed, title, compression=True):
     start, stop, design = sweep(config.frequency)
     stop_s = SETTLE_S + WINDOW_S
     return netlist.render_template(TEMPLATE, {
-        "title": title, "header": header(point.corner), "inductor": INDUCTOR,
+        "title": title, "header": header(point.corner, sample=point.sample), "inductor": INDUCTOR,
         "metal": [(name, f"{value:g}") for name, value in point.metal], "vdd": f"{point.corner.vdd:g}",
-        "vbulk": f"{config.vb:g}", "first": indexed[0][1], "lna": lna.strip() + "\n", "seed": SEED, "marker": MARKER,
+        "vbulk": f"{config.vb:g}", "first": indexed[0][1], "lna": lna.strip() + "\n",
+        "seed": point.sample or SEED, "marker": MARKER,
         "candidates": candidates, "per_decade": PER_DECADE, "sweep_start": f"{start:.12g}",
         "sweep_stop": f"{stop:.12g}", "design_point": design, "band_low": f"{start * (1 - 1e-9):.12g}",
         "band_high": f"{stop * (1 + 1e-9):.12g}", "frequency": f"{config.frequency:.12g}", "compression": compression,
         "amplitude": f"{amplitude(config):.9g}", "step": f"{STEP_S:g}", "stop": f"{stop_s:g}",
-        "early": f"{SETTLE_S:g}"})
+        "early": f"{SETTLE_S:g}", "small_signal": small_signal})
 
 
 # reading a run
@@ -289,10 +297,11 @@ def run_decks(paths, workers):
         return list(pool.map(run_deck, paths))
 
 
-def evaluate(config, candidates, folder, workers=2, per_deck=None, progress=print, points=None, compression=True):
+def evaluate(config, candidates, folder, workers=2, per_deck=None, progress=print, points=None, compression=True,
+             small_signal=True):
     """Every candidate at every point of the configuration (its corners and further points, or those given): a list
     of {point name: Result}, in the candidates' order. With compression, the points that judge IP1dB run the
-    proxy's transient too.
+    proxy's transient too; without small_signal, every deck runs the operating point alone.
 
     Candidates that share their optional parts share a deck; per_deck = 1 gives one ngspice run per candidate."""
     folder = Path(folder)
@@ -300,7 +309,7 @@ def evaluate(config, candidates, folder, workers=2, per_deck=None, progress=prin
     results = [{} for _ in candidates]
 
     def transient(point):
-        return compression and "ip1db" in point.rows
+        return compression and small_signal and "ip1db" in point.rows
 
     # fail a candidate that cannot be drawn before it reaches a deck, where its reset would stop the deck
     prepared, table = [], inductor.load_table(inductor.TABLE)
@@ -334,7 +343,7 @@ def evaluate(config, candidates, folder, workers=2, per_deck=None, progress=prin
             path.parent.mkdir(parents=True)
             title = (f"Batch of {len(batch)} LNA candidates of {config.name} at {point.name}, generated by "
                      f"kasol.batch from templates/{TEMPLATE}")
-            path.write_text(deck_text(config, point, batch, title, transient(point)))
+            path.write_text(deck_text(config, point, batch, title, transient(point), small_signal))
             jobs.append((point, batch, path))
         progress(f"batch: {sum(len(batch) for _, batch, _ in jobs)} runs at {len(points)} points in "
                  f"{len(jobs)} decks over {workers} workers")
@@ -343,7 +352,7 @@ def evaluate(config, candidates, folder, workers=2, per_deck=None, progress=prin
         # read every run
         waiting = []
         for (point, batch, path), code in zip(jobs, codes):
-            figures = FIGURES + (LARGE_FIGURES if transient(point) else ())
+            figures = (FIGURES if small_signal else DC_FIGURES) + (LARGE_FIGURES if transient(point) else ())
             found = read_run(path.with_suffix(".log"), [index for index, _, _ in batch], point.corner.vdd, code,
                              figures)
             for index, result in found.items():

@@ -136,7 +136,7 @@ def batch_command(args):
 
 
 def optimize_command(args):
-    optimize.run(args.name, args.trials, args.seed, args.workers, args.batch)
+    optimize.run(args.name, args.trials, args.seed, args.workers, args.batch, engine=args.engine)
     return 0
 
 
@@ -161,6 +161,8 @@ def main(argv=None):
     command.add_argument("--seed", type=int, default=1, help="sampler seed (1)")
     command.add_argument("--workers", type=int, default=2, help="ngspice runs at a time (2)")
     command.add_argument("--batch", type=int, help="trials asked and told together (the workers, at least 2)")
+    command.add_argument("--engine", choices=list(optimize.ENGINES), default="tpe",
+                         help="Optuna's TPE (tpe), pymoo's NSGA-II (pymoo) or Optuna's random sampler (random)")
     args = parser.parse_args(argv)
     run = {"hand": hand_command, "netlist": netlist_command, "batch": batch_command,
            "optimize": optimize_command}[args.command]

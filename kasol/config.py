@@ -84,6 +84,8 @@ class Point:
     rows: tuple
     metal: tuple = ()
     specified: bool = False
+    # a mismatch sample with this seed, from the kit's _mismatch sections; 0 is the nominal corner
+    sample: int = 0
 
 
 @dataclass(frozen=True)

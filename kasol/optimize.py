@@ -1,8 +1,10 @@
 """Worst-case sizing search"""
 
+import dataclasses
 import math
 import os
 import random
+import statistics
 import subprocess
 import tempfile
 from dataclasses import dataclass, field
@@ -11,7 +13,9 @@ from pathlib import Path
 from . import batch, inductor, netlist, worst
 from .config import DESIGN_VARIABLES, ROOT, WHOLE_BOUNDS, Range, Target, load, shown_root
 
-ENGINES = ("tpe",)
+# Optuna's multi-objective TPE, pymoo's NSGA-II and Optuna's random sampler over the same problem; the name that
+# sizing.toml records for each
+ENGINES = {"tpe": "optuna-tpe", "pymoo": "pymoo-nsga2", "random": "optuna-random"}
 
 # rows of the first objective; IP1dB enters as the compression at the row's power, which must stay below 1 dB
 MARGIN_ROWS = ("s21", "nf", "s11", "ip1db")
@@ -44,6 +48,12 @@ ROW_WEIGHT = 0.1
 
 # the constraints that an infeasible choice may miss: the binding rows' margin and the power row
 TRADED = ("rows", "power")
+
+# the first candidates of the choice run mismatch samples at tt (seeds 1 and up, sign-off's draws) before one is
+# written, and power is judged at mean + 3 sigma
+SCREEN_SAMPLES = 30
+SCREEN_CANDIDATES = 8
+SCREEN_SIGMAS = 3.0
 
 
 class OptimizeError(ValueError):
@@ -245,6 +255,45 @@ class Problem:
                 values[variable.name] = trial.suggest_float(variable.name, variable.low, variable.high, log=variable.log)
         return values
 
+    @property
+    def free(self):
+        """The variables with room between their bounds, in order."""
+        return [variable for variable in self.variables if variable.low != variable.high]
+
+    def distributions(self):
+        """The Optuna distribution of every free variable, as suggest asks for it."""
+        import optuna
+
+        return {variable.name: optuna.distributions.IntDistribution(int(variable.low), int(variable.high))
+                if variable.whole else optuna.distributions.FloatDistribution(variable.low, variable.high,
+                                                                              log=variable.log)
+                for variable in self.free}
+
+    def from_unit(self, point):
+        """The variable values of a point in the unit cube over the free variables, on each one's scale."""
+        values = {variable.name: variable.low for variable in self.variables if variable.low == variable.high}
+        for variable, share in zip(self.free, point, strict=True):
+            share = min(max(float(share), 0.0), 1.0)
+            if variable.whole:
+                values[variable.name] = int(round(variable.low + share * (variable.high - variable.low)))
+            elif variable.log:
+                values[variable.name] = min(max(variable.low * (variable.high / variable.low) ** share,
+                                                variable.low), variable.high)
+            else:
+                values[variable.name] = variable.low + share * (variable.high - variable.low)
+        return values
+
+    def to_unit(self, values):
+        """The point in the unit cube of a set of variable values."""
+        point = []
+        for variable in self.free:
+            value = values[variable.name]
+            if variable.log:
+                point.append(math.log(value / variable.low) / math.log(variable.high / variable.low))
+            else:
+                point.append((value - variable.low) / (variable.high - variable.low))
+        return point
+
     def around_start(self, draw):
         """A draw around the hand sizing, within the bounds."""
         values = {}
@@ -303,20 +352,28 @@ def commit():
     return head + ("+" if dirty else "")
 
 
-def open_study(config, seed, storage, startup=10):
+def study_file(folder, engine, seed):
+    return Path(folder) / (f"study-seed{seed}.db" if engine == "tpe" else f"study-{engine}-seed{seed}.db")
+
+
+def open_study(config, seed, storage, startup=10, engine="tpe"):
+    """The engine's study in SQLite; pymoo's trials are added to it whole, so its sampler is never asked."""
     import optuna
 
+    if engine not in ENGINES:
+        raise OptimizeError(f"--engine is {engine}, and it must be one of {', '.join(ENGINES)}")
     optuna.logging.set_verbosity(optuna.logging.WARNING)
-    sampler = optuna.samplers.TPESampler(seed=seed, multivariate=True, n_startup_trials=startup)
+    if engine == "tpe":
+        sampler = optuna.samplers.TPESampler(seed=seed, multivariate=True, n_startup_trials=startup)
+    else:
+        sampler = optuna.samplers.RandomSampler(seed=seed)
     storage.parent.mkdir(parents=True, exist_ok=True)
-    return optuna.create_study(study_name=f"{config.name}-tpe-seed{seed}", storage=f"sqlite:///{storage}",
+    return optuna.create_study(study_name=f"{config.name}-{engine}-seed{seed}", storage=f"sqlite:///{storage}",
                                sampler=sampler, directions=["maximize", "minimize"], load_if_exists=True)
 
 
-def run(name, trials, seed=1, workers=2, batch_size=None, folder=None, out=None, progress=print):
+def run(name, trials, seed=1, workers=2, batch_size=None, folder=None, out=None, progress=print, engine="tpe"):
     """Search a configuration's sizing for trials candidates; write sizing.toml and front.csv; the chosen trial."""
-    import optuna
-
     config = load(name)
     if isinstance(trials, bool) or not isinstance(trials, int) or trials < 1:
         raise OptimizeError(f"--trials is {trials}, and it must be a whole number of 1 or more")
@@ -326,77 +383,243 @@ def run(name, trials, seed=1, workers=2, batch_size=None, folder=None, out=None,
     batch_size = batch_size or max(workers, 2)
     folder = Path(folder or ROOT / "build" / "optimize" / config.name)
     out = Path(out or config.folder)
-    study = open_study(config, seed, folder / f"study-seed{seed}.db", startup=batch_size)
+    study = open_study(config, seed, study_file(folder, engine, seed), startup=batch_size, engine=engine)
+    progress(f"optimize: {config.name}, {trials} trials by {ENGINES[engine]} in batches of {batch_size} over "
+             f"{workers} workers, seed {seed}, {len(config.points)} points, {len(completed(study))} trials done before")
 
-    # close trials that a stopped run left open, and start from the hand sizing and draws around it
-    for trial in study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.RUNNING,)):
-        study.tell(trial.number, state=optuna.trial.TrialState.FAIL)
-    if not study.trials:
-        draw = random.Random(seed)
-        study.enqueue_trial(problem.start_values())
-        for _ in range(batch_size - 1):
-            study.enqueue_trial(problem.around_start(draw))
-
-    def done():
-        return len(study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.COMPLETE,)))
-
-    progress(f"optimize: {config.name}, {trials} trials in batches of {batch_size} over {workers} workers, seed {seed}, "
-             f"{len(config.points)} points, {done()} trials done before")
-    while done() < trials:
-        asked = [study.ask() for _ in range(min(batch_size, trials - done()))]
-        sizings = [problem.sizing(problem.suggest(trial)) for trial in asked]
+    def evaluate(values):
+        """Judge a batch of variable values at every point."""
+        sizings = [problem.sizing(found) for found in values]
         results = batch.evaluate(config, sizings, folder / "runs", workers, progress=lambda line: None)
-        for trial, found in zip(asked, results):
-            judged = judge(config, found)
-            trial.set_user_attr("constraints", list(judged.violations.values()))
-            for key, value in judged.violations.items():
-                trial.set_constraint(key, value)
-            trial.set_user_attr("failure", judged.failure)
-            trial.set_user_attr("figures", {point: dict(result.figures) for point, result in found.items()})
-            study.tell(trial, [judged.margin, judged.power])
-        complete = study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.COMPLETE,))
+        return [(judge(config, found), found) for found in results]
+
+    def report():
+        complete = completed(study)
         feasible = [trial for trial in complete if all(value <= 0 for value in trial.user_attrs["constraints"])]
         best = max((trial.values[0] for trial in feasible), default=float("nan"))
         progress(f"optimize: {len(complete)} of {trials} trials, {len(feasible)} feasible, best feasible margin "
                  f"{best:.4g}, failed {sum(1 for trial in complete if trial.user_attrs['failure'])}")
 
-    chosen, front = choose(study, constraint_names(config))
-    written = write_results(config, problem, study, chosen, front, seed, trials, out)
+    search = search_pymoo if engine == "pymoo" else search_optuna
+    search(problem, study, trials, seed, batch_size, evaluate, report)
+
+    order, feasible = ranked(study, constraint_names(config))
+    candidates = order[:SCREEN_CANDIDATES]
+    screens = screen(config, problem, candidates, folder / "screen", workers, progress=progress)
+    chosen = pick(candidates, feasible, screens, config.target("power").max)
+    written = write_results(config, problem, study, chosen, front_of(study), seed, trials, out,
+                            (candidates, screens), engine)
     progress(f"optimize: chose trial {chosen.number}, margin {chosen.values[0]:.4g}, power {chosen.values[1]:.4g} mW; "
              f"wrote {', '.join(shown_root(path) for path in written)}")
     return chosen
+
+
+def completed(study):
+    import optuna
+
+    return study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.COMPLETE,))
+
+
+def attributes(judged, found):
+    return {"constraints": list(judged.violations.values()), "failure": judged.failure,
+            "figures": {point: dict(result.figures) for point, result in found.items()}}
+
+
+def first_batch(problem, seed, batch_size):
+    """The hand sizing and draws around it, the first batch of every engine."""
+    draw = random.Random(seed)
+    return [problem.start_values()] + [problem.around_start(draw) for _ in range(batch_size - 1)]
+
+
+def search_optuna(problem, study, trials, seed, batch_size, evaluate, report):
+    """Ask and tell an Optuna sampler in batches, resuming a stopped study."""
+    import optuna
+
+    # close trials that a stopped run left open
+    for trial in study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.RUNNING,)):
+        study.tell(trial.number, state=optuna.trial.TrialState.FAIL)
+    if not study.trials:
+        for values in first_batch(problem, seed, batch_size):
+            study.enqueue_trial(values)
+
+    while len(completed(study)) < trials:
+        asked = [study.ask() for _ in range(min(batch_size, trials - len(completed(study))))]
+        for trial, (judged, found) in zip(asked, evaluate([problem.suggest(trial) for trial in asked])):
+            for key, value in judged.violations.items():
+                trial.set_constraint(key, value)
+            for key, value in attributes(judged, found).items():
+                trial.set_user_attr(key, value)
+            study.tell(trial, [judged.margin, judged.power])
+        report()
+
+
+def search_pymoo(problem, study, trials, seed, batch_size, evaluate, report):
+    """NSGA-II by ask and tell over the unit cube, a generation of batch_size at a time; each evaluated point is
+    added to the study as a finished trial. A stopped run cannot resume, because pymoo keeps its population in
+    memory."""
+    import numpy
+    import optuna
+    from pymoo.algorithms.moo.nsga2 import NSGA2
+    from pymoo.core.evaluator import Evaluator
+    from pymoo.core.problem import Problem as Space
+    from pymoo.problems.static import StaticProblem
+
+    done = len(completed(study))
+    if done >= trials:
+        return
+    if study.trials:
+        raise OptimizeError(f"the pymoo study holds {done} of {trials} trials, and a stopped pymoo run cannot "
+                            f"resume; remove {study.study_name} from its folder or ask for {done} trials")
+
+    # start from the same first batch as the other engines
+    space = Space(n_var=len(problem.free), n_obj=2, n_ieq_constr=len(constraint_names(problem.config)), xl=0.0,
+                  xu=1.0)
+    start = numpy.array([problem.to_unit(values) for values in first_batch(problem, seed, batch_size)])
+    algorithm = NSGA2(pop_size=batch_size, sampling=start, eliminate_duplicates=True)
+    algorithm.setup(space, termination=("n_eval", trials), seed=seed, verbose=False)
+    distributions = problem.distributions()
+
+    while len(completed(study)) < trials:
+        population = algorithm.ask()
+        values = [problem.from_unit(point) for point in population.get("X")]
+        judged = evaluate(values)
+        objectives = numpy.array([[-found.margin, found.power] for found, _ in judged])
+        limits = numpy.array([list(found.violations.values()) for found, _ in judged])
+        Evaluator().eval(StaticProblem(space, F=objectives, G=limits), population)
+        algorithm.tell(infills=population)
+        for point, (found, figures) in zip(values, judged):
+            study.add_trial(optuna.trial.create_trial(
+                values=[found.margin, found.power],
+                params={name: point[name] for name in distributions}, distributions=distributions,
+                user_attrs=attributes(found, figures), constraints=dict(found.violations)))
+        report()
 
 
 def violation(trial):
     return sum(max(0.0, value) for value in trial.user_attrs["constraints"])
 
 
-def choose(study, names):
-    """The chosen trial and the feasible front. The chosen trial is the feasible one of the largest margin; without
-    one, it is the least violation of the rows and power among the trials that hold every other constraint, because
-    those carry the central cells' own rows, else the least violation of all."""
+def ranked(study, names):
+    """The trials in the order of choice, and whether they are feasible. Feasible trials go by the largest margin;
+    without one, the trials that hold every constraint but the rows and power go by the least violation, because
+    those carry the central cells' own rows, else all trials do."""
     import optuna
 
     complete = study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.COMPLETE,))
     if not complete:
         raise OptimizeError("no trial completed")
-    feasible = [trial for trial in complete if violation(trial) == 0 and not trial.user_attrs["failure"]]
+    usable = [trial for trial in complete if not trial.user_attrs["failure"]]
+    feasible = [trial for trial in usable if violation(trial) == 0]
+    if feasible:
+        return sorted(feasible, key=lambda trial: (-trial.values[0], trial.values[1])), True
 
     def held(trial):
         return all(value <= 0 for name, value in zip(names, trial.user_attrs["constraints"])
                    if name not in TRADED)
 
-    if feasible:
-        chosen = max(feasible, key=lambda trial: (trial.values[0], -trial.values[1]))
-    elif any(held(trial) and not trial.user_attrs["failure"] for trial in complete):
-        chosen = min((trial for trial in complete if held(trial) and not trial.user_attrs["failure"]),
-                     key=lambda trial: (violation(trial), -trial.values[0]))
-    else:
-        chosen = min(complete, key=lambda trial: (violation(trial), -trial.values[0]))
+    kept = [trial for trial in usable if held(trial)] or complete
+    return sorted(kept, key=lambda trial: (violation(trial), -trial.values[0])), False
+
+
+def front_of(study):
+    """The feasible trials that no other feasible trial dominates, by power."""
+    import optuna
+
+    complete = study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.COMPLETE,))
+    feasible = [trial for trial in complete if violation(trial) == 0 and not trial.user_attrs["failure"]]
     front = [trial for trial in feasible
              if not any(other.values[0] >= trial.values[0] and other.values[1] <= trial.values[1]
                         and other.values != trial.values for other in feasible)]
-    return chosen, sorted(front, key=lambda trial: trial.values[1])
+    return sorted(front, key=lambda trial: trial.values[1])
+
+
+def choose(study, names):
+    """The first trial in the order of choice, before screening, and the feasible front."""
+    order, _ = ranked(study, names)
+    return order[0], front_of(study)
+
+
+# mismatch screening
+
+@dataclass(frozen=True)
+class Screen:
+    """Power of one candidate over the mismatch samples, or why it has none."""
+
+    samples: int
+    mean: float = math.nan
+    sigma: float = math.nan
+    failure: str | None = None
+
+    @property
+    def bound(self):
+        return self.mean + SCREEN_SIGMAS * self.sigma
+
+    def excess(self, limit):
+        """mean + 3 sigma over the power limit, scaled by it: at or below 0 while the limit holds."""
+        if self.failure:
+            return FAILED_VIOLATION
+        return (self.bound - limit) / limit
+
+
+def screened(values, count):
+    """The Screen of one candidate's sample powers; a missing, failed or garbled sample fails it."""
+    if len(values) != count:
+        return Screen(count, failure=f"{len(values)} samples of {count}")
+    bad = [position + 1 for position, value in enumerate(values)
+           if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value)]
+    if bad:
+        return Screen(count, failure=f"no power at sample {bad[0]}")
+    if count < 2:
+        return Screen(count, failure="a sigma takes two samples or more")
+    return Screen(count, statistics.fmean(values), statistics.stdev(values))
+
+
+def screen_point(config):
+    """The specification corner of typical process, where sign-off runs its samples."""
+    point = next((point for point in config.points if point.specified and point.corner.process == "tt"), None)
+    if point is None:
+        raise OptimizeError(f"{config.name}: no corner of typical process to screen at")
+    return point
+
+
+def trial_sizing(problem, trial):
+    """The sizing of a trial; a variable that the trial lacks sits at its lower bound."""
+    values = {variable.name: variable.low for variable in problem.variables} | dict(trial.params)
+    return problem.sizing(values)
+
+
+def screen(config, problem, trials, folder, workers=2, samples=SCREEN_SAMPLES, progress=print):
+    """The power Screen of each trial over mismatch samples at tt, keyed by trial number: one operating-point deck
+    per sample holds every trial."""
+    base = screen_point(config)
+    points = [dataclasses.replace(base, name=f"{base.name}_sample_{seed}", sample=seed)
+              for seed in range(1, samples + 1)]
+    sizings = [trial_sizing(problem, trial) for trial in trials]
+    found = batch.evaluate(config, sizings, folder, workers, progress=lambda line: None, points=points,
+                           compression=False, small_signal=False)
+    screens = {}
+    for trial, results in zip(trials, found):
+        failure = next((f"{name}: {result.failure}" for name, result in results.items() if result.failed), None)
+        if failure:
+            screens[trial.number] = Screen(samples, failure=failure)
+            continue
+        screens[trial.number] = screened([results[point.name].figures.get("power_mw") if point.name in results
+                                          else None for point in points], samples)
+    progress(f"optimize: screened {len(trials)} candidates over {samples} mismatch samples at {base.name}: "
+             + ", ".join(f"trial {number} {item.bound:.4g} mW" if not item.failure else f"trial {number} failed"
+                         for number, item in screens.items()))
+    return screens
+
+
+def pick(candidates, feasible, screens, limit):
+    """The chosen trial of the screened candidates, which come in the order of choice. A feasible candidate must
+    hold power at mean + 3 sigma; where none does, or none is feasible, the screen's excess joins the violation."""
+    if feasible:
+        held = [trial for trial in candidates if screens[trial.number].excess(limit) <= 0]
+        if held:
+            return held[0]
+    return min(candidates, key=lambda trial: (violation(trial) + max(0.0, screens[trial.number].excess(limit)),
+                                              -trial.values[0]))
 
 
 def number(value):
@@ -412,15 +635,29 @@ def number(value):
     return text if any(mark in text for mark in ".en") else text + ".0"
 
 
-def sizing_text(config, problem, chosen, seed, trials, study):
-    """sizing.toml of the chosen trial: sizes, spirals, the run and every point's figures."""
-    sizing = problem.sizing({name: value for name, value in chosen.params.items()} | {
-        variable.name: variable.low for variable in problem.variables if variable.name not in chosen.params})
+def screen_lines(config, chosen, screened_trials):
+    """The [screen] table: the chosen trial's power over the samples and every screened candidate's bound."""
+    candidates, screens = screened_trials
+    mine, limit = screens[chosen.number], config.target("power").max
+    lines = ["", "[screen]", f"corner = {number(screen_point(config).name)}", f"samples = {mine.samples}",
+             f"sigmas = {number(SCREEN_SIGMAS)}", f"limit_mw = {number(limit)}",
+             f"power_mean_mw = {number(mine.mean)}", f"power_sigma_mw = {number(mine.sigma)}",
+             f"power_bound_mw = {number(mine.bound)}", f"held = {number(mine.excess(limit) <= 0)}"]
+    if mine.failure:
+        lines.append(f"failure = {number(mine.failure)}")
+    lines += ["", "[screen.candidates]"]
+    lines += [f"trial_{trial.number} = {number(screens[trial.number].bound)}" for trial in candidates]
+    return lines
+
+
+def sizing_text(config, problem, chosen, seed, trials, study, screened_trials=None, engine="tpe"):
+    """sizing.toml of the chosen trial: sizes, spirals, the run, the mismatch screen and every point's figures."""
+    sizing = trial_sizing(problem, chosen)
     judged = chosen.user_attrs
     lines = [f"# generated by kasol optimize {config.called} from {shown_root(problem.hand_path)}, "
              f"kasol/optimize.py and templates/batch.sp.j2",
              f'configuration = "{config.name}"', "",
-             "[run]", 'engine = "optuna-tpe"', f"seed = {seed}", f"trials = {trials}",
+             "[run]", f"engine = {number(ENGINES[engine])}", f"seed = {seed}", f"trials = {trials}",
              f"trial = {chosen.number}", f'commit = "{commit()}"', f"margin = {number(chosen.values[0])}",
              f"power_mw = {number(chosen.values[1])}", f"feasible = {number(violation(chosen) == 0)}",
              f"study = {number(study.study_name)}", "", "[run.constraints]"]
@@ -429,6 +666,8 @@ def sizing_text(config, problem, chosen, seed, trials, study):
     for name, spiral in sizing.spirals.items():
         lines += ["", f"[spiral.{name}]", f"w_um = {number(spiral.w)}", f"s_um = {number(spiral.s)}",
                   f"d_um = {number(spiral.d)}", f"nr_r = {spiral.nr_r}"]
+    if screened_trials:
+        lines += screen_lines(config, chosen, screened_trials)
     for point, figures in judged["figures"].items():
         lines += ["", f"[point.{point}]"] + [f"{name} = {number(value)}" for name, value in figures.items()]
     return "\n".join(lines) + "\n"
@@ -441,9 +680,10 @@ def front_text(config, front):
     return "\n".join(lines) + "\n"
 
 
-def write_results(config, problem, study, chosen, front, seed, trials, out):
+def write_results(config, problem, study, chosen, front, seed, trials, out, screened_trials=None, engine="tpe"):
     """Write sizing.toml and front.csv whole, each through a temporary file beside it."""
-    texts = {out / "sizing.toml": sizing_text(config, problem, chosen, seed, trials, study),
+    texts = {out / "sizing.toml": sizing_text(config, problem, chosen, seed, trials, study, screened_trials,
+                                              engine),
              out / "front.csv": front_text(config, front)}
     out.mkdir(parents=True, exist_ok=True)
     for path, text in texts.items():

@@ -57,6 +57,7 @@ let ibias1_ua = @n.xdut.xmr1.nsg13_lv_nmos[ids] * 1e6
 let bias_margin_mv = (v(xdut.xref.nb) - v(xdut.xref.nr) - @n.xdut.xref.xmn2.nsg13_lv_nmos[vdss]) * 1e3
 print power_mw ibulk_ua vds1_mv vds_margin_m1_mv vds_margin_m3_mv vds_margin_mr1_mv vds_margin_mr3_mv ibias_room_mv
 print mirror_error_m1_pct mirror_error_m3_pct iout_ua ibias1_ua bias_margin_mv
+{%- if small_signal %}
 sp dec {{ per_decade }} {{ sweep_start }} {{ sweep_stop }}
 let s21_db = db(S_2_1[{{ design_point }}])
 let s11_db = db(S_1_1[{{ design_point }}])
@@ -74,6 +75,7 @@ noise v(rfout) vport1 lin 1 {{ frequency }} {{ frequency }}
 setplot noise1
 let nf_db = 10 * log10(1 + inoise_spectrum ^ 2 / (4 * 1.380649e-23 * 290 * 50))
 print nf_db
+{%- endif %}
 {%- if compression %}
 alter @vport1[sin] = [ 0 {{ amplitude }} {{ frequency }} ]
 tran {{ step }} {{ stop }} {{ early }} {{ step }}

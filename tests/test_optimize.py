@@ -229,14 +229,18 @@ def test_an_unknown_configuration_is_an_error(tmp_path):
 
 # the engine, on a stand-in for the simulations
 
-def stand_in(config, candidates, folder, workers=2, per_deck=None, progress=print, points=None, compression=True):
-    """Figures that follow the sizes smoothly, for runs of the engine without ngspice."""
+def stand_in(config, candidates, folder, workers=2, per_deck=None, progress=print, points=None, compression=True,
+             small_signal=True):
+    """Figures that follow the sizes smoothly, for runs of the engine without ngspice; a mismatch sample moves the
+    power by up to 2 %."""
     found = []
     for candidate in candidates:
         sizes = candidate.sizes
         gain = 10 + 0.02 * sizes["w1_um"] - 0.5 * abs(sizes["rref_kohm"] - 35) / 10
         power = 0.3 + 0.002 * sizes["w3_um"]
-        found.append({point.name: batch.Result(dict(GOOD, s21_db=gain, power_mw=power)) for point in config.points})
+        found.append({point.name: batch.Result(dict(GOOD, s21_db=gain,
+                                                    power_mw=power * (1 + 0.02 * math.sin(point.sample))))
+                      for point in points or config.points})
     return found
 
 
@@ -348,3 +352,141 @@ def test_without_a_feasible_trial_the_cells_constraints_are_kept(config, order):
     print(f"  chose margin {chosen.values[0]}, power {chosen.values[1]}, front {len(front)}")
     assert chosen.values == [-0.2, 0.62]
     assert front == []
+
+
+# mismatch screening
+
+SAMPLES = [0.58, 0.60, 0.57, 0.59]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_screen_takes_mean_and_sigma_in_both_orders(order):
+    found = optimize.screened(SAMPLES[::order], len(SAMPLES))
+    print(f"  mean {found.mean:.5f}, sigma {found.sigma:.5f}, bound {found.bound:.5f} mW")
+    assert found.mean == pytest.approx(0.585)
+    assert found.sigma == pytest.approx(0.0129099, rel=1e-5)
+    assert found.bound == pytest.approx(0.585 + 3 * 0.0129099, rel=1e-5)
+
+
+@pytest.mark.parametrize("shift, held", [(-1e-6, True), (1e-6, False)])
+def test_the_screen_just_past_the_limit(shift, held):
+    found = optimize.screened(SAMPLES, len(SAMPLES))
+    limit = found.bound - shift
+    print(f"  bound {found.bound:.7f} against {limit:.7f} mW: excess {found.excess(limit):.2g}")
+    assert (found.excess(limit) <= 0) is held
+
+
+@pytest.mark.parametrize("values", [SAMPLES[:3], SAMPLES[:3] + [None], SAMPLES[:3] + [math.nan],
+                                    SAMPLES[:3] + ["0.6"], [0.58]])
+def test_a_missing_or_garbled_sample_fails_the_screen(values):
+    found = optimize.screened(values, len(values) if len(values) == 1 else len(SAMPLES))
+    print(f"  {values}: {found.failure}")
+    assert found.failure
+    assert found.excess(0.6) == optimize.FAILED_VIOLATION
+
+
+def screens_of(study, bounds):
+    """Screens whose mean + 3 sigma are the given bounds, trial by trial."""
+    return {trial.number: optimize.Screen(30, bound, 0.0) for trial, bound in zip(study.trials, bounds)}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_feasible_candidate_past_the_screen_gives_way(config, order):
+    rows = [(0.30, 0.55, {}), (0.08, 0.50, {})][::order]
+    bounds = [0.6001, 0.58][::order]
+    study = study_of(config, rows)
+    candidates, feasible = optimize.ranked(study, optimize.constraint_names(config))
+    chosen = optimize.pick(candidates, feasible, screens_of(study, bounds), 0.6)
+    print(f"  order {order}: ranked {[trial.values[0] for trial in candidates]}, chose margin {chosen.values[0]}")
+    assert feasible
+    assert chosen.values == [0.08, 0.50]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_screen_joins_the_violation_without_a_feasible_trial(config, order):
+    rows = [(-0.1, 0.62, {"rows": 0.01, "power": 0.03}), (-0.2, 0.63, {"rows": 0.02, "power": 0.03})][::order]
+    bounds = [0.70, 0.61][::order]
+    study = study_of(config, rows)
+    candidates, feasible = optimize.ranked(study, optimize.constraint_names(config))
+    chosen = optimize.pick(candidates, feasible, screens_of(study, bounds), 0.6)
+    print(f"  order {order}: chose margin {chosen.values[0]}")
+    assert not feasible
+    assert chosen.values == [-0.2, 0.63]
+
+
+def test_the_operating_point_screen_agrees_with_the_full_deck(config, tmp_path):
+    sizing = netlist.read_sizing(netlist.sizing_path(config))
+    point = optimize.screen_point(config)
+    samples = [optimize.dataclasses.replace(point, name=f"tt_sample_{seed}", sample=seed) for seed in (1, 2)]
+    alone = batch.evaluate(config, [sizing], tmp_path / "op", 1, points=samples, compression=False,
+                           small_signal=False)[0]
+    full = batch.evaluate(config, [sizing], tmp_path / "full", 1, points=samples, compression=False)[0]
+    nominal = batch.evaluate(config, [sizing], tmp_path / "nominal", 1, points=[point], compression=False,
+                             small_signal=False)[0][point.name]
+    powers = [alone[sample.name].figures["power_mw"] for sample in samples]
+    print(f"  samples 1 and 2: {powers} mW, full deck {[full[sample.name].figures['power_mw'] for sample in samples]}, "
+          f"nominal {nominal.figures['power_mw']} mW")
+    assert set(alone[samples[0].name].figures) == set(batch.DC_FIGURES)
+    for sample in samples:
+        assert alone[sample.name].figures["power_mw"] == pytest.approx(full[sample.name].figures["power_mw"],
+                                                                       rel=1e-6)
+    assert powers[0] != pytest.approx(powers[1], rel=1e-4)
+    assert all(value == pytest.approx(nominal.figures["power_mw"], rel=0.1) for value in powers)
+
+
+def test_a_run_writes_the_screen_of_the_chosen_trial(tmp_path, monkeypatch):
+    monkeypatch.setattr(batch, "evaluate", stand_in)
+    chosen = optimize.run(FBB, 4, seed=1, workers=2, batch_size=4, folder=tmp_path, out=tmp_path)
+    text = (tmp_path / "sizing.toml").read_text()
+    table = re.search(r"^\[screen\]\n(.*?)\n\n", text, re.M | re.S).group(1)
+    print(f"  chose trial {chosen.number}; {table.splitlines()}")
+    assert "samples = 30" in table and 'corner = "tt"' in table
+    assert f"trial_{chosen.number} = " in text
+
+
+# the other engines
+
+def test_the_unit_cube_maps_back_to_the_hand_sizing(config):
+    problem = optimize.Problem(config)
+    start = problem.start_values()
+    back = problem.from_unit(problem.to_unit(start))
+    print(f"  {len(problem.free)} free variables; ratio {start['ratio']} -> {back['ratio']}, "
+          f"rq1 {start['rq1_kohm']:.4f} -> {back['rq1_kohm']:.4f} kohm")
+    for name, value in start.items():
+        assert back[name] == pytest.approx(value, rel=1e-9), name
+    assert isinstance(back["ratio"], int) and isinstance(back["mirror"], int)
+
+
+@pytest.mark.parametrize("engine", ["pymoo", "random"])
+def test_each_engine_repeats_with_its_seed_and_starts_from_the_hand_sizing(tmp_path, monkeypatch, engine):
+    monkeypatch.setattr(batch, "evaluate", stand_in)
+    asked = []
+    for run in ("first", "second"):
+        optimize.run(FBB, 8, seed=4, workers=2, batch_size=4, folder=tmp_path / run, out=tmp_path / run,
+                     engine=engine)
+        study = optimize.open_study(load(FBB), 4, optimize.study_file(tmp_path / run, engine, 4), engine=engine)
+        asked.append([trial.params for trial in study.trials])
+    start = optimize.Problem(load(FBB)).start_values()
+    print(f"  {engine}: {len(asked[0])} trials, w1 = {[round(params['w1_um'], 3) for params in asked[0]]}")
+    assert asked[0] == asked[1]
+    assert len(asked[0]) == 8
+    assert all(value == pytest.approx(start[name], rel=1e-9) for name, value in asked[0][0].items())
+    assert asked[0][0]["w1_um"] == pytest.approx(start["w1_um"], rel=1e-9)
+    assert f'engine = "{optimize.ENGINES[engine]}"' in (tmp_path / "first" / "sizing.toml").read_text()
+
+
+def test_a_stopped_pymoo_run_is_refused(tmp_path, monkeypatch):
+    monkeypatch.setattr(batch, "evaluate", stand_in)
+    optimize.run(FBB, 4, seed=1, workers=2, batch_size=4, folder=tmp_path, out=tmp_path, engine="pymoo")
+    with pytest.raises(OptimizeError) as caught:
+        optimize.run(FBB, 8, seed=1, workers=2, batch_size=4, folder=tmp_path, out=tmp_path, engine="pymoo")
+    print(f"  {caught.value}")
+    assert "cannot resume" in str(caught.value)
+
+
+def test_an_unknown_engine_is_an_error(tmp_path):
+    with pytest.raises(OptimizeError) as caught:
+        optimize.run(FBB, 4, folder=tmp_path, out=tmp_path, engine="nokit")
+    print(f"  {caught.value}")
+    assert "nokit" in str(caught.value)
+    assert not (tmp_path / "sizing.toml").exists()

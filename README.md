@@ -50,9 +50,8 @@ These one-off runs are kept outside CI:
 | ngspice 45 | Every simulation, with the kit's OSDI models |
 | Magic, Netgen | Extraction and LVS, called by `signoff`; Magic also by `kasol.extract` for layouts with spirals |
 | KLayout 0.30 | DRC, called by `signoff`; the `klayout` Python module draws the layouts with the kit's SG13_dev PCells |
-| Python 3.11 | The `kasol` package; `klayout`, `psutil` (for the klayout module), `sympy`, `mpmath` (for sympy), `jinja2`, `markupsafe` (for Jinja2), `spicelib`, `matplotlib` (for the plot of `make characterise`) and `optuna` with the packages that it needs (`alembic`, `sqlalchemy`, `mako`, `colorlog`, `pyyaml`, `tqdm`) from PyPI, and for the tests `pytest` and `scikit-rf` |
+| Python 3.11 | The `kasol` package; `klayout`, `psutil` (for the klayout module), `sympy`, `mpmath` (for sympy), `jinja2`, `markupsafe` (for Jinja2), `spicelib`, `matplotlib` (for the plot of `make characterise`) and `optuna` with the packages that it needs (`alembic`, `sqlalchemy`, `mako`, `colorlog`, `pyyaml`, `tqdm`), and `pymoo` for the second engine with the packages that it needs (`moocore`, `cma`, `autograd`, `alive-progress`, `deprecated`) from PyPI, and for the tests `pytest` and `scikit-rf` |
 
-The second engine of the plan, pymoo, is not installed yet.
 
 ## Layout of the repository
 
