@@ -174,7 +174,7 @@ The run
        three cores by ``taskset -c 2,3,4``
    * - Commit
      - bfdbcf5, with the mismatch sample of the batch decks (``Point.sample``
-       and the ``_mismatch`` sections) not yet committed
+       and the ``_mismatch`` sections) as 5cc0047 then committed it
    * - Sizing
      - Trial 94 of 480 of ``kasol optimize``, seed 1, with its ``[screen]``
        table
