@@ -436,8 +436,11 @@ was being drawn.
      - About 2.2 Ω of LS in the source of M1 only, at gm/Id = 16 /V and 388
        µA, is −1.4 %, which takes −3.76 % to about −5.1 %.
      - Put N times R(LS) in the source of MR1, or count the effect in the
-       LNA's rows.
-     - Not built yet (listed as kasol:ls_resistance).
+       LNA's rows. The effect is counted: the stage bench places LS of the
+       sizing at S, and reads −3.30 % at slow_cold and 0.57 V on the chosen
+       sizing, and the batch decks read the replica error in the whole LNA.
+     - ``signoff run signoff/stage.toml`` (*Stage-1 cascode cell*); the
+       search's replica_error constraints.
    * - R3-11
      - The fT comparison test compared two device forms.
      - low

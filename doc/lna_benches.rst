@@ -266,6 +266,260 @@ which moves IP1dB 1.8 dB lower, and ``lna:spec:ip1db_metal_low`` stands in
 sizing is least at slow_cold, where no run with the largest metal
 resistance is made.
 
+Crosscheck
+----------
+
+``make crosscheck`` holds the optimiser's figures to the plain benches. It
+renders the LNA from ``designs/NAME/sizing.toml`` with ``kasol.netlist``
+into ``build/crosscheck/NAME/lna.spice`` and runs ``benches/lna_sp.sp`` and
+``benches/lna_noise.sp`` on it with ngspice alone, at each corner of the
+configuration with that corner's models, temperature and supply, the spiral
+model and ``designs/NAME/bias.spice``. S21 and NF must lie within 0.5 dB of
+``s21_db`` and ``nf_db`` in the ``[point.CORNER]`` table of the same corner,
+which the batch deck measured. The rows are printed as the corners run. The
+command exits with 1 when a figure differs by more than 0.5 dB either way,
+when a bench fails, and when ``sizing.toml``, a point table or a figure is
+missing or holds no finite number. You can run it for one configuration
+with::
+
+    python -m kasol.crosscheck wsn-0v6-fbb
+
+On 2026-12-24 at commit de08e17, on trial 94 as the mismatch screening left
+it, ``taskset -c 0,1 python -m kasol.crosscheck wsn-0v6-fbb`` passed in
+3.0 s:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Figure
+     - Optimiser
+     - Plain bench
+     - Difference
+     - Verdict
+   * - tt
+     - S21 (dB)
+     - 15.2029
+     - 15.2029
+     - 0.0000
+     - agrees
+   * - tt
+     - NF (dB)
+     - 3.5767
+     - 3.5767
+     - 0.0000
+     - agrees
+   * - slow_cold
+     - S21 (dB)
+     - 14.3794
+     - 14.3794
+     - 0.0000
+     - agrees
+   * - slow_cold
+     - NF (dB)
+     - 3.0527
+     - 3.0527
+     - 0.0000
+     - agrees
+   * - fast_hot
+     - S21 (dB)
+     - 15.9538
+     - 15.9538
+     - 0.0000
+     - agrees
+   * - fast_hot
+     - NF (dB)
+     - 3.9839
+     - 3.9839
+     - 0.0000
+     - agrees
+
+The batch deck sets every size as a parameter of one cell and the benches
+read the rendered numbers, but the devices and the testbench are the same,
+so the two agree to the last printed digit.
+
+``tests/test_crosscheck.py`` holds each figure 0.501 dB above and below the
+optimiser's (a miss) and 0.499 dB either way (a pass). It also checks a
+``[point.tt]`` that carries the figures of slow_cold (0.82 dB of S21 away),
+plain runs at a corner that the sizing lacks, a missing table, a missing
+figure, a figure given as text or NaN, a garbled file and a missing
+``sizing.toml``, which must exit with 1. The inputs are in
+``tests/cases/crosscheck/``. One test runs the benches at tt and compares
+them with the stored figures and with the batch deck run again on the same
+sizing. The file takes about 1.5 s on two cores.
+
+Crossings
+---------
+
+The three corners of sign-off move process, temperature and passives
+together at 0.6 V. ``make crossings-lna`` runs the sp, noise, dc and p1db
+benches on the chosen sizing at the crossings between them, outside CI, and
+judges every binding row against the limits of
+``signoff/lna.limits.toml``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Temperature
+     - VDD
+     - Passives (res, cap)
+     - Metal
+   * - ss_cold_low
+     - ss
+     - −40 °C
+     - 0.57 V
+     - wcs
+     - typical
+   * - ff_hot_low
+     - ff
+     - 85 °C
+     - 0.57 V
+     - bcs
+     - typical
+   * - ff_hot_high
+     - ff
+     - 85 °C
+     - 0.63 V
+     - bcs
+     - typical
+   * - ss_bcs
+     - ss
+     - −40 °C
+     - 0.6 V
+     - bcs
+     - typical
+   * - ff_wcs
+     - ff
+     - 85 °C
+     - 0.6 V
+     - wcs
+     - typical
+   * - ss_metal_high
+     - ss
+     - −40 °C
+     - 0.6 V
+     - wcs
+     - largest
+   * - ff_metal_low
+     - ff
+     - 85 °C
+     - 0.6 V
+     - bcs
+     - least
+
+The supply of the low and high crossings is 95 % and 105 % of the
+configuration's. The last two crossings put the metal extremes of the
+metal rows at the corners where sign-off does not run them. Their sheet and
+via resistances are set by ``.param`` lines after the spiral model's
+include, and a run whose printed metal differs from what was set fails.
+The study writes its table to ``build/crossings_lna/NAME/report.md`` and
+exits with 1 when a row is missed or a run fails. Each p1db sweep takes
+about five minutes, so the run takes about 20 minutes with two workers.
+``tests/test_crossings_lna.py`` holds the judging to a value just past
+each row's limit, a value on it, missing and garbled figures, a failed run
+and a broken specification (``tests/cases/crossings_lna/``).
+
+On 2026-12-24 at commit de08e17, on trial 94 as the mismatch screening left
+it, ``taskset -c 0,1 python -m kasol.study.crossings_lna --workers 2`` made
+all 28 bench runs without a failure in 20 min 33 s and missed 11 of 49 rows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_cold_low
+     - ff_hot_low
+     - ff_hot_high
+     - ss_bcs
+     - ff_wcs
+     - ss_metal_high
+     - ff_metal_low
+   * - S21 (dB)
+     - ≥ 12
+     - 13.98
+     - 15.67
+     - 16.22
+     - 16.99
+     - 13.85
+     - 12.41
+     - 18.10
+   * - NF (dB)
+     - ≤ 6
+     - 3.10
+     - 4.02
+     - 3.95
+     - 2.81
+     - 4.20
+     - 3.49
+     - 3.43
+   * - S11 (dB)
+     - ≤ −10
+     - −36.52
+     - −15.79
+     - −15.75
+     - −30.01
+     - −17.04
+     - −25.64
+     - −15.50
+   * - Power (mW)
+     - ≤ 0.6
+     - 0.393
+     - **0.889**
+     - **1.020**
+     - 0.522
+     - **0.777**
+     - 0.420
+     - **0.955**
+   * - mu_min
+     - ≥ 1
+     - 1.0547
+     - 1.0568
+     - 1.0568
+     - 1.0573
+     - 1.0543
+     - 1.0547
+     - 1.0568
+   * - IP1dB (dBm)
+     - ≥ −20
+     - **−33.24**
+     - **−25.41**
+     - **−23.75**
+     - **−32.41**
+     - **−21.90**
+     - **−28.67**
+     - **−26.34**
+   * - Bulk current (µA)
+     - ≤ 10
+     - 3.3e−8
+     - 7.7e−4
+     - 7.6e−4
+     - 3.1e−8
+     - 7.7e−4
+     - 3.1e−8
+     - 7.7e−4
+
+S21, NF, S11, mu and the bulk current are met at every crossing. S21 is
+least at ss_metal_high, 12.41 dB, only 0.41 dB above its limit, so the
+largest metal resistance at slow_cold, which sign-off does not run, binds
+the gain. S21, NF, S11 and power at ss_cold_low and ff_hot_high are those
+of the search's points slow_cold_low_supply and fast_hot_high_supply to the
+printed digits.
+
+Power is missed at all four ff crossings at 85 °C: 0.889 mW at 0.57 V,
+1.020 mW at 0.63 V, 0.777 mW with wcs passives and 0.955 mW with the least
+metal resistance. The cause is that of the power row at fast_hot. The
+output of ``bias_ref`` is 116.6 to 118.9 µA at these crossings with bcs
+passives, and 94.7 µA with wcs passives, whose larger RREF lowers it.
+
+IP1dB is missed at every crossing, from −21.90 dBm at ff_wcs to −33.24 dBm
+at ss_cold_low. It is least at ss and −40 °C, with −33.24 dBm at 0.57 V,
+where MR3 keeps only 4.4 mV of VDS − VDSsat, and −32.41 dBm with bcs
+passives, where S21 reaches 16.99 dB. The first lies below the −32.13 dBm
+of the metal-low row, and both lie below the −30.36 dBm of slow_cold.
+
 Planted faults
 --------------
 

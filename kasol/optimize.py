@@ -690,5 +690,6 @@ def write_results(config, problem, study, chosen, front, seed, trials, out, scre
         handle, temporary = tempfile.mkstemp(dir=out, prefix=f".{path.name}.")
         with os.fdopen(handle, "w") as file:
             file.write(text)
+        os.chmod(temporary, 0o644)
         os.replace(temporary, path)
     return list(texts)

@@ -1,0 +1,11 @@
+# point tables of a sizing whose fast_hot table lacks the noise figure
+[point.tt]
+s21_db = 15.20286
+nf_db = 3.576726
+
+[point.slow_cold]
+s21_db = 14.37943
+nf_db = 3.052741
+
+[point.fast_hot]
+s21_db = 15.95381

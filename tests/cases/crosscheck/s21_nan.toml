@@ -1,0 +1,12 @@
+# point tables of a sizing whose tt gain is not a number
+[point.tt]
+s21_db = nan
+nf_db = 3.576726
+
+[point.slow_cold]
+s21_db = 14.37943
+nf_db = 3.052741
+
+[point.fast_hot]
+s21_db = 15.95381
+nf_db = 3.983874
