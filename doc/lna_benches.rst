@@ -284,9 +284,9 @@ with::
 
     python -m kasol.crosscheck wsn-0v6-fbb
 
-On 2026-12-24 at commit de08e17, on trial 94 as the mismatch screening left
-it, ``taskset -c 0,1 python -m kasol.crosscheck wsn-0v6-fbb`` passed in
-3.0 s:
+On 2026-12-24, with the files that commit 6c44575 holds, on trial 94 as the
+mismatch screening left it, ``taskset -c 0,1 python -m kasol.crosscheck
+wsn-0v6-fbb`` passed in 3.0 s:
 
 .. list-table::
    :header-rows: 1
@@ -421,8 +421,9 @@ about five minutes, so the run takes about 20 minutes with two workers.
 each row's limit, a value on it, missing and garbled figures, a failed run
 and a broken specification (``tests/cases/crossings_lna/``).
 
-On 2026-12-24 at commit de08e17, on trial 94 as the mismatch screening left
-it, ``taskset -c 0,1 python -m kasol.study.crossings_lna --workers 2`` made
+On 2026-12-24, with the files that commit 6c44575 holds, on trial 94 as the
+mismatch screening left it, ``taskset -c 0,1 python -m
+kasol.study.crossings_lna --workers 2`` made
 all 28 bench runs without a failure in 20 min 33 s and missed 11 of 49 rows:
 
 .. list-table::

@@ -259,18 +259,26 @@ def environment():
                               keep_trailing_newline=True)
 
 
-def render_template(name, values):
-    """A template with exactly the values that it names; a missing or unused value is an error naming it."""
+# read each template once per process: a search that runs for an hour must render its last batch from the
+# template of its first, even when the file is edited meanwhile
+@functools.cache
+def template(name):
+    """A template and the values that it names."""
     environment_ = environment()
     source = environment_.loader.get_source(environment_, name)[0]
-    wanted = jinja2.meta.find_undeclared_variables(environment_.parse(source))
+    return environment_.from_string(source), jinja2.meta.find_undeclared_variables(environment_.parse(source))
+
+
+def render_template(name, values):
+    """A template with exactly the values that it names; a missing or unused value is an error naming it."""
+    compiled, wanted = template(name)
     missing, unused = sorted(wanted - set(values)), sorted(set(values) - wanted)
     if missing:
         raise NetlistError(f"templates/{name}: no value for {', '.join(missing)}")
     if unused:
         raise NetlistError(f"templates/{name}: {', '.join(unused)} is not in the template")
     try:
-        return environment_.get_template(name).render(**values)
+        return compiled.render(**values)
     except jinja2.UndefinedError as error:
         raise NetlistError(f"templates/{name}: {error.message}") from None
 

@@ -292,3 +292,21 @@ def test_configuration_by_path_writes_only_its_own_folder(tmp_path, capsys):
     assert f"loose/designs/{FBB}/hand.toml: no such file" in capsys.readouterr().err
     assert not (tmp_path / "loose" / "cells").exists()
     assert project_files() == before
+
+
+def test_a_template_edited_during_a_run_is_not_read_again(tmp_path, monkeypatch):
+    folder = tmp_path / "templates"
+    folder.mkdir()
+    (folder / "edited.j2").write_text("R1 a b {{ value }}\n")
+    monkeypatch.setattr(netlist, "TEMPLATES", folder)
+    netlist.environment.cache_clear()
+    netlist.template.cache_clear()
+    try:
+        first = netlist.render_template("edited.j2", {"value": "1k"})
+        (folder / "edited.j2").write_text("R1 a b {{ value }} {{ added }}\n")
+        second = netlist.render_template("edited.j2", {"value": "2k"})
+    finally:
+        netlist.environment.cache_clear()
+        netlist.template.cache_clear()
+    print(f"  before the edit: {first.strip()}; after it: {second.strip()}")
+    assert (first, second) == ("R1 a b 1k\n", "R1 a b 2k\n")
