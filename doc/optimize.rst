@@ -198,9 +198,14 @@ sampler's ``constraints_func`` by ``Trial.set_constraint``, which the
 search uses.
 
 The result is the feasible trial of the largest margin. Without one, it
-is the trial of the least violation of the rows and the power among those
-that hold every other constraint, because those carry the central cells'
-own rows, and else the least violation of all. ``sizing.toml`` holds its
+is the trial of the least shortfall among those that hold every other
+constraint besides the rows and the power, because those carry the central
+cells' own rows, and else the least shortfall of all. The shortfall is the
+sum of every constraint's scaled excess with the rows' least margin at
+full weight, not at the tenth that steers the sampler. At a tenth, the
+search of wsn-1v2-nobias would have chosen a trial of −6 to −9 dB
+of S21 at 0.75 mW over one of 8.6 dB at 1.37 mW (design review R10-9).
+``sizing.toml`` holds its
 sizes and spirals, the run (engine, seed, trials, trial, commit, margin,
 power and each constraint's value) and every point's figures, not only the
 worst. ``front.csv`` holds the feasible trials that no other feasible
@@ -448,4 +453,16 @@ orders, the drawing of legal spirals, a garbled bound, zero trials and the
 configuration ``nokit``, which leave no ``sizing.toml``, the same first
 batch from the same seed and a resumed run on a stand-in for the
 simulations, the compression proxy against the p1db bench, and a search of
-two batches of two trials with ngspice (about 4 minutes on two cores).
+two batches of two trials with ngspice (about 1 minute on two cores).
+
+The screening tests take mean and σ of unequal samples in both orders, a
+bound just past and just within the limit, a missing, ``None``, NaN or
+text sample and a single sample, which fail the screen, the choice when a
+feasible trial misses the screen and when none is feasible, in both
+orders, and the operating-point deck against the full deck on samples 1
+and 2 with ngspice. The engine tests map the hand sizing through the unit
+cube and back, repeat pymoo and the random sampler with their seed from
+the hand sizing, refuse a stopped pymoo run and the engine ``nokit``.
+``tests/test_bench_optimize.py`` holds the least violation and the first
+feasible trial of a study in both orders, an empty study, and a benchmark
+of four trials per engine on a stand-in.

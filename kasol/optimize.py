@@ -499,9 +499,17 @@ def violation(trial):
     return sum(max(0.0, value) for value in trial.user_attrs["constraints"])
 
 
+def shortfall(trial):
+    """The violation by which an infeasible choice is made: every constraint's excess, and the binding rows'
+    shortfall at full weight, not at the tenth that steers the search, because at that weight an attenuator of
+    low power would win over an amplifier of more."""
+    rows, *others = trial.user_attrs["constraints"]
+    return sum(max(0.0, value) for value in others) + max(0.0, -trial.values[0])
+
+
 def ranked(study, names):
     """The trials in the order of choice, and whether they are feasible. Feasible trials go by the largest margin;
-    without one, the trials that hold every constraint but the rows and power go by the least violation, because
+    without one, the trials that hold every constraint but the rows and power go by the least shortfall, because
     those carry the central cells' own rows, else all trials do."""
     import optuna
 
@@ -518,7 +526,7 @@ def ranked(study, names):
                    if name not in TRADED)
 
     kept = [trial for trial in usable if held(trial)] or complete
-    return sorted(kept, key=lambda trial: (violation(trial), -trial.values[0])), False
+    return sorted(kept, key=lambda trial: (shortfall(trial), -trial.values[0])), False
 
 
 def front_of(study):
@@ -613,12 +621,12 @@ def screen(config, problem, trials, folder, workers=2, samples=SCREEN_SAMPLES, p
 
 def pick(candidates, feasible, screens, limit):
     """The chosen trial of the screened candidates, which come in the order of choice. A feasible candidate must
-    hold power at mean + 3 sigma; where none does, or none is feasible, the screen's excess joins the violation."""
+    hold power at mean + 3 sigma; where none does, or none is feasible, the screen's excess joins the shortfall."""
     if feasible:
         held = [trial for trial in candidates if screens[trial.number].excess(limit) <= 0]
         if held:
             return held[0]
-    return min(candidates, key=lambda trial: (violation(trial) + max(0.0, screens[trial.number].excess(limit)),
+    return min(candidates, key=lambda trial: (shortfall(trial) + max(0.0, screens[trial.number].excess(limit)),
                                               -trial.values[0]))
 
 

@@ -18,12 +18,12 @@ def config():
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_the_least_violation_is_found_in_both_orders(config, order):
+def test_the_least_shortfall_is_found_in_both_orders(config, order):
     rows = [(-0.2, 0.70, {"rows": 0.02, "power": 0.10}), (-0.3, 0.65, {"rows": 0.03, "power": 0.05})][::order]
     found = bench_optimize.summary("tpe", 1, study_of(config, rows))
     print(f"  order {order}: {found}")
-    assert found["least violation"] == pytest.approx(0.08)
-    assert found["its margin"] == -0.3
+    assert found["least shortfall"] == pytest.approx(0.30)
+    assert found["its margin"] == -0.2
     assert found["first feasible"] is None and found["best feasible margin"] is None
 
 
@@ -35,7 +35,7 @@ def test_the_first_feasible_trial_is_counted_from_one(config, order):
     print(f"  order {order}: {found}")
     assert found["first feasible"] == 2
     assert found["best feasible margin"] == 0.10
-    assert found["least violation"] == 0
+    assert found["least shortfall"] == 0
 
 
 def test_an_empty_study_fails():

@@ -354,6 +354,14 @@ def test_without_a_feasible_trial_the_cells_constraints_are_kept(config, order):
     assert front == []
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_without_a_feasible_trial_the_rows_count_at_full_weight(config, order):
+    rows = [(-1.715, 0.749, {"rows": 0.1715, "power": 0.248}), (-0.28, 1.37, {"rows": 0.028, "power": 1.283})]
+    chosen, _ = optimize.choose(study_of(config, rows[::order]), optimize.constraint_names(config))
+    print(f"  order {order}: chose margin {chosen.values[0]}, power {chosen.values[1]} mW")
+    assert chosen.values == [-0.28, 1.37]
+
+
 # mismatch screening
 
 SAMPLES = [0.58, 0.60, 0.57, 0.59]

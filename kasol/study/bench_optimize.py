@@ -11,7 +11,7 @@ from ..config import ROOT, load
 
 ENGINES = ("tpe", "pymoo", "random")
 FOLDER = ROOT / "build" / "bench_optimize"
-COLUMNS = ("engine", "seed", "trials", "first feasible", "best feasible margin", "least violation",
+COLUMNS = ("engine", "seed", "trials", "first feasible", "best feasible margin", "least shortfall",
            "its margin", "its worst power (mW)", "failed")
 
 
@@ -27,17 +27,17 @@ def search(job):
 
 def summary(engine, seed, study):
     """The figures of one run: the trial count at the first feasible trial, the best feasible margin, and the
-    least violation with that trial's margin and power."""
+    least shortfall of the choice with that trial's margin and power."""
     complete = sorted(optimize.completed(study), key=lambda trial: trial.number)
     if not complete:
         raise optimize.OptimizeError(f"{engine} seed {seed}: no trial completed")
     usable = [trial for trial in complete if not trial.user_attrs["failure"]]
     feasible = [trial for trial in usable if optimize.violation(trial) == 0]
-    least = min(usable or complete, key=lambda trial: (optimize.violation(trial), -trial.values[0]))
+    least = min(usable or complete, key=lambda trial: (optimize.shortfall(trial), -trial.values[0]))
     return {"engine": engine, "seed": seed, "trials": len(complete),
             "first feasible": complete.index(feasible[0]) + 1 if feasible else None,
             "best feasible margin": max((trial.values[0] for trial in feasible), default=None),
-            "least violation": optimize.violation(least), "its margin": least.values[0],
+            "least shortfall": optimize.shortfall(least), "its margin": least.values[0],
             "its worst power (mW)": least.values[1], "failed": len(complete) - len(usable)}
 
 
@@ -50,15 +50,15 @@ def shown(value):
 
 
 def table(rows):
-    """The runs as a Markdown table, each engine's mean of the least violation after its runs."""
+    """The runs as a Markdown table, each engine's mean of the least shortfall after its runs."""
     lines = ["| " + " | ".join(COLUMNS) + " |", "|" + "---|" * len(COLUMNS)]
     lines += ["| " + " | ".join(shown(row[column]) for column in COLUMNS) + " |" for row in rows]
     lines.append("")
     for engine in dict.fromkeys(row["engine"] for row in rows):
         mine = [row for row in rows if row["engine"] == engine]
         found = [row["first feasible"] for row in mine if row["first feasible"] is not None]
-        lines.append(f"{engine}: {len(found)} of {len(mine)} runs found a feasible trial; mean least violation "
-                     f"{sum(row['least violation'] for row in mine) / len(mine):.4g}")
+        lines.append(f"{engine}: {len(found)} of {len(mine)} runs found a feasible trial; mean least shortfall "
+                     f"{sum(row['least shortfall'] for row in mine) / len(mine):.4g}")
     return "\n".join(lines) + "\n"
 
 
