@@ -406,7 +406,7 @@ def run(name, trials, seed=1, workers=2, batch_size=None, folder=None, out=None,
     order, feasible = ranked(study, constraint_names(config))
     candidates = order[:SCREEN_CANDIDATES]
     screens = screen(config, problem, candidates, folder / "screen", workers, progress=progress)
-    chosen = pick(candidates, feasible, screens, config.target("power").max)
+    chosen = pick(candidates, feasible, screens, config.target("power").max, constraint_names(config))
     written = write_results(config, problem, study, chosen, front_of(study), seed, trials, out,
                             (candidates, screens), engine)
     progress(f"optimize: chose trial {chosen.number}, margin {chosen.values[0]:.4g}, power {chosen.values[1]:.4g} mW; "
@@ -619,15 +619,21 @@ def screen(config, problem, trials, folder, workers=2, samples=SCREEN_SAMPLES, p
     return screens
 
 
-def pick(candidates, feasible, screens, limit):
+def pick(candidates, feasible, screens, limit, names):
     """The chosen trial of the screened candidates, which come in the order of choice. A feasible candidate must
-    hold power at mean + 3 sigma; where none does, or none is feasible, the screen's excess joins the shortfall."""
+    hold power at mean + 3 sigma. Where none does, or none is feasible, the power's part of the shortfall is the
+    greater of the worst point's excess and the screen's, so that power is not counted twice."""
     if feasible:
         held = [trial for trial in candidates if screens[trial.number].excess(limit) <= 0]
         if held:
             return held[0]
-    return min(candidates, key=lambda trial: (shortfall(trial) + max(0.0, screens[trial.number].excess(limit)),
-                                              -trial.values[0]))
+    position = names.index("power")
+
+    def screened_shortfall(trial):
+        power = max(0.0, trial.user_attrs["constraints"][position])
+        return shortfall(trial) - power + max(power, screens[trial.number].excess(limit))
+
+    return min(candidates, key=lambda trial: (screened_shortfall(trial), -trial.values[0]))
 
 
 def number(value):

@@ -404,7 +404,8 @@ def test_a_feasible_candidate_past_the_screen_gives_way(config, order):
     bounds = [0.6001, 0.58][::order]
     study = study_of(config, rows)
     candidates, feasible = optimize.ranked(study, optimize.constraint_names(config))
-    chosen = optimize.pick(candidates, feasible, screens_of(study, bounds), 0.6)
+    chosen = optimize.pick(candidates, feasible, screens_of(study, bounds), 0.6,
+                           optimize.constraint_names(config))
     print(f"  order {order}: ranked {[trial.values[0] for trial in candidates]}, chose margin {chosen.values[0]}")
     assert feasible
     assert chosen.values == [0.08, 0.50]
@@ -416,10 +417,23 @@ def test_the_screen_joins_the_violation_without_a_feasible_trial(config, order):
     bounds = [0.70, 0.61][::order]
     study = study_of(config, rows)
     candidates, feasible = optimize.ranked(study, optimize.constraint_names(config))
-    chosen = optimize.pick(candidates, feasible, screens_of(study, bounds), 0.6)
+    chosen = optimize.pick(candidates, feasible, screens_of(study, bounds), 0.6,
+                           optimize.constraint_names(config))
     print(f"  order {order}: chose margin {chosen.values[0]}")
     assert not feasible
     assert chosen.values == [-0.2, 0.63]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_screen_does_not_count_power_twice(config, order):
+    rows = [(-0.28, 1.37, {"rows": 0.028, "power": 1.283}), (-1.654, 0.73, {"rows": 0.165, "power": 0.216})][::order]
+    bounds = [1.172, 0.633][::order]
+    study = study_of(config, rows)
+    candidates, feasible = optimize.ranked(study, optimize.constraint_names(config))
+    chosen = optimize.pick(candidates, feasible, screens_of(study, bounds), 0.6,
+                           optimize.constraint_names(config))
+    print(f"  order {order}: chose margin {chosen.values[0]}, power {chosen.values[1]} mW")
+    assert chosen.values == [-0.28, 1.37]
 
 
 def test_the_operating_point_screen_agrees_with_the_full_deck(config, tmp_path):
