@@ -1008,6 +1008,135 @@ and 3,200 draws through the problem's mapping to drawn netlists. It read
        figures (*Sizing search*).
      - ``kasol:bias_gain`` in ``signoff/pending``.
 
+Rows R10-1 to R10-12 come from the optimiser's proof: ``make crosscheck``,
+the mismatch screening, ``make mc`` with 500 samples, the crossing runs of
+``make crossings-lna``, the two further engines with ``make
+bench-optimize``, and the search and sign-off of wsn-1v2-nobias. They are
+the cases of those runs that failed or were mended. No reviewer outside the
+work ran them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - R10-1
+     - Power misses at every ff crossing.
+     - major
+     - 0.889 mW at ff, 85 °C and 0.57 V, 1.020 mW at 0.63 V, 0.777 mW
+       with wcs passives and 0.955 mW with the least metal, because
+       ``bias_ref`` puts out 94.7 to 118.9 µA there.
+     - None in this step; the cause is R9-8 and ``kasol:bias_gain``.
+     - ``kasol:crossings:lna`` in ``signoff/pending``.
+   * - R10-2
+     - IP1dB misses at every crossing.
+     - major
+     - −21.90 to −33.24 dBm, least at ss, −40 °C and 0.57 V, where MR3
+       has 4.4 mV of VDS − VDSsat, and −32.41 dBm at ss with bcs
+       passives, where S21 rises to 16.99 dB.
+     - None in this step; the same trade as ``lna:spec:ip1db``.
+     - ``kasol:crossings:lna``.
+   * - R10-3
+     - S21 at slow_cold with the largest metal was in no row.
+     - moderate
+     - The crossing gave 12.41 dB, 0.41 dB above the limit, while
+       sign-off held the largest metal only at fast_hot (13.55 dB).
+     - ``signoff/lna.toml`` holds the own row ``s21_metal_high_cold``.
+     - ``signoff run signoff/lna.toml``.
+   * - R10-4
+     - No mismatch sample meets power or IP1dB.
+     - major
+     - Over 500 samples at tt power is 0.607 to 0.701 mW and the
+       compression at −20 dBm 1.88 to 2.86 dB, both with 0 % yield,
+       while S21, NF and S11 hold in every sample (*Mismatch samples of
+       the LNA*).
+     - None; the nominal sizing misses both rows, and mismatch only
+       spreads them.
+     - ``lna:spec:power_mc/schematic``, ``lna:spec:ip1db/schematic``.
+   * - R10-5
+     - The screen cannot rescue the chosen trial.
+     - moderate
+     - Only three trials hold every constraint besides the rows and the
+       power, and trial 94 reads 0.6836 mW at mean + 3σ, the least of
+       the three.
+     - None; the choice is recorded in ``[screen]`` of ``sizing.toml``.
+     - ``test_the_screen_joins_the_violation_without_a_feasible_trial``.
+   * - R10-6
+     - A template edited during a search stopped it.
+     - moderate
+     - The search of wsn-1v2-nobias stopped at trial 48 with "no value
+       for small_signal", because every batch read
+       ``templates/batch.sp.j2`` from disk again, and the file had just
+       gained that value. The run resumed from its study.
+     - ``kasol.netlist`` reads each template once per process, so a run
+       renders its last batch from the template of its first.
+     - ``test_a_template_edited_during_a_run_is_not_read_again``.
+   * - R10-7
+     - ``sizing.toml`` was written readable by its owner alone.
+     - minor
+     - ``tempfile.mkstemp`` creates mode 600, which ``os.replace`` kept.
+     - The file is set to mode 644 before it replaces the old one.
+     - Reading (``write_results``).
+   * - R10-8
+     - The replica budget held the 1.2 V search to useless sizings.
+     - major
+     - At 1.2 V M1 sits at VDD − VGS(M2), about 0.55 V, while MR1 sits at
+       VGS(MR1) below its cascode, which its gate at VDD drives into
+       triode, so the stages draw 4 to 20 % above N times the replica
+       current (the hand sizing). With the 0.6 V budget of 4 %, 476 of
+       480 trials broke it, and the choice fell on trial 354, with S21 of
+       −1.56 to 3.09 dB and 2.59 mW at fast_hot and 1.26 V.
+     - ``configs/wsn-1v2-nobias.toml`` allows 25 %, because no stage cell
+       is signed off at 1.2 V and the power row judges the current
+       itself, and the search ran again from a new study.
+     - *The 1.2 V configuration* in *Sizing search*.
+   * - R10-9
+     - Without a feasible trial, the choice preferred an attenuator.
+     - major
+     - The rows count at a tenth in the violation that steers the
+       sampler. In the search of wsn-1v2-nobias with the 25 % replica
+       budget, the least such violation was trial 188, with S21 of −8.6
+       to −6.1 dB at 0.75 mW, ahead of trial 24 with 8.6 dB at 1.37 mW.
+     - The choice counts the rows' shortfall at full weight. On
+       wsn-0v6-fbb it still chooses trial 94.
+     - ``test_without_a_feasible_trial_the_rows_count_at_full_weight``.
+   * - R10-10
+     - The screen counted power twice without a feasible trial.
+     - moderate
+     - The screen's excess at tt was added to a shortfall that already
+       held the worst point's power, so on wsn-1v2-nobias trial 209
+       (−7.85 to −5.09 dB of S21, 0.63 mW at mean + 3σ) won over trial 24
+       (8.65 to 16.87 dB, 1.17 mW).
+     - The power's part of the shortfall is the greater of the worst
+       point's excess and the screen's.
+     - ``test_the_screen_does_not_count_power_twice``.
+   * - R10-11
+     - The p1db bench did not settle on the 1.2 V sizing.
+     - moderate
+     - The bench settles each level for 500 ns, five times RB3 (CC +
+       Cgs3) of the 0.6 V sizing (91 ns). Trial 24 of wsn-1v2-nobias has
+       95.5 kΩ and 1.87 pF, about 180 ns, and at slow_cold its −20 dBm
+       level drifted 0.052 dB between the windows, against 0.05 dB, so
+       the post script gave no value.
+     - None in this step. The search does not bound RB3 (CC + Cgs3), and
+       a longer settle would slow every p1db run of CI. The row stands
+       open with its cause.
+     - ``lna-1v2:spec:ip1db/schematic`` in ``signoff/pending``.
+   * - R10-12
+     - The compression proxy misses a gain dip below −20 dBm.
+     - major
+     - On trial 24 of wsn-1v2-nobias at tt the gain falls 1.07 dB at
+       −24 dBm and expands back to 0.36 dB below its small-signal value
+       at −20 dBm. The proxy read 0.50 dB at −20 dBm and took IP1dB as
+       met, while the p1db bench gives −25.42 dBm.
+     - None in this step. A second level of the proxy at −25 dBm would
+       catch this case at the cost of a second transient per point.
+     - ``lna-1v2:spec:ip1db/schematic``.
+
 Notes
 -----
 

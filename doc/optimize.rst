@@ -442,6 +442,197 @@ The hand sizing on the same reference, the first trial, meets power
 misses S21 (9.38 dB at slow_cold), and its stages draw 6.8 % above their
 replicas at fast_hot, which the stage-1 cell's own row does not allow.
 
+The 1.2 V configuration
+-----------------------
+
+``make optimize CONFIG=wsn-1v2-nobias`` sizes the same template for a
+1.2 V supply with VB = 0 V. The isolated p-wells of both stages and of
+``bias_ref`` sit at 0 V through VB, and the PMOS n-wells stay on VDD, as
+in the 0.6 V configuration. The code, the template, the benches and the
+search are the same for both configurations. Only these entries of
+``configs/wsn-1v2-nobias.toml`` differ from ``configs/wsn-0v6-fbb.toml``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Entry
+     - wsn-0v6-fbb
+     - wsn-1v2-nobias
+   * - ``vdd``, the corners' VDD
+     - 0.6 V
+     - 1.2 V
+   * - ``vb``
+     - 0.3 V
+     - 0 V
+   * - ``[ibias]`` of the hand equations
+     - 40 to 90 µA
+     - 20 to 60 µA
+   * - ``budget.supply_ma``, ``supply_3sigma_ma``
+     - 0.85, 0.95 mA
+     - 0.425, 0.475 mA
+   * - ``budget.vdd_min``
+     - 0.57 V
+     - 1.14 V
+   * - ``budget.replica_error_pct``
+     - 4 %
+     - 25 %
+   * - VDD of the points ``fast_hot_high_supply``, ``slow_cold_low_supply``
+     - 0.63 V, 0.57 V
+     - 1.26 V, 1.14 V
+   * - ``cells``
+     - ``cells/``, the signed-off schematics
+     - none, so the schematics go to ``designs/wsn-1v2-nobias/``
+
+The target rows, the further points, the metal crossings and the bounds
+are the same, and ``signoff/lna-1v2.limits.toml`` differs from
+``signoff/lna.limits.toml`` only in VDD.
+
+The replica budget differs because the replica cannot track at 1.2 V. M1
+sits at VDD − VGS(M2), about 0.55 V, while MR1 sits at VGS(MR1) below a
+cascode whose gate at VDD drives it into triode, so the stages draw 4 to
+25 % above N times the replica current over the corners. With the 0.6 V
+budget of 4 %, 476 of the first search's 480 trials broke it, and its
+choice was trial 354, with S21 of −1.56 to 3.09 dB at 2.59 mW (design
+review R10-8). No stage cell is signed off at 1.2 V, and the power row
+judges the current itself, so the search allows 25 %.
+
+The search with that budget (``make optimize CONFIG=wsn-1v2-nobias
+WORKERS=5 TRIALS=360``, seed 1, 360 trials in 30 minutes on five cores
+that a benchmark shared, on 2026-12-24) found no feasible trial either.
+It chose trial 24, and the mismatch screen gave 1.112 mW mean and
+0.020 mW σ at tt, 1.172 mW at mean + 3σ. Its figures in the batch decks:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow cold
+     - fast hot
+     - fast hot high supply
+     - slow cold low supply
+     - fast hot metal high
+     - slow cold metal low
+   * - S21 (dB)
+     - 13.14
+     - 14.65
+     - 11.85
+     - 12.62
+     - 13.56
+     - 8.65
+     - 16.87
+   * - NF (dB)
+     - 4.28
+     - 3.35
+     - 5.07
+     - 4.94
+     - 3.49
+     - 5.98
+     - 2.89
+   * - S11 (dB)
+     - −15.65
+     - −12.52
+     - −19.46
+     - −18.69
+     - −12.61
+     - −16.93
+     - −10.90
+   * - Compression at −20 dBm (dB)
+     - 0.50
+     - 0.67
+     - 0.42
+     -
+     -
+     -
+     - 0.69
+   * - Power (mW)
+     - 1.106
+     - 0.977
+     - 1.203
+     - 1.370
+     - 0.836
+     - 1.200
+     - 0.979
+   * - mu_min
+     - 1.0666
+     - 1.0736
+     - 1.0615
+     - 1.0615
+     - 1.0736
+     - 1.0616
+     - 1.0735
+   * - Replica error, stage 1 (%)
+     - +18.7
+     - +11.9
+     - +24.2
+     - +25.1
+     - +9.8
+     - +23.4
+     - +12.4
+
+At 1.2 V the LNA compresses less than at 0.6 V, and IP1dB holds by the
+proxy at every point, but the power row asks for half the current of the
+0.6 V LNA. Of the 360 trials, 10 held S21 ≥ 12 dB at the three corners,
+and the least power among them was 1.277 mW (trial 20). The 127 trials
+within 0.6 mW at the three corners reach at most −1.0 dB of S21 there,
+because the cascode's extra headroom at 1.2 V buys no gm.
+
+``signoff run signoff/lna-1v2.toml`` judges the schematic
+(``designs/wsn-1v2-nobias/lna.spice``) with the same benches at the three
+corners of ``signoff/lna-1v2.limits.toml``, over 30 mismatch samples and
+with the same planted faults, whose patches act on this configuration's
+files. On trial 24 it gave (``taskset -c 0,1``, 9 min 48 s, 2026-12-24):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow cold
+     - fast hot
+     - Verdict
+   * - S21 (dB)
+     - ≥ 12
+     - 13.14
+     - 14.65
+     - 11.85
+     - missed
+   * - NF (dB)
+     - ≤ 6
+     - 4.28
+     - 3.35
+     - 5.07
+     - met
+   * - S11 (dB)
+     - ≤ −10
+     - −15.65
+     - −12.52
+     - −19.46
+     - met
+   * - Power (mW)
+     - ≤ 0.6
+     - 1.106
+     - 0.977
+     - 1.203
+     - missed
+   * - IP1dB (dBm)
+     - ≥ −20
+     - −25.42
+     - no value
+     - −11.87
+     - missed
+
+mu is at least 1.0639 (fast_hot) and the bulk current at most 0.00004 µA.
+Over 30 samples at tt, S21 is at least 12.85 dB, NF at most 4.33 dB and
+S11 at most −15.14 dB, and power lies from 1.072 to 1.162 mW. The fault
+m1_quarter is caught (S11 of −3.12 dB at fast_hot), and so is worst_swap.
+vb_0v6 is not judged, because power fails without it; it raises power by
+9.2 to 9.7 % on this sizing. At tt the gain dips 1.07 dB at −24 dBm and
+recovers at −20 dBm, where the search's proxy looked, and at slow_cold the
+p1db bench did not settle (design review R10-11, R10-12). Every miss
+stands in ``signoff/pending`` with its figure.
+
 Tests
 -----
 
