@@ -4,9 +4,10 @@ Sizing search
 ``kasol optimize`` sizes the LNA of a configuration for the worst case of
 every point of the search, with the least margin of the binding rows as
 its first objective and the worst power as its second. It runs Optuna's
-multi-objective TPE sampler over the batch decks of *LNA netlist and batch
-simulation*, asks and tells its trials in batches so that a batch runs as
-one deck per point, and writes the chosen sizing to
+multi-objective TPE sampler, or pymoo's NSGA-II or a random search, over
+the batch decks of *LNA netlist and batch simulation*, asks and tells its
+trials in batches so that a batch runs as one deck per point, screens the
+best candidates over mismatch samples, and writes the chosen sizing to
 ``designs/NAME/sizing.toml``. From then on ``kasol netlist`` renders
 ``cells/lna.spice``, ``cells/bias_ref.spice`` and ``cells/stage1.spice``
 from that file, and sign-off judges it.
@@ -441,6 +442,95 @@ The hand sizing on the same reference, the first trial, meets power
 (0.585 mW at fast_hot) and IP1dB (−19.4 dBm) at the three corners but
 misses S21 (9.38 dB at slow_cold), and its stages draw 6.8 % above their
 replicas at fast_hot, which the stage-1 cell's own row does not allow.
+
+Engines against each other
+--------------------------
+
+``make bench-optimize WORKERS=2 PARALLEL=3`` runs TPE, NSGA-II and the
+random sampler over the problem of wsn-0v6-fbb with 96 trials each, in
+batches of 12, with seeds 1, 2 and 3. All three start from the same first
+batch for a given seed. The benchmark is a one-off comparison, not a test,
+and its report is ``build/bench_optimize/wsn-0v6-fbb/report.md``.
+
+No run found a feasible trial, so every run's best feasible margin is
+empty, and the engines are compared by the least shortfall over every
+trial that ran (the measure of the choice, with the rows at full weight),
+with that trial's least margin and worst power:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Engine
+     - Seed
+     - First feasible trial
+     - Least shortfall
+     - Its least margin
+     - Its worst power (mW)
+   * - TPE
+     - 1
+     - none
+     - 0.7308
+     - −0.2216
+     - 0.8095
+   * - TPE
+     - 2
+     - none
+     - 0.7574
+     - −0.2601
+     - 0.7514
+   * - TPE
+     - 3
+     - none
+     - 0.8118
+     - −0.1091
+     - 0.8231
+   * - NSGA-II
+     - 1
+     - none
+     - 0.8137
+     - −0.2193
+     - 0.8927
+   * - NSGA-II
+     - 2
+     - none
+     - 0.7098
+     - −0.2575
+     - 0.7511
+   * - NSGA-II
+     - 3
+     - none
+     - 0.7455
+     - −0.2943
+     - 0.7686
+   * - random
+     - 1
+     - none
+     - 0.8261
+     - −0.224
+     - 0.8556
+   * - random
+     - 2
+     - none
+     - 0.7845
+     - −0.3109
+     - 0.6521
+   * - random
+     - 3
+     - none
+     - 1.049
+     - −0.3139
+     - 0.6521
+
+The means of the least shortfall are 0.767 for TPE, 0.756 for NSGA-II and
+0.887 for the random sampler. At 96 trials NSGA-II and TPE are level and
+both ahead of random search, and none comes near the power row with S21
+held, which agrees with the 480-trial run above. The searches ran on
+2026-12-24 on the code of commit 5cc0047, three at a time with two workers
+each on six cores that the search of wsn-1v2-nobias shared, in 95 minutes.
+The table was then made again on the code of commit 6cc7e32, which
+only chose again from the finished studies (``make bench-optimize`` once
+more, 2 minutes), because the choice had changed to the full shortfall
+(design review R10-9).
 
 The 1.2 V configuration
 -----------------------

@@ -293,8 +293,8 @@ class Reader:
                       res=self.choice(row, "res", f"{where}.res", PASSIVE_CORNERS) if "res" in row else "typ",
                       cap=self.choice(row, "cap", f"{where}.cap", PASSIVE_CORNERS) if "cap" in row else "typ")
 
-    def target(self, row, index):
-        where = self.label(row, "target", index)
+    def target(self, row, index, section="target"):
+        where = self.label(row, section, index)
         self.table(row, where, TARGET_KEYS, TARGET_OPTIONS)
         low = self.number(row, "min", f"{where}.min") if "min" in row else None
         high = self.number(row, "max", f"{where}.max") if "max" in row else None
@@ -421,6 +421,22 @@ class Reader:
 
         return Config(name=name, path=self.path, vdd=vdd, vb=vb, frequency=frequency, ibias=ibias, budget=budget,
                       corners=corners, targets=targets, bounds=bounds, cells=cells, extra=tuple(extra))
+
+
+def read_limits(path):
+    """The [[spec]] rows of a specification's limits file as targets by name, with the checks of a
+    configuration's [[target]] rows; a row given twice is an error too."""
+    reader = Reader(Path(path))
+    data = reader.read()
+    if "spec" not in data:
+        reader.fail("no [[spec]] rows")
+    targets = {}
+    for index, row in enumerate(reader.rows(data, "spec")):
+        target = reader.target(row, index, "spec")
+        if target.name in targets:
+            reader.fail(f"spec.{target.name} is given twice")
+        targets[target.name] = target
+    return targets
 
 
 def locate(config):

@@ -13,7 +13,7 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from . import batch, netlist
-from .config import ROOT, ConfigError, load, shown_root
+from .config import ROOT, ConfigError, load, read_limits, shown_root
 from .optimize import COMPRESSION_DB
 from .worst import meets
 
@@ -88,37 +88,23 @@ def finite(value):
 def read_rows(path, ip1db_dbm):
     """The rows with their limits from the sign-off limits file. IP1dB becomes the compression proxy, which only
     stands for the row when the batch transient drives the row's own input power."""
-    path = Path(path)
     try:
-        with open(path, "rb") as file:
-            data = tomllib.load(file)
-    except FileNotFoundError:
-        raise McError(f"{shown_root(path)}: no such file") from None
-    except (OSError, tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise McError(f"{shown_root(path)}: cannot be read ({error})") from None
-    specs = data.get("spec")
-    if not isinstance(specs, list) or not all(isinstance(spec, dict) for spec in specs):
-        raise McError(f"{shown_root(path)}: no [[spec]] rows")
-    specs = {spec.get("name"): spec for spec in specs}
+        specs = read_limits(path)
+    except ConfigError as error:
+        raise McError(str(error)) from None
 
     rows = []
     for name, figure in ROWS.items():
         spec = specs.get(name)
         if spec is None:
-            raise McError(f"{shown_root(path)}: no spec.{name}")
-        low, high = (spec.get(key) for key in ("min", "max"))
-        for key, value in (("min", low), ("max", high)):
-            if value is not None and not finite(value):
-                raise McError(f"{shown_root(path)}: spec.{name}.{key} is {value!r}, not a finite number")
-        if (low is None) == (high is None):
-            raise McError(f"{shown_root(path)}: spec.{name} must hold exactly one of min and max")
+            raise McError(f"{shown_root(Path(path))}: no spec.{name}")
         if name == "ip1db":
-            if low is None or low != ip1db_dbm:
-                raise McError(f"{shown_root(path)}: spec.ip1db.min is {low}, but the batch transient drives "
-                              f"{ip1db_dbm:g} dBm, so the compression proxy does not judge it")
+            if spec.min is None or spec.min != ip1db_dbm:
+                raise McError(f"{shown_root(Path(path))}: spec.ip1db.min is {spec.min}, but the batch transient "
+                              f"drives {ip1db_dbm:g} dBm, so the compression proxy does not judge it")
             rows.append(Row(name, figure, max=COMPRESSION_DB, unit="dB"))
         else:
-            rows.append(Row(name, figure, low, high, spec.get("unit", "")))
+            rows.append(Row(name, figure, spec.min, spec.max, spec.unit))
     return rows
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from kasol.config import BINDING_TARGETS, DESIGN_VARIABLES, ConfigError, Range, load
+from kasol.config import BINDING_TARGETS, DESIGN_VARIABLES, ConfigError, Range, load, read_limits
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff/lna.limits.toml"
@@ -409,3 +409,11 @@ def test_unknown_bare_name_lists_the_configurations():
         load("nokit")
     print(f"  {caught.value}")
     assert str(caught.value).endswith("no such file; the configurations are wsn-0v6-fbb, wsn-1v2-nobias")
+
+
+def test_limits_files_read_as_targets():
+    for name, vdd in (("lna", 0.6), ("lna-1v2", 1.2)):
+        found = read_limits(ROOT / "signoff" / f"{name}.limits.toml")
+        print(f"  {name}: {len(found)} rows, s21 >= {found['s21'].min:g}, power <= {found['power'].max:g}")
+        assert found["s21"].min == 12 and found["power"].max == 0.6 and found["power_mc"].samples == 30
+        assert found["iip3"].stretch and not found["nf"].stretch

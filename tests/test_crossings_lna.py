@@ -35,10 +35,10 @@ def test_limits_are_read_from_the_specification():
 
 
 @pytest.mark.parametrize("case, message", [
-    ("no_nf", "0 rows of nf"),
-    ("nf_twice", "2 rows of nf"),
-    ("power_text_limit", "power.max is \"0.6 mW\""),
-    ("s21_two_limits", "s21 has 2 limits"),
+    ("no_nf", "no row of nf"),
+    ("nf_twice", "spec.nf is given twice"),
+    ("power_text_limit", "spec.power.max must be a number, not \"0.6 mW\""),
+    ("s21_two_limits", "a binding s21 row takes a min and no max"),
     ("ip1db_unknown_bench", "tran.ip1db_dbm"),
 ])
 def test_broken_specification_fails(case, message):
@@ -47,7 +47,7 @@ def test_broken_specification_fails(case, message):
 
 
 def test_missing_specification_fails(tmp_path):
-    with pytest.raises(CrossingError, match="cannot be read"):
+    with pytest.raises(CrossingError, match="no such file"):
         read_limits(tmp_path / "lna.limits.toml")
 
 

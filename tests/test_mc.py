@@ -41,8 +41,8 @@ def test_rows_take_their_limits_from_the_signoff_file(rows):
 @pytest.mark.parametrize("case, words", [
     ("no_power", "no spec.power"),
     ("ip1db_other_power", "does not judge it"),
-    ("nf_two_limits", "exactly one of min and max"),
-    ("s21_garbled", "spec.s21.min is '12', not a finite number"),
+    ("nf_two_limits", "a binding nf row takes a max and no min"),
+    ("s21_garbled", 'spec.s21.min must be a number, not "12"'),
     ("missing", "no such file"),
 ])
 def test_a_garbled_limits_file_fails(case, words):

@@ -6,13 +6,13 @@ import math
 import subprocess
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
 from .. import bench, crosscheck, device, large_signal, netlist
 from ..config import BINDING_TARGETS, METAL, ROOT, ConfigError, Corner, load, shown_root, spelled
+from ..config import read_limits as config_limits
 from ..worst import meets
 
 LIMITS = ROOT / "signoff" / "lna.limits.toml"
@@ -86,39 +86,22 @@ class Verdict:
 
 
 def read_limits(path=LIMITS):
-    """The binding rows of the specification, each once with one finite limit and a figure of a known bench."""
-    path = Path(path)
-    where = shown_root(path)
+    """The binding rows of the specification, each with one finite limit and a figure of a known bench."""
     try:
-        with open(path, "rb") as file:
-            data = tomllib.load(file)
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise CrossingError(f"{where}: cannot be read ({error})") from None
-    rows = data.get("spec")
-    if not isinstance(rows, list) or not all(isinstance(row, dict) for row in rows):
-        raise CrossingError(f"{where}: no [[spec]] rows")
+        specs = config_limits(path)
+    except ConfigError as error:
+        raise CrossingError(str(error)) from None
 
-    # take each binding row once
     limits = []
     for name in BINDING_TARGETS:
-        found = [row for row in rows if row.get("name") == name]
-        if len(found) != 1:
-            raise CrossingError(f"{where}: {len(found)} rows of {name}, expected one")
-        row = found[0]
-        bench_name, _, figure = str(row.get("figure", "")).partition(".")
+        if name not in specs:
+            raise CrossingError(f"{shown_root(Path(path))}: no row of {name}")
+        row = specs[name]
+        bench_name, _, figure = row.figure.partition(".")
         if bench_name not in BENCHES or not figure:
-            raise CrossingError(f"{where}: {name} has figure {spelled(row.get('figure'))}, not one of "
+            raise CrossingError(f"{shown_root(Path(path))}: {name} has figure {spelled(row.figure)}, not one of "
                                 f"{', '.join(BENCHES)} and a figure")
-        bounds = {}
-        for sense in ("min", "max"):
-            if sense in row:
-                value = row[sense]
-                if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                    raise CrossingError(f"{where}: {name}.{sense} is {spelled(value)}, not a finite number")
-                bounds[sense] = float(value)
-        if len(bounds) != 1:
-            raise CrossingError(f"{where}: {name} has {len(bounds)} limits, expected a min or a max")
-        limits.append(Limit(name, bench_name, figure, unit=str(row.get("unit", "")), **bounds))
+        limits.append(Limit(name, bench_name, figure, row.min, row.max, row.unit))
     return limits
 
 

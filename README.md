@@ -25,7 +25,7 @@ The times were taken on this machine with the runs held to two cores (`taskset -
 | `make spiral` | Draws `build/gds/spiral_ld.gds`, extracts it with `kasol.extract`, runs the guard-ring check `rules/guard_ring.py` on every built layout (`make rules`) and runs `signoff run signoff/spiral.toml` | 15 s |
 | `make bias` | Draws `build/gds/bias_ref.gds` and runs `signoff run signoff/bias.toml` | 10 min |
 | `make crosscheck` | Runs `python -m kasol.crosscheck NAME` for every configuration: the chosen point of `sizing.toml` through the plain `benches/lna_sp.sp` and `lna_noise.sp` at every corner, whose S21 and NF must agree with the optimiser's within 0.5 dB | 10 s |
-| `make lna-1v2` | Renders the netlists and runs `signoff run signoff/lna-1v2.toml`, the LNA of wsn-1v2-nobias on its schematic | TIME_1V2 |
+| `make lna-1v2` | Renders the netlists and runs `signoff run signoff/lna-1v2.toml`, the LNA of wsn-1v2-nobias on its schematic | 10 min |
 
 `kasol NAME` takes a configuration by its name (`configs/NAME.toml`) or by the path of a `.toml` file. A bare name that has no file is refused with the list of the configurations that exist. Each configuration writes only into its own folder: `designs/NAME/` beside the `configs/` folder that holds its file, and the schematic into its `cells` folder where the file names one (`wsn-0v6-fbb` names `cells/`). `kasol netlist wsn-0v6-fbb` typed by hand therefore writes exactly what `make netlist` writes.
 
@@ -38,7 +38,7 @@ These one-off runs are kept outside CI:
 | `make optimize CONFIG=NAME WORKERS=6` | Runs `kasol optimize NAME --trials 480 --seed 1 --engine tpe` (change them with `TRIALS=`, `SEED=` and `ENGINE=tpe`, `pymoo` or `random`), which screens the best candidates over 30 mismatch samples and writes `designs/NAME/sizing.toml` and `front.csv`; a stopped TPE or random run resumes from its study in `build/optimize/NAME` | 50 min with six workers on eight cores |
 | `make mc WORKERS=3` | Runs `python -m kasol.mc NAME --samples 500`: the chosen sizing over 500 mismatch samples at tt, with the statistics, yield and a histogram of every row in `build/mc/NAME` (`doc/mc.rst`) | 18 min with three workers |
 | `make crossings-lna WORKERS=2` | Runs every binding bench of the LNA at seven crossings of process, temperature, supply, passives and metal (`python -m kasol.study.crossings_lna`); it exits with 1 while a row misses | 21 min with two workers |
-| `make bench-optimize WORKERS=2 PARALLEL=3` | TPE, NSGA-II and random search at 96 trials with seeds 1, 2 and 3 each, reported in `build/bench_optimize/NAME/report.md` and `doc/optimize.rst` | TIME_BENCH |
+| `make bench-optimize WORKERS=2 PARALLEL=3` | TPE, NSGA-II and random search at 96 trials with seeds 1, 2 and 3 each, reported in `build/bench_optimize/NAME/report.md` and `doc/optimize.rst` | 95 min with three searches of two workers on six cores |
 | `make crossings` | The stage bench at both ends of the supply range at every corner; it exits with 1 when a supply-end row misses | 10 s |
 | `make stage-mc` | The stage bench over 300 mismatch samples at tt | 1 min |
 | `make spiral-table` | Redraws every candidate spiral into the legal table | 1 min |
