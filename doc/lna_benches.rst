@@ -246,6 +246,12 @@ from the same sign-off run.
      - ≥ 1
      - 1.0569
      - 1.0568
+   * - s21_metal_high_cold
+     - slow_cold
+     - 14.5 mΩ/sq, 21 mΩ/sq, 2.2 Ω
+     - ≥ 12 dB
+     - 12.41 dB
+     - 14.38 dB
    * - ip1db_metal_low
      - slow_cold
      - 7.5 mΩ/sq, 15 mΩ/sq, 0.5 Ω
@@ -262,9 +268,10 @@ from the same sign-off run.
 The largest metal resistance costs 2.4 dB of S21 and 0.64 dB of NF at
 fast_hot. The least adds 1.7 dB of gain at slow_cold (S21 of 16.12 dB),
 which moves IP1dB 1.8 dB lower, and ``lna:spec:ip1db_metal_low`` stands in
-``signoff/pending`` with the other IP1dB rows. Note that S21 of this
-sizing is least at slow_cold, where no run with the largest metal
-resistance is made.
+``signoff/pending`` with the other IP1dB rows. S21 of this sizing is
+least at slow_cold, so the row s21_metal_high_cold, added after the
+crossing runs below, holds it there with the largest metal resistance
+(12.41 dB in ``signoff run signoff/lna.toml`` at commit 4c76802).
 
 Crosscheck
 ----------
