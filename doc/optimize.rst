@@ -522,9 +522,10 @@ with that trial's least margin and worst power:
      - 0.6521
 
 The means of the least shortfall are 0.767 for TPE, 0.756 for NSGA-II and
-0.887 for the random sampler. At 96 trials NSGA-II and TPE are level and
-both ahead of random search, and none comes near the power row with S21
-held, which agrees with the 480-trial run above. The searches ran on
+0.887 for the random sampler. At 96 trials NSGA-II and TPE are level,
+random search is behind on the mean, and the three seeds of each engine
+overlap, so three seeds cannot rank TPE and NSGA-II. No engine came near a
+feasible trial, which agrees with the 480-trial run above. The searches ran on
 2026-12-24 on the code of commit 5cc0047, three at a time with two workers
 each on six cores that the search of wsn-1v2-nobias shared, in 95 minutes.
 The table was then made again on the code of commit 6cc7e32, which
