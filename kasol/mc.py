@@ -4,7 +4,6 @@ import argparse
 import csv
 import math
 import statistics
-import subprocess
 import sys
 import time
 import tomllib
@@ -14,7 +13,7 @@ from pathlib import Path
 
 from . import batch, netlist
 from .config import ROOT, ConfigError, load, read_limits, shown_root
-from .optimize import COMPRESSION_DB
+from .optimize import COMPRESSION_DB, commit
 from .worst import meets
 
 LIMITS = ROOT / "signoff" / "lna.limits.toml"
@@ -172,20 +171,6 @@ def sizing_run(path):
     run = data.get("run", {})
     trial = f"trial {run['trial']} of {run['trials']}" if "trial" in run and "trials" in run else "no [run] table"
     return trial, "screen" in data
-
-
-def git(*args):
-    try:
-        return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return ""
-
-
-def commit():
-    """The short commit, marked when tracked files have changes."""
-    head = git("rev-parse", "--short", "HEAD") or "unknown"
-    dirty = git("status", "--porcelain", "--untracked-files=no")
-    return head + (" with uncommitted changes" if dirty else "")
 
 
 # output

@@ -3,7 +3,6 @@
 import argparse
 import datetime
 import math
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
@@ -11,6 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import bench, crosscheck, device, large_signal, netlist
+from ..optimize import commit
 from ..config import BINDING_TARGETS, METAL, ROOT, ConfigError, Corner, load, shown_root, spelled
 from ..config import read_limits as config_limits
 from ..worst import meets
@@ -198,12 +198,6 @@ def tables(crossings, limits, found, corners):
                  + " | ".join(entry(name, limit.row).replace("MISSED", "**missed**") for name in names) + " |"
                  for limit in limits]
     return printed, markdown
-
-
-def commit():
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True)
-    return done.stdout.strip() + ("+" if dirty.stdout.strip() else "") if done.returncode == 0 else "unknown"
 
 
 def main(argv=None):
