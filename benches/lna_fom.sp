@@ -12,16 +12,19 @@ RS src rfin 50 noisy=0
 RL rfout 0 50 noisy=0
 XDUT rfin rfout vdd 0 vb lna
 
+* design frequency of the configuration's bench file
+.csparam freq = {freq}
+
 .control
 set num_threads=1
 op
 let power = -(v(sup) * i(vsup) + v(vb) * i(vbulk)) * 1e3
 
 * transducer gain from the source's open-circuit voltage into 50 ohm
-ac lin 1 2.4g 2.4g
+ac lin 1 $&freq $&freq
 let gain = mag(2 * v(rfout)) ^ 2
 
-noise v(rfout) vin lin 1 2.4g 2.4g
+noise v(rfout) vin lin 1 $&freq $&freq
 setplot noise1
 let excess = inoise_spectrum ^ 2 / (4 * 1.380649e-23 * 290 * 50)
 let fom_per_mw = ac1.gain / (excess * op1.power)

@@ -1,4 +1,4 @@
-* LNA noise figure at 2.4 GHz from a 50 ohm source at 290 K
+* LNA noise figure at the design frequency from a 50 ohm source at 290 K
 
 * supply through the bond wire and bulk bias; the LNA makes its own reference current
 VSUP sup 0 {vdd}
@@ -13,6 +13,9 @@ RS src rfin 50 noisy=0
 RL rfout 0 50 noisy=0
 XDUT rfin rfout vdd 0 vb lna
 
+* design frequency of the configuration's bench file
+.csparam freq = {freq}
+
 * report the metal that the spiral model ran with, at target unless a row sets it
 .csparam tm2_mohm = {rsh_tm2 * 1000}
 .csparam tm1_mohm = {rsh_tm1 * 1000}
@@ -21,7 +24,7 @@ XDUT rfin rfout vdd 0 vb lna
 .control
 set num_threads=1
 print tm2_mohm tm1_mohm tv2_ohm
-noise v(rfout) vin lin 1 2.4g 2.4g
+noise v(rfout) vin lin 1 $&freq $&freq
 setplot noise1
 let source_noise = 4 * 1.380649e-23 * 290 * 50
 let nf_db = 10 * log10(1 + inoise_spectrum ^ 2 / source_noise)

@@ -1,4 +1,4 @@
-* LNA S-parameters at 2.4 GHz and stability from 0.1 to 10 GHz
+* LNA S-parameters at the design frequency and stability from 0.1 to 10 GHz
 
 * supply through the bond wire and bulk bias; the LNA makes its own reference current
 VSUP sup 0 {vdd}
@@ -11,6 +11,9 @@ VPORT1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 VPORT2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 XDUT rfin rfout vdd 0 vb lna
 
+* design frequency of the configuration's bench file
+.csparam freq = {freq}
+
 * report the metal that the spiral model ran with, at target unless a row sets it
 .csparam tm2_mohm = {rsh_tm2 * 1000}
 .csparam tm1_mohm = {rsh_tm1 * 1000}
@@ -21,7 +24,7 @@ set num_threads=1
 print tm2_mohm tm1_mohm tv2_ohm
 
 * figures at the design frequency
-sp lin 1 2.4g 2.4g
+sp lin 1 $&freq $&freq
 let s21_db = db(S_2_1)
 let s11_db = db(S_1_1)
 let s22_db = db(S_2_2)

@@ -14,7 +14,7 @@ from pathlib import Path
 
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
-from . import device, inductor, netlist
+from . import arguments, device, inductor, large_signal, netlist
 from .config import ROOT, load
 
 TEMPLATE = "batch.sp.j2"
@@ -25,9 +25,8 @@ SEED = 1
 # sizes that the benchmark spreads
 SPREAD = ("w1_um", "w2_um", "w3_um", "w4_um", "cin_pf", "cc_pf", "cout_pf", "csh_pf")
 
-# one sweep gives the figures at the design frequency and mu over the band; it starts a whole number of points
-# below the design frequency, so that one point falls on it, and ends at or above the band. mu is taken from the
-# first point at or below each band edge, because the least mu lies at the edge and the grid misses it
+# the figures at the design frequency come from a point of their own, and mu from a sweep over the
+# specification's band with both edges on it, as in the sp bench
 PER_DECADE = 20
 BAND_HZ = (0.1e9, 10e9)
 
@@ -43,10 +42,10 @@ LARGE_FIGURES = ("gain_large_db",)
 FIGURES = DC_FIGURES + SP_FIGURES + NOISE_FIGURES
 
 # the compression proxy: one transient at the IP1dB row's available power, in steps of 12.5 ps, settled for 200 ns
-# and read over the last 12 periods (5 ns); at slow_cold this reads within 0.1 dB of 500 ns in steps of 6.25 ps
+# and read over the last window of at least 12 whole periods (5 ns at 2.4 GHz); at slow_cold this reads within
+# 0.1 dB of 500 ns in steps of 6.25 ps
 STEP_S = 12.5e-12
 SETTLE_S = 200e-9
-WINDOW_S = 5e-9
 SOURCE_OHM = 50.0
 
 # lines of an ngspice log that fail the candidate they appear in; an error line outside every candidate fails
@@ -113,12 +112,10 @@ def header(corner, signoff=False, sample=0):
     return "\n".join(lines + [f".temp {corner.temp:g}"])
 
 
-def sweep(frequency):
-    """Start, stop and index of the design frequency of the sp sweep."""
-    below = math.ceil(PER_DECADE * math.log10(frequency / BAND_HZ[0]) - 1e-9)
-    above = math.ceil(PER_DECADE * math.log10(BAND_HZ[1] / frequency) - 1e-9)
-    step = 10 ** (1 / PER_DECADE)
-    return frequency / step ** below, frequency * step ** above, below
+def proxy_window(frequency):
+    """The compression proxy's window of whole periods on its step, s."""
+    least = large_signal.WINDOW_PERIODS / frequency
+    return large_signal.window_steps([frequency], STEP_S, least) * STEP_S
 
 
 def parameters(candidate):
@@ -148,16 +145,14 @@ def deck_text(config, point, indexed, title, compression=True, small_signal=True
         changes = {name: value for name, value in values.items() if previous and previous[name] != value}
         candidates.append({"index": index, "changes": changes})
         previous = values
-    start, stop, design = sweep(config.frequency)
-    stop_s = SETTLE_S + WINDOW_S
+    stop_s = SETTLE_S + proxy_window(config.frequency)
     return netlist.render_template(TEMPLATE, {
         "title": title, "header": header(point.corner, sample=point.sample), "inductor": INDUCTOR,
         "metal": [(name, f"{value:g}") for name, value in point.metal], "vdd": f"{point.corner.vdd:g}",
         "vbulk": f"{config.vb:g}", "first": indexed[0][1], "lna": lna.strip() + "\n",
         "seed": point.sample or SEED, "marker": MARKER,
-        "candidates": candidates, "per_decade": PER_DECADE, "sweep_start": f"{start:.12g}",
-        "sweep_stop": f"{stop:.12g}", "design_point": design, "band_low": f"{start * (1 - 1e-9):.12g}",
-        "band_high": f"{stop * (1 + 1e-9):.12g}", "frequency": f"{config.frequency:.12g}", "compression": compression,
+        "candidates": candidates, "per_decade": PER_DECADE, "band_low": f"{BAND_HZ[0]:.12g}",
+        "band_high": f"{BAND_HZ[1]:.12g}", "frequency": f"{config.frequency:.12g}", "compression": compression,
         "amplitude": f"{amplitude(config):.9g}", "step": f"{STEP_S:g}", "stop": f"{stop_s:g}",
         "early": f"{SETTLE_S:g}", "small_signal": small_signal})
 
@@ -382,7 +377,7 @@ def spread(sizing, count, seed):
 def bench(name, count, workers, folder):
     """Wall times of the same candidates in batch decks and with one ngspice run each."""
     config = load(name)
-    sizing = netlist.read_sizing(netlist.sizing_path(config))
+    sizing = netlist.read_sizing(netlist.sizing_path(config), config)
     candidates = spread(sizing, count, SEED)
     times, results = {}, {}
     for mode, per_deck in (("batch", None), ("single", 1)):
@@ -414,8 +409,8 @@ def bench(name, count, workers, folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kasol.batch")
     parser.add_argument("--bench", metavar="NAME", required=True, help="configuration whose sizing is spread")
-    parser.add_argument("--count", type=int, default=40)
-    parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--count", type=arguments.count, default=40)
+    parser.add_argument("--workers", type=arguments.count, default=2)
     parser.add_argument("--folder", default=str(ROOT / "build" / "bench_batch"))
     args = parser.parse_args(argv)
     return bench(args.bench, args.count, args.workers, args.folder)

@@ -5,7 +5,7 @@ import math
 import sys
 from pathlib import Path
 
-from . import batch, hand, inductor, netlist, optimize, worst
+from . import arguments, batch, hand, inductor, netlist, optimize, worst
 from .config import ConfigError, ROOT, load, shown_root
 from .device import DeviceError
 
@@ -97,7 +97,7 @@ def netlist_command(args):
 def batch_command(args):
     config = load(args.name)
     path = netlist.sizing_path(config)
-    sizing = netlist.read_sizing(path)
+    sizing = netlist.read_sizing(path, config)
     netlist.check_spirals(sizing, inductor.TABLE)
     runs = Path(args.runs or ROOT / "build" / "batch" / config.name)
     results = batch.evaluate(config, [sizing], runs, workers=args.workers)[0]
@@ -117,10 +117,11 @@ def batch_command(args):
     # worst corner of each row that the batch decks measure, over the specification's corners
     print("")
     print(f"{'row':<8} {'limit':>10} {'worst':>12}  {'corner':<10} status")
-    status = 0
+    status, elsewhere = 0, []
     corners = {corner.name: results[corner.name] for corner in config.corners}
     for row in config.targets:
         if row.samples or row.measure not in batch.FIGURES:
+            elsewhere.append(row.name)
             continue
         found = worst.worst(row, corners)
         limit = " ".join(part for part in (f">= {row.min:g}" if row.min is not None else "",
@@ -132,6 +133,10 @@ def batch_command(args):
             verdict = "met" if worst.meets(row, found.value) else "missed"
         print(f"{row.name:<8} {limit:>10} {value:>12}  {found.corner:<10} {verdict}{' (stretch)' if row.stretch else ''}")
         status |= verdict != "met" and not row.stretch
+
+    # name the rows that only sign-off's benches and samples judge
+    if elsewhere:
+        print(f"not judged by the batch decks, but by signoff run: {', '.join(elsewhere)}")
     return 1 if status else 0
 
 
@@ -153,14 +158,16 @@ def main(argv=None):
                                         "its designs/NAME)")
     command = commands.add_parser("batch", help="figures of a configuration's sizing at every corner in batch decks")
     command.add_argument("name", help="configuration name (configs/NAME.toml) or path")
-    command.add_argument("--workers", type=int, default=2, help="ngspice runs at a time (2)")
+    command.add_argument("--workers", type=arguments.count, default=2, help="ngspice runs at a time (2)")
     command.add_argument("--runs", help="folder of the runs (build/batch/NAME)")
     command = commands.add_parser("optimize", help="worst-case sizing search, written to designs/NAME/sizing.toml")
     command.add_argument("name", help="configuration name (configs/NAME.toml) or path")
-    command.add_argument("--trials", type=int, required=True, help="trials in all, those of a resumed study included")
+    command.add_argument("--trials", type=arguments.count, required=True,
+                         help="trials in all, those of a resumed study included")
     command.add_argument("--seed", type=int, default=1, help="sampler seed (1)")
-    command.add_argument("--workers", type=int, default=2, help="ngspice runs at a time (2)")
-    command.add_argument("--batch", type=int, help="trials asked and told together (the workers, at least 2)")
+    command.add_argument("--workers", type=arguments.count, default=2, help="ngspice runs at a time (2)")
+    command.add_argument("--batch", type=arguments.count,
+                         help="trials asked and told together (the workers, at least 2)")
     command.add_argument("--engine", choices=list(optimize.ENGINES), default="tpe",
                          help="Optuna's TPE (tpe), pymoo's NSGA-II (pymoo) or Optuna's random sampler (random)")
     args = parser.parse_args(argv)

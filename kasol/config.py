@@ -35,6 +35,21 @@ PASSIVE_CORNERS = ("typ", "wcs", "bcs")
 TEMPERATURE_C = (-55, 150)
 FREQUENCY_GHZ = (0.1, 100)
 
+# the design frequency lies on this grid, so that the transient benches' windows of whole cycles stay within
+# 100 ns on their fixed steps and ngspice's six printed digits hold it exactly
+FREQUENCY_GRID_GHZ = 0.01
+
+# figures that the LNA's benches print, by bench; a target names one as BENCH.NAME
+BENCH_FIGURES = {
+    "sp": ("s21_db", "s11_db", "s22_db", "mu_min", "mu_min_ghz"),
+    "noise": ("nf_db",),
+    "dc": ("power_mw", "ibulk_ua", "vds_margin_m1_mv", "vds_margin_m3_mv", "vds_margin_mr1_mv", "vds_margin_mr3_mv",
+           "ibias_room_mv", "mirror_error_m1_pct", "mirror_error_m3_pct", "iout_ua", "ibias1_ua", "bias_margin_mv"),
+    "fom": ("fom_per_mw", "gain_db", "nf_db", "power_mw"),
+    "p1db": ("gain_db", "ip1db_dbm"),
+    "iip3": ("im3_slope", "iip3_dbm"),
+}
+
 
 class ConfigError(ValueError):
     pass
@@ -321,11 +336,29 @@ class Reader:
             self.fail(f"{where}.stretch must be true or false, not {spelled(stretch)}")
 
         return Target(name=row["name"],
-                      figure=self.text(row, "figure", f"{where}.figure"),
+                      figure=self.figure(row, f"{where}.figure"),
                       min=low, max=high,
                       unit=self.text(row, "unit", f"{where}.unit") if "unit" in row else "",
                       samples=samples, stretch=stretch,
                       about=self.text(row, "about", f"{where}.about") if "about" in row else "")
+
+    def figure(self, row, where):
+        """A figure that one of the benches prints, as BENCH.NAME."""
+        value = self.text(row, "figure", where)
+        bench, _, name = value.partition(".")
+        if name not in BENCH_FIGURES.get(bench, ()):
+            known = ", ".join(f"{bench}.{name}" for bench, names in BENCH_FIGURES.items() for name in names)
+            self.fail(f"{where} is {spelled(value)}, which no bench prints; the figures are {known}")
+        return value
+
+    def frequency(self, data):
+        """The design frequency in Hz, within its range and on its grid."""
+        value = self.within(data, "frequency_ghz", "frequency_ghz", FREQUENCY_GHZ)
+        steps = value / FREQUENCY_GRID_GHZ
+        if abs(steps - round(steps)) > 1e-6:
+            self.fail(f"frequency_ghz is {value:g}, and it must be a whole multiple of {FREQUENCY_GRID_GHZ:g} GHz, "
+                      "so that the transient benches hold whole cycles of it in their windows")
+        return float(round(steps) * round(FREQUENCY_GRID_GHZ * 1e9))
 
     def budget(self, data, vdd):
         data = self.table(data, "budget", BUDGET_KEYS)
@@ -382,7 +415,7 @@ class Reader:
             self.fail(f'name is "{name}", which differs from the file name {self.path.name}')
         vdd = self.positive(data, "vdd", "vdd")
         vb = self.number(data, "vb", "vb")
-        frequency = self.within(data, "frequency_ghz", "frequency_ghz", FREQUENCY_GHZ) * 1e9
+        frequency = self.frequency(data)
 
         # check the reference current and budget
         ibias = self.table(data["ibias"], "ibias", IBIAS_KEYS)

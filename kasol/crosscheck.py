@@ -11,9 +11,12 @@ from pathlib import Path
 from . import bench, inductor, netlist
 from .config import ROOT, ConfigError, load, shown_root, spelled
 
-BENCHES = {"s21_db": ROOT / "benches" / "lna_sp.sp", "nf_db": ROOT / "benches" / "lna_noise.sp"}
-FIGURES = tuple(BENCHES)
-TOLERANCE_DB = 0.5
+BENCHES = {ROOT / "benches" / "lna_sp.sp": ("s21_db", "mu_min"), ROOT / "benches" / "lna_noise.sp": ("nf_db",)}
+
+# the plain bench must lie this close to the optimiser's figure, either way; mu is read over the same band by both
+TOLERANCES = {"s21_db": 0.5, "nf_db": 0.5, "mu_min": 0.005}
+FIGURES = tuple(TOLERANCES)
+UNITS = {"s21_db": " dB", "nf_db": " dB", "mu_min": ""}
 
 
 class CrosscheckError(RuntimeError):
@@ -58,9 +61,9 @@ def figure_of(side, corner, figure, where):
     return float(value), ""
 
 
-def compare(corners, optimiser, plain, figures=FIGURES, tolerance=TOLERANCE_DB):
+def compare(corners, optimiser, plain, figures=FIGURES, tolerances=TOLERANCES):
     """Rows of every figure at every corner, {corner: {figure: value}} on each side. A figure agrees when the
-    plain bench lies within the tolerance of the optimiser, either way. A missing or garbled figure fails,
+    plain bench lies within its tolerance of the optimiser, either way. A missing or garbled figure fails,
     and so does a plain bench run at a corner that is not one of the corners."""
     if not corners:
         raise CrosscheckError("no corners to compare")
@@ -80,11 +83,12 @@ def compare(corners, optimiser, plain, figures=FIGURES, tolerance=TOLERANCE_DB):
             if ours is None or theirs is None:
                 reason = "; ".join(reason for reason in (our_reason, their_reason) if reason)
                 rows.append(Row(corner, figure, ours, theirs, "failed", reason))
-            elif abs(theirs - ours) <= tolerance:
+            elif abs(theirs - ours) <= tolerances[figure]:
                 rows.append(Row(corner, figure, ours, theirs, "agrees"))
             else:
+                unit = UNITS[figure]
                 rows.append(Row(corner, figure, ours, theirs, "differs",
-                                f"{abs(theirs - ours):.3f} dB apart, more than {tolerance:g} dB"))
+                                f"{abs(theirs - ours):.4g}{unit} apart, more than {tolerances[figure]:g}{unit}"))
     return rows
 
 
@@ -106,7 +110,7 @@ def read_points(path):
 
 def rendered(config, sizing_file, folder):
     """The LNA cell of a sizing, written into the folder as lna.spice."""
-    sizing = netlist.read_sizing(sizing_file)
+    sizing = netlist.read_sizing(sizing_file, config)
     netlist.check_spirals(sizing, inductor.TABLE)
     parts, flags = netlist.drawn(sizing.sizes, sizing.spirals)
     folder.mkdir(parents=True, exist_ok=True)
@@ -127,9 +131,9 @@ def includes(config):
 def measure(corner, cell, extra, folder):
     """The plain benches' figures at a corner, and the failure of each bench that did not run."""
     found, failures = {}, []
-    for figure, deck in BENCHES.items():
+    for deck, figures in BENCHES.items():
         try:
-            found |= bench.run(deck, [cell], corner, folder / deck.stem, [figure], extra)
+            found |= bench.run(deck, [cell], corner, folder / deck.stem, list(figures), extra)
         except bench.BenchError as error:
             failures.append(f"{deck.name}: {error}")
     return found, failures
@@ -160,8 +164,10 @@ def main(argv=None):
     optimiser = read_points(sizing_file)
     cell = rendered(config, sizing_file, folder)
     extra = includes(config)
-    print(f"crosscheck: S21 and NF of {shown_root(sizing_file)} against lna_sp.sp and lna_noise.sp at "
-          f"{len(config.corners)} corners, within {TOLERANCE_DB:g} dB; cell {shown_root(cell)}")
+    print(f"crosscheck: S21, NF and mu_min of {shown_root(sizing_file)} against lna_sp.sp and lna_noise.sp at "
+          f"{len(config.corners)} corners, within " + ", ".join(f"{tolerance:g}{UNITS[figure]} ({figure})"
+                                                             for figure, tolerance in TOLERANCES.items())
+          + f"; cell {shown_root(cell)}")
     print(f"{'corner':<12} {'figure':<8} {'optimiser':>10} {'plain bench':>12} {'difference':>11}  verdict")
 
     # run and compare corner by corner

@@ -6,15 +6,17 @@ import math
 import os
 import sys
 from dataclasses import dataclass
+from fractions import Fraction
 from pathlib import Path
 
 LOAD_OHM = 50.0
 
-# single tone of the p1db bench, Hz
-TONE_HZ = 2.4e9
+# fixed steps of the transient benches, s
+P1DB_STEP_S = 6.25e-12
+IIP3_STEP_S = 12.5e-12
 
-# two tones of the iip3 bench, Hz: both, and both third-order products, are whole multiples of 20 MHz
-TONES_HZ = (2.38e9, 2.42e9)
+# the iip3 bench's tones lie this far either side of the design frequency, Hz
+TONE_OFFSET_HZ = 20e6
 
 # a window must hold each tone's cycles to this fraction of a cycle
 BIN_TOLERANCE = 1e-6
@@ -87,6 +89,43 @@ def check_grid(wave, path):
                           "so the resampled run is interpolated")
 
 
+def window_steps(frequencies, step, least=0.0):
+    """The shortest window, in whole steps, that holds whole cycles of every frequency (whole Hz) and lasts at
+    least least seconds. The step is taken to six digits, as linearize keeps it."""
+    step = Fraction(f"{step:.6g}")
+    count = 1
+    for frequency in frequencies:
+        count = math.lcm(count, (Fraction(round(frequency)) * step).denominator)
+    return count * max(1, math.ceil(Fraction(f"{least:.6g}") / (count * step)))
+
+
+def iip3_tones(frequency):
+    """The two tones of the iip3 bench about the design frequency, Hz."""
+    return frequency - TONE_OFFSET_HZ, frequency + TONE_OFFSET_HZ
+
+
+def windows(frequency):
+    """The windows of whole cycles of the p1db and the iip3 bench, s."""
+    tones = iip3_tones(frequency)
+    return {"p1db": window_steps([frequency], P1DB_STEP_S, WINDOW_PERIODS / frequency) * P1DB_STEP_S,
+            "iip3": window_steps(tones + third_order(tones), IIP3_STEP_S) * IIP3_STEP_S}
+
+
+def read_tones(path, count):
+    """The tone frequencies, Hz, that a bench wrote before its sweep."""
+    path = Path(path)
+    if not path.is_file():
+        raise SignalError(f"{path}: no such file")
+    words = path.read_text().split()
+    try:
+        tones = [float(word) for word in words]
+    except ValueError:
+        raise SignalError(f"{path}: not a list of frequencies: {' '.join(words)!r}") from None
+    if len(tones) != count or not all(math.isfinite(tone) and tone > 0 for tone in tones):
+        raise SignalError(f"{path}: {' '.join(words)!r} is not {count} positive frequencies")
+    return tones
+
+
 def window(wave, first, count):
     """The samples of a window of count steps from sample first."""
     if first < 0 or first + count >= len(wave.times):
@@ -136,15 +175,16 @@ def p1db(folder, out=print):
     """Read p1db_levels.txt and p1db_LEVEL.txt of a p1db run and print the small-signal gain and IP1dB."""
     folder = Path(folder)
     levels = read_levels(folder / "p1db_levels.txt")
+    [tone] = read_tones(folder / "p1db_tone.txt", 1)
     gains = []
     for level in levels:
         wave = read_wave(folder / f"p1db_{level:g}.txt")
         check_grid(wave, folder / f"p1db_{level:g}.points")
 
         # compare the first and the last window of whole periods
-        count = round(WINDOW_PERIODS / (TONE_HZ * wave.step))
-        early = dbm(amplitude(window(wave, 0, count), TONE_HZ))
-        late = dbm(amplitude(window(wave, len(wave.times) - 1 - count, count), TONE_HZ))
+        count = window_steps([tone], wave.step, WINDOW_PERIODS / tone)
+        early = dbm(amplitude(window(wave, 0, count), tone))
+        late = dbm(amplitude(window(wave, len(wave.times) - 1 - count, count), tone))
         if abs(late - early) > SETTLE_DB:
             raise SignalError(f"at {level:g} dBm the fundamental moved {late - early:+.3f} dB between the first and the "
                               f"last window, more than {SETTLE_DB:g} dB, so the run has not settled")
@@ -186,12 +226,13 @@ def iip3(folder, out=print):
     """Read iip3_levels.txt and iip3_LEVEL.txt of an iip3 run and print IIP3 (levels are per tone)."""
     folder = Path(folder)
     levels = read_levels(folder / "iip3_levels.txt")
+    frequencies = read_tones(folder / "iip3_tones.txt", 2)
     tones, products = [], []
     for level in levels:
         wave = read_wave(folder / f"iip3_{level:g}.txt")
         check_grid(wave, folder / f"iip3_{level:g}.points")
-        tone = sum(dbm(amplitude(wave, frequency)) for frequency in TONES_HZ) / 2
-        product = sum(dbm(amplitude(wave, frequency)) for frequency in third_order(TONES_HZ)) / 2
+        tone = sum(dbm(amplitude(wave, frequency)) for frequency in frequencies) / 2
+        product = sum(dbm(amplitude(wave, frequency)) for frequency in third_order(frequencies)) / 2
         out(f"level {level:g} dBm: tone {tone:.4f} dBm, third order {product:.4f} dBm")
         tones.append(tone)
         products.append(product)

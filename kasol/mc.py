@@ -11,7 +11,7 @@ from dataclasses import dataclass, replace
 from datetime import datetime, timezone
 from pathlib import Path
 
-from . import batch, netlist
+from . import arguments, batch, netlist
 from .config import ROOT, ConfigError, load, read_limits, shown_root
 from .optimize import COMPRESSION_DB, commit
 from .worst import meets
@@ -264,18 +264,18 @@ def report_text(run, summaries, nominal, found_problems):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kasol.mc")
     parser.add_argument("config", nargs="?", default=CONFIG)
-    parser.add_argument("--samples", type=int, default=500)
-    parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--samples", type=arguments.count, default=500)
+    parser.add_argument("--workers", type=arguments.count, default=2)
     parser.add_argument("--folder")
     args = parser.parse_args(argv)
-    if args.samples < 2 or args.workers < 1:
-        parser.error("--samples takes 2 or more and --workers 1 or more")
+    if args.samples < 2:
+        parser.error(f"argument --samples: {args.samples} is below 2; a sigma takes two samples or more")
 
     # read the configuration, sizing and limits
     try:
         config = load(args.config)
         path = netlist.sizing_path(config)
-        sizing = netlist.read_sizing(path)
+        sizing = netlist.read_sizing(path, config)
         trial, screened = sizing_run(path) if path.name == "sizing.toml" else ("hand sizing", False)
         rows = read_rows(LIMITS, config.target("ip1db").min)
         base, points = sample_points(config, args.samples)

@@ -130,13 +130,14 @@ def compression_margin(compression_db, ip1db_dbm):
 
 @dataclass
 class Judged:
-    """A candidate's objectives and constraints, with the worst point of each row."""
+    """A candidate's objectives and constraints, with the worst point and the margin of each row."""
 
     margin: float
     power: float
     violations: dict
     worst: dict = field(default_factory=dict)
     failure: str | None = None
+    margins: dict = field(default_factory=dict)
 
     @property
     def feasible(self):
@@ -183,7 +184,7 @@ def judge(config, results):
                   if point.specified or not item.specified_only for figure in item.figures]
         violations[item.name] = item.violation(values)
     power = max(results[point.name].figures["power_mw"] for point in points)
-    return Judged(min(margins.values()), power, violations, worsts)
+    return Judged(min(margins.values()), power, violations, worsts, margins=margins)
 
 
 # the problem definition
@@ -394,11 +395,7 @@ def run(name, trials, seed=1, workers=2, batch_size=None, folder=None, out=None,
         return [(judge(config, found), found) for found in results]
 
     def report():
-        complete = completed(study)
-        feasible = [trial for trial in complete if all(value <= 0 for value in trial.user_attrs["constraints"])]
-        best = max((trial.values[0] for trial in feasible), default=float("nan"))
-        progress(f"optimize: {len(complete)} of {trials} trials, {len(feasible)} feasible, best feasible margin "
-                 f"{best:.4g}, failed {sum(1 for trial in complete if trial.user_attrs['failure'])}")
+        progress(progress_line(completed(study), trials, constraint_names(config)))
 
     search = search_pymoo if engine == "pymoo" else search_optuna
     search(problem, study, trials, seed, batch_size, evaluate, report)
@@ -421,7 +418,7 @@ def completed(study):
 
 
 def attributes(judged, found):
-    return {"constraints": list(judged.violations.values()), "failure": judged.failure,
+    return {"constraints": list(judged.violations.values()), "failure": judged.failure, "margins": dict(judged.margins),
             "figures": {point: dict(result.figures) for point, result in found.items()}}
 
 
@@ -505,6 +502,34 @@ def shortfall(trial):
     low power would win over an amplifier of more."""
     rows, *others = trial.user_attrs["constraints"]
     return sum(max(0.0, value) for value in others) + max(0.0, -trial.values[0])
+
+
+def shortfall_parts(trial, names):
+    """The parts of a trial's shortfall by what sets each: the rows' part under the name of the row of the least
+    margin, or as rows in a trial that stored no margins, then every constraint's excess."""
+    margins = trial.user_attrs.get("margins") or {}
+    parts = {min(margins, key=margins.get) if margins else "rows": max(0.0, -trial.values[0])}
+    for name, value in zip(names[1:], trial.user_attrs["constraints"][1:]):
+        parts[name] = max(0.0, value)
+    return parts
+
+
+def progress_line(complete, trials, names):
+    """The progress of a search after a batch: the best feasible margin, else the least shortfall, its trial and
+    the row or constraint that sets most of it."""
+    feasible = [trial for trial in complete if all(value <= 0 for value in trial.user_attrs["constraints"])]
+    failed = sum(1 for trial in complete if trial.user_attrs["failure"])
+    if feasible:
+        found = f", best feasible margin {max(trial.values[0] for trial in feasible):.4g}"
+    elif complete:
+        least = min(complete, key=shortfall)
+        parts = shortfall_parts(least, names)
+        most = max(parts, key=parts.get)
+        found = (f", least shortfall {shortfall(least):.3g} (trial {least.number}, most from {most} "
+                 f"{parts[most]:.3g})")
+    else:
+        found = ""
+    return f"optimize: {len(complete)} of {trials} trials, {len(feasible)} feasible{found}, failed {failed}"
 
 
 def ranked(study, names):

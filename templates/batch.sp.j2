@@ -58,21 +58,19 @@ let bias_margin_mv = (v(xdut.xref.nb) - v(xdut.xref.nr) - @n.xdut.xref.xmn2.nsg1
 print power_mw ibulk_ua vds1_mv vds_margin_m1_mv vds_margin_m3_mv vds_margin_mr1_mv vds_margin_mr3_mv ibias_room_mv
 print mirror_error_m1_pct mirror_error_m3_pct iout_ua ibias1_ua bias_margin_mv
 {%- if small_signal %}
-sp dec {{ per_decade }} {{ sweep_start }} {{ sweep_stop }}
-let s21_db = db(S_2_1[{{ design_point }}])
-let s11_db = db(S_1_1[{{ design_point }}])
-let s22_db = db(S_2_2[{{ design_point }}])
-let design_ghz = real(frequency[{{ design_point }}]) / 1e9
+sp lin 1 {{ frequency }} {{ frequency }}
+let s21_db = db(S_2_1)
+let s11_db = db(S_1_1)
+let s22_db = db(S_2_2)
+let design_ghz = real(frequency) / 1e9
 print s21_db s11_db s22_db design_ghz
+sp dec {{ per_decade }} {{ band_low }} {{ band_high }}
 let delta = S_1_1 * S_2_2 - S_1_2 * S_2_1
 let mu = (1 - mag(S_1_1) ^ 2) / (mag(S_2_2 - conj(S_1_1) * delta) + mag(S_1_2 * S_2_1))
-let band = (real(frequency) ge {{ band_low }}) * (real(frequency) le {{ band_high }})
-let mu_band = mu * band + 1e30 * (1 - band)
-let mu_min = vecmin(mu_band)
-let mu_min_ghz = vecmax(real(frequency) * (mu_band le mu_min)) / 1e9
+let mu_min = vecmin(mu)
+let mu_min_ghz = vecmax(real(frequency) * (mu le mu_min)) / 1e9
 print mu_min mu_min_ghz
 noise v(rfout) vport1 lin 1 {{ frequency }} {{ frequency }}
-setplot noise1
 let nf_db = 10 * log10(1 + inoise_spectrum ^ 2 / (4 * 1.380649e-23 * 290 * 50))
 print nf_db
 {%- endif %}

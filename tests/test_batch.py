@@ -7,7 +7,7 @@ from dataclasses import replace
 
 import pytest
 
-from kasol import batch, netlist
+from kasol import batch, netlist, spice
 from kasol.config import ROOT, load
 
 CASES = ROOT / "tests" / "cases" / "batch"
@@ -145,11 +145,17 @@ def quarter(sizing):
     return replace(sizing, sizes=dict(sizing.sizes, w1_um=sizing.sizes["w1_um"] / 4))
 
 
-def test_sweep_lands_on_the_design_frequency():
-    start, stop, point = batch.sweep(2.4e9)
-    step = 10 ** (1 / batch.PER_DECADE)
-    assert start * step ** point == pytest.approx(2.4e9, rel=1e-12)
-    assert start <= batch.BAND_HZ[0] < start * step and stop >= batch.BAND_HZ[1] > stop / step
+def test_deck_reads_the_design_point_and_the_band_of_the_sp_bench(hand_sizing):
+    """S-parameters at the design frequency, and mu over the sp bench's band of 0.1 to 10 GHz, both edges on it."""
+    config = load(FBB)
+    text = batch.deck_text(config, config.points[0], [(0, *batch.parameters(hand_sizing))], "test deck")
+    design = re.search(r"^sp lin 1 (\S+) (\S+)$", text, re.M)
+    band = re.search(r"^sp dec (\d+) (\S+) (\S+)$", text, re.M)
+    bench = re.search(r"^sp dec \d+ (\S+) (\S+)$", (ROOT / "benches" / "lna_sp.sp").read_text(), re.M)
+    print(f"  design point {design.groups()}, band {band.groups()}, the sp bench's band {bench.groups()}")
+    assert [float(value) for value in design.groups()] == [config.frequency] * 2
+    assert [float(value) for value in band.groups()[1:]] == [spice.number(value) for value in bench.groups()]
+    assert [float(value) for value in band.groups()[1:]] == list(batch.BAND_HZ)
 
 
 def test_deck_sets_later_candidates_by_alterparam(hand_sizing):
@@ -235,6 +241,8 @@ def test_stability_factor_against_the_sweep(hand_sizing, tmp_path):
     text = batch.deck_text(config, config.points[0], indexed, "stability check", compression=False)
     sweep_line = next(line for line in text.splitlines() if line.startswith("sp dec"))
     text = text.replace(sweep_line, sweep_line + "\nwrdata sweep.txt S_1_1 S_1_2 S_2_1 S_2_2", 1)
+    design_line = next(line for line in text.splitlines() if line.startswith("sp lin"))
+    text = text.replace(design_line, design_line + "\nwrdata design.txt S_2_1", 1)
     deck = tmp_path / "run" / "batch.sp"
     deck.parent.mkdir()
     deck.write_text(text)
@@ -252,17 +260,19 @@ def test_stability_factor_against_the_sweep(hand_sizing, tmp_path):
         delta = s11 * s22 - s12 * s21
         mu = (1 - abs(s11) ** 2) / (abs(s22 - s11.conjugate() * delta) + abs(s12 * s21))
         points.append((frequency, mu, s21))
-    # the band runs from the first point at or below 0.1 GHz to the first at or above 10 GHz, the whole sweep
-    assert points[0][0] <= batch.BAND_HZ[0] < points[1][0] and points[-2][0] < batch.BAND_HZ[1] <= points[-1][0]
-    band = points
-    frequency, mu, _ = min(band, key=lambda point: point[1])
-    design = min(points, key=lambda point: abs(point[0] - config.frequency))
+    # the sweep is the band, from 0.1 to 10 GHz
+    assert points[0][0] == pytest.approx(batch.BAND_HZ[0], rel=1e-9)
+    assert points[-1][0] == pytest.approx(batch.BAND_HZ[1], rel=1e-9)
+    frequency, mu, _ = min(points, key=lambda point: point[1])
+    row = [float(word) for word in (deck.parent / "design.txt").read_text().split()]
+    design = (row[0], complex(row[1], row[2]))
     print(f"  mu_min {result.figures['mu_min']:.6f} at {result.figures['mu_min_ghz']:.4f} GHz, Python {mu:.6f} at "
           f"{frequency / 1e9:.4f} GHz; S21 {result.figures['s21_db']:.3f} dB, Python "
-          f"{20 * math.log10(abs(design[2])):.3f} dB")
+          f"{20 * math.log10(abs(design[1])):.3f} dB at {design[0] / 1e9:g} GHz")
     assert result.figures["mu_min"] == pytest.approx(mu, rel=1e-5)
     assert result.figures["mu_min_ghz"] == pytest.approx(frequency / 1e9, rel=1e-6)
-    assert result.figures["s21_db"] == pytest.approx(20 * math.log10(abs(design[2])), abs=1e-4)
+    assert design[0] == config.frequency
+    assert result.figures["s21_db"] == pytest.approx(20 * math.log10(abs(design[1])), abs=1e-4)
 
 
 # the command line
@@ -277,7 +287,8 @@ def test_batch_command_prints_every_row_it_measures(capsys):
     for row in ("s21", "s11", "power", "mu", "ibulk"):
         assert re.search(rf"^{row} +[<>]= ", out, re.M), row
     assert re.search(r"^nf +<= 6 ", out, re.M)
-    assert "s21_mc" not in out and "ip1db" not in out
+    assert not re.search(r"^(s21_mc|ip1db) ", out, re.M)
+    assert re.search(r"^not judged by the batch decks, but by signoff run: .*\bip1db\b.*\bs21_mc\b", out, re.M)
 
 
 def test_batch_command_fails_on_a_failed_corner(monkeypatch, capsys):

@@ -417,3 +417,54 @@ def test_limits_files_read_as_targets():
         print(f"  {name}: {len(found)} rows, s21 >= {found['s21'].min:g}, power <= {found['power'].max:g}")
         assert found["s21"].min == 12 and found["power"].max == 0.6 and found["power_mc"].samples == 30
         assert found["iip3"].stretch and not found["nf"].stretch
+
+
+# figure names and the design frequency
+
+S21_FIGURE = 'name = "s21"\nfigure = "sp.s21_db"'
+
+
+@pytest.mark.parametrize("figure", ["sp.s21_bd", "tran.ip1db_dbm", "s21_db", "sp.", ".s21_db", "sp.s21_db.x"])
+def test_figure_that_no_bench_prints_is_refused(draft, figure):
+    message = refused(draft((S21_FIGURE, f'name = "s21"\nfigure = "{figure}"')),
+                      f'target.s21.figure is "{figure}", which no bench prints; the figures are sp.s21_db, ')
+    assert "noise.nf_db" in message and "p1db.ip1db_dbm" in message
+
+
+def test_every_bench_prints_the_figures_that_a_target_may_name():
+    """The table of figures against the print lines of each bench and the post script's output."""
+    import re
+    from kasol.config import BENCH_FIGURES
+
+    printed = {}
+    for bench in ("sp", "noise", "dc", "fom"):
+        text = (ROOT / "benches" / f"lna_{bench}.sp").read_text()
+        printed[bench] = {name for line in re.findall(r"^print (.+)$", text, re.M) for name in line.split()}
+    post = (ROOT / "kasol" / "large_signal.py").read_text()
+    for bench in ("p1db", "iip3"):
+        body = post.split(f"\ndef {bench}(", 1)[1].split("\ndef ", 1)[0]
+        printed[bench] = set(re.findall(r'out\(f"(\w+) = ', body))
+    for bench, names in BENCH_FIGURES.items():
+        print(f"  {bench}: {', '.join(names)}")
+        assert set(names) <= printed[bench], set(names) - printed[bench]
+
+
+@pytest.mark.parametrize("command", [["hand"], ["netlist"], ["batch"], ["optimize", "--trials", "1"]])
+def test_every_command_refuses_an_unknown_figure(draft, capsys, command):
+    from kasol import cli
+
+    path = draft((S21_FIGURE, 'name = "s21"\nfigure = "sp.s21_bd"'))
+    assert cli.main([command[0], str(path), *command[1:]]) == 1
+    message = capsys.readouterr().err
+    print(f"  {message.strip()}")
+    assert 'target.s21.figure is "sp.s21_bd", which no bench prints' in message
+
+
+@pytest.mark.parametrize("frequency, legal", [(2.45, True), (2.41, True), (2.405, False), (0.87, True),
+                                              (2.4001, False)])
+def test_frequency_lies_on_a_10_mhz_grid(draft, frequency, legal):
+    path = draft(("frequency_ghz = 2.4\n", f"frequency_ghz = {frequency}\n"))
+    if legal:
+        assert load(path).frequency == round(frequency * 1e9)
+        return
+    refused(path, f"frequency_ghz is {frequency:g}, and it must be a whole multiple of 0.01 GHz")

@@ -13,9 +13,9 @@ CASES = ROOT / "tests" / "cases" / "crosscheck"
 CORNERS = ["tt", "slow_cold", "fast_hot"]
 
 # figures of trial 94 by the optimiser, which the plain benches gave to the fourth digit
-OPTIMISER = {"tt": {"s21_db": 15.20286, "nf_db": 3.576726},
-             "slow_cold": {"s21_db": 14.37943, "nf_db": 3.052741},
-             "fast_hot": {"s21_db": 15.95381, "nf_db": 3.983874}}
+OPTIMISER = {"tt": {"s21_db": 15.20286, "nf_db": 3.576726, "mu_min": 1.054226},
+             "slow_cold": {"s21_db": 14.37943, "nf_db": 3.052741, "mu_min": 1.053475},
+             "fast_hot": {"s21_db": 15.95381, "nf_db": 3.983874, "mu_min": 1.056128}}
 
 
 def shifted(corner, figure, by):
@@ -33,11 +33,16 @@ def report(rows):
         print(f"  {crosscheck.line(row)}")
 
 
-# the tolerance, either way
+# the tolerance, either way: 0.5 dB of S21 and NF, 0.005 of mu
+
+def test_tolerances_are_half_a_db_and_five_thousandths_of_mu():
+    assert crosscheck.TOLERANCES == {"s21_db": 0.5, "nf_db": 0.5, "mu_min": 0.005}
+
 
 @pytest.mark.parametrize("figure", crosscheck.FIGURES)
-@pytest.mark.parametrize("by", [0.501, -0.501], ids=["bench_above", "bench_below"])
-def test_difference_just_past_half_a_db_fails(figure, by):
+@pytest.mark.parametrize("sign", [1, -1], ids=["bench_above", "bench_below"])
+def test_difference_just_past_the_tolerance_fails(figure, sign):
+    by = sign * crosscheck.TOLERANCES[figure] * 1.002
     rows = crosscheck.compare(CORNERS, OPTIMISER, shifted("slow_cold", figure, by))
     report(rows)
     found = verdicts(rows)
@@ -46,8 +51,9 @@ def test_difference_just_past_half_a_db_fails(figure, by):
 
 
 @pytest.mark.parametrize("figure", crosscheck.FIGURES)
-@pytest.mark.parametrize("by", [0.499, -0.499], ids=["bench_above", "bench_below"])
-def test_difference_just_inside_half_a_db_passes(figure, by):
+@pytest.mark.parametrize("sign", [1, -1], ids=["bench_above", "bench_below"])
+def test_difference_just_inside_the_tolerance_passes(figure, sign):
+    by = sign * crosscheck.TOLERANCES[figure] * 0.998
     rows = crosscheck.compare(CORNERS, OPTIMISER, shifted("fast_hot", figure, by))
     assert all(row.agrees for row in rows)
     assert len(rows) == len(CORNERS) * len(crosscheck.FIGURES)
@@ -71,7 +77,7 @@ def test_plain_run_at_a_corner_the_sizing_lacks_fails():
     rows = crosscheck.compare(CORNERS, OPTIMISER, plain)
     report(rows)
     failed = {(row.corner, row.figure) for row in rows if row.verdict == "failed"}
-    assert failed == {("typical", "-"), ("tt", "s21_db"), ("tt", "nf_db")}
+    assert failed == {("typical", "-"), ("tt", "s21_db"), ("tt", "nf_db"), ("tt", "mu_min")}
 
 
 def test_corner_that_the_plain_benches_lack_fails():
@@ -90,6 +96,7 @@ def test_no_corners_fails():
 @pytest.mark.parametrize("case, corner, figure", [
     ("no_slow_cold", "slow_cold", "s21_db"),
     ("no_slow_cold", "slow_cold", "nf_db"),
+    ("no_slow_cold", "slow_cold", "mu_min"),
     ("no_nf_fast_hot", "fast_hot", "nf_db"),
     ("nf_with_unit", "slow_cold", "nf_db"),
     ("s21_nan", "tt", "s21_db"),
@@ -99,7 +106,7 @@ def test_missing_or_garbled_figure_fails(case, corner, figure):
     report(rows)
     found = verdicts(rows)
     assert found[(corner, figure)] == "failed"
-    assert sum(not row.agrees for row in rows) == (2 if case == "no_slow_cold" else 1)
+    assert sum(not row.agrees for row in rows) == (3 if case == "no_slow_cold" else 1)
 
 
 @pytest.mark.parametrize("value", [True, None, [15.2], {"db": 15.2}])
@@ -122,6 +129,18 @@ def test_garbled_sizing_fails():
         crosscheck.read_points(CASES / "garbled.toml")
 
 
+def test_sizing_without_point_tables_fails():
+    with pytest.raises(crosscheck.CrosscheckError, match=r"no_points.toml: no \[point.NAME\] tables"):
+        crosscheck.read_points(CASES / "no_points.toml")
+
+
+def test_missing_sizing_is_the_crosschecks_own_error(tmp_path):
+    """read_points itself refuses a missing file, before any other reader would."""
+    with pytest.raises(crosscheck.CrosscheckError, match="sizing.toml: no such file, so there are no optimiser "
+                                                         "figures"):
+        crosscheck.read_points(tmp_path / "sizing.toml")
+
+
 def test_missing_sizing_fails(tmp_path):
     """A configuration whose designs folder has no sizing.toml exits with 1 before any run."""
     configs = tmp_path / "configs"
@@ -131,7 +150,7 @@ def test_missing_sizing_fails(tmp_path):
                            str(tmp_path / "run")], cwd=ROOT, capture_output=True, text=True)
     print(f"  exit {done.returncode}: {done.stderr.strip()}")
     assert done.returncode == 1
-    assert "sizing.toml: no such file" in done.stderr
+    assert "sizing.toml: no such file, so there are no optimiser figures" in done.stderr
     assert not (tmp_path / "run").exists()
 
 

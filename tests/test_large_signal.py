@@ -56,7 +56,7 @@ def test_small_signal_gain_against_s21(tmp_path):
     text = text.replace(short, "set levels = ( -50 -45 )")
     bench.device.run_deck(text, folder, "p1db")
     wave = large_signal.read_wave(folder / "p1db_-50.txt")
-    gain = large_signal.dbm(large_signal.amplitude(wave, large_signal.TONE_HZ)) + 50
+    gain = large_signal.dbm(large_signal.amplitude(wave, 2.4e9)) + 50
     print(f"  gain at -50 dBm {gain:.3f} dB, S21 {s21:.3f} dB")
     assert gain == pytest.approx(s21, abs=0.1)
 
@@ -127,6 +127,13 @@ def wave_file(path, frequency, cycles=12, points=800, amplitude_v=0.1, start=1e-
     return path
 
 
+def tone_file(folder, bench):
+    """The tones that a bench writes before its sweep, as ngspice prints them."""
+    path = folder / ("p1db_tone.txt" if bench == "p1db" else "iip3_tones.txt")
+    path.write_text("2.4E+09\n" if bench == "p1db" else "2.38E+09 2.42E+09\n")
+    return path
+
+
 def test_tone_on_its_bin_gives_its_amplitude(tmp_path):
     wave = large_signal.read_wave(wave_file(tmp_path / "w.txt", 2.4e9))
     assert large_signal.amplitude(wave, 2.4e9) == pytest.approx(0.1, rel=1e-9)
@@ -157,6 +164,7 @@ def test_missing_or_garbled_run_fails(tmp_path):
 
 
 def test_post_script_fails_without_a_level_file(tmp_path, capsys):
+    tone_file(tmp_path, "p1db")
     (tmp_path / "p1db_levels.txt").write_text("-40 -30\n")
     wave_file(tmp_path / "p1db_-40.txt", 2.4e9)
     assert large_signal.main(["p1db", str(tmp_path)]) == 1
@@ -169,6 +177,7 @@ def test_post_script_fails_without_a_level_file(tmp_path, capsys):
 
 @pytest.mark.parametrize("bench", ["p1db", "iip3"])
 def test_one_level_fails_with_a_clear_error(tmp_path, capsys, bench):
+    tone_file(tmp_path, bench)
     (tmp_path / f"{bench}_levels.txt").write_text("-40\n")
     wave_file(tmp_path / f"{bench}_-40.txt", 2.4e9)
     assert large_signal.main([bench, str(tmp_path)]) == 1
@@ -181,6 +190,7 @@ def test_one_level_fails_with_a_clear_error(tmp_path, capsys, bench):
 
 
 def test_post_script_prints_no_figure_without_compression(tmp_path, capsys):
+    tone_file(tmp_path, "p1db")
     (tmp_path / "p1db_levels.txt").write_text("-40 -30\n")
     wave_file(tmp_path / "p1db_-40.txt", 2.4e9, amplitude_v=0.01)
     wave_file(tmp_path / "p1db_-30.txt", 2.4e9, amplitude_v=0.0316)
@@ -190,6 +200,7 @@ def test_post_script_prints_no_figure_without_compression(tmp_path, capsys):
 
 
 def test_run_off_the_step_grid_fails(tmp_path, capsys):
+    tone_file(tmp_path, "p1db")
     (tmp_path / "p1db_levels.txt").write_text("-40 -30\n")
     for level in (-40, -30):
         wave_file(tmp_path / f"p1db_{level}.txt", 2.4e9, cycles=24, points=1600)
@@ -205,12 +216,42 @@ def test_run_off_the_step_grid_fails(tmp_path, capsys):
 def test_unsettled_run_fails(tmp_path, capsys, growth, settled):
     """Two windows of 12 periods at the ends of a run of 24: an amplitude 0.60 % higher in the last window moves
     the fundamental 0.052 dB, just past the limit of 0.05 dB, and 0.55 % moves it 0.048 dB, just inside."""
+    tone_file(tmp_path, "p1db")
     (tmp_path / "p1db_levels.txt").write_text("-40 -30\n")
     wave_file(tmp_path / "p1db_-40.txt", 2.4e9, cycles=24, points=1600)
     wave_file(tmp_path / "p1db_-30.txt", 2.4e9, cycles=24, points=1600, growth=growth * 2)
     large_signal.main(["p1db", str(tmp_path)])
     captured = capsys.readouterr()
     assert ("has not settled" in captured.err) != settled
+
+
+@pytest.mark.parametrize("bench", ["p1db", "iip3"])
+@pytest.mark.parametrize("text, words", [(None, "no such file"), ("2.4 GHz\n", "not a list of frequencies"),
+                                         ("\n", "is not"), ("2.4E+09 2.4E+09 2.4E+09\n", "is not"),
+                                         ("-2.4E+09 2.42E+09\n", "positive frequencies")])
+def test_missing_or_garbled_tone_file_fails(tmp_path, capsys, bench, text, words):
+    """The post script takes its frequencies only from the tone file that the deck wrote."""
+    (tmp_path / f"{bench}_levels.txt").write_text("-40 -30\n")
+    for level in (-40, -30):
+        wave_file(tmp_path / f"{bench}_{level}.txt", 2.4e9)
+    path = tone_file(tmp_path, bench)
+    if text is None:
+        path.unlink()
+    else:
+        path.write_text(text)
+    assert large_signal.main([bench, str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    print(f"  {captured.err.strip()}")
+    assert path.name in captured.err and words in captured.err and "_dbm =" not in captured.out
+
+
+@pytest.mark.parametrize("frequencies, step, least, steps", [
+    ([2.4e9], 6.25e-12, 5e-9, 800), ([2.4e9], 6.25e-12, 4.99e-9, 800), ([2.4e9], 6.25e-12, 5.01e-9, 1000),
+    ([2.38e9, 2.42e9, 2.34e9, 2.46e9], 12.5e-12, 0.0, 4000), ([2.4e9], 6.2500000001e-12, 5e-9, 800)])
+def test_window_of_whole_cycles(frequencies, step, least, steps):
+    """At 2.4 GHz a period is 66.67 steps of 6.25 ps, so whole periods come in 200 steps (3 periods); a window of
+    at least 5.01 ns takes 1000. Tones and products 20 MHz apart need 50 ns. The step counts to six digits."""
+    assert large_signal.window_steps(frequencies, step, least) == steps
 
 
 def test_post_script_needs_a_run_folder(monkeypatch, capsys):

@@ -3,6 +3,7 @@
 import csv
 import math
 import tomllib
+from types import SimpleNamespace
 
 import pytest
 
@@ -121,6 +122,24 @@ def stand_in(broken):
         return [found]
 
     return evaluate
+
+
+def test_the_samples_run_in_parts_of_sixteen_on_two_workers(monkeypatch):
+    parts, lines = [], []
+
+    def evaluate(config, candidates, folder, workers, points, compression, progress):
+        parts.append([point.name for point in points])
+        return [{point.name: batch.Result({"s21_db": point.sample}) for point in points}]
+
+    monkeypatch.setattr(mc.batch, "evaluate", evaluate)
+    points = [SimpleNamespace(name=f"tt_sample_{seed}", sample=seed) for seed in range(1, 38)]
+    found = mc.simulate(None, None, points, None, workers=2, progress=lines.append)
+    print("\n".join(f"  {line}" for line in lines))
+    assert [len(part) for part in parts] == [16, 16, 5]
+    assert sum(parts, []) == [point.name for point in points]
+    figures = {name: result.figures["s21_db"] for name, result in found.items()}
+    assert figures == {point.name: point.sample for point in points}
+    assert [line.split(",")[0] for line in lines] == ["mc: 16 of 37 runs", "mc: 32 of 37 runs", "mc: 37 of 37 runs"]
 
 
 @pytest.mark.parametrize("broken, code", [({}, 0), ({3: "failed"}, 1), ({4: "compression_db"}, 1), ({0: "failed"}, 1)])

@@ -362,6 +362,79 @@ def test_without_a_feasible_trial_the_rows_count_at_full_weight(config, order):
     assert chosen.values == [-0.28, 1.37]
 
 
+# progress of a search
+
+MARGINS = {"s21": 0.2, "nf": 0.1, "s11": 0.3, "ip1db": 0.4}
+
+
+class Trial:
+    """A finished trial as the progress line reads it."""
+
+    def __init__(self, config, number, margin, changed=None, margins=None, failure=None):
+        names = optimize.constraint_names(config)
+        self.number, self.values = number, [margin, 0.5]
+        constraints = [-optimize.ROW_WEIGHT * margin] + [(changed or {}).get(name, -0.1) for name in names[1:]]
+        self.user_attrs = {"constraints": constraints, "failure": failure}
+        if margins is not None:
+            self.user_attrs["margins"] = margins
+
+
+def test_judge_keeps_the_margin_of_every_row(config):
+    found = results(config, slow_cold={"nf_db": 6.3})
+    judged = judge(config, found)
+    stored = optimize.attributes(judged, found)["margins"]
+    print(f"  nf 6.3 dB at slow_cold: margins {stored}")
+    assert set(stored) == set(optimize.MARGIN_ROWS)
+    assert min(stored, key=stored.get) == "nf" and stored["nf"] == judged.margin < 0
+    assert optimize.attributes(judge(config, {}), {})["margins"] == {}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_progress_names_the_least_shortfall_in_both_orders(config, order):
+    trials = [Trial(config, 4, -0.2, {"power": 0.1}, dict(MARGINS, s21=-0.2)),
+              Trial(config, 9, -0.05, {"headroom": 0.02}, dict(MARGINS, s11=-0.05))][::order]
+    line = optimize.progress_line(trials, 480, optimize.constraint_names(config))
+    print(f"  order {order}: {line}")
+    assert line == ("optimize: 2 of 480 trials, 0 feasible, least shortfall 0.07 (trial 9, most from s11 0.05), "
+                    "failed 0")
+
+
+@pytest.mark.parametrize("margin, changed, most", [
+    (-0.3, {"power": 0.1}, "nf 0.3"), (-0.05, {"power": 0.21, "headroom": 0.05}, "power 0.21"),
+])
+def test_progress_names_the_largest_part_of_the_shortfall(config, margin, changed, most):
+    trials = [Trial(config, 17, margin, changed, dict(MARGINS, nf=margin)),
+              Trial(config, 18, optimize.FAILED_MARGIN, {name: optimize.FAILED_VIOLATION
+                                                         for name in optimize.constraint_names(config)}, {},
+                    "tt: ngspice exited with 1")]
+    line = optimize.progress_line(trials, 480, optimize.constraint_names(config))
+    parts = optimize.shortfall_parts(trials[0], optimize.constraint_names(config))
+    print(f"  {line}")
+    assert sum(parts.values()) == pytest.approx(optimize.shortfall(trials[0]))
+    assert f"least shortfall {optimize.shortfall(trials[0]):.3g} (trial 17, most from {most})" in line
+    assert line.endswith(", failed 1")
+
+
+def test_progress_of_a_trial_without_stored_margins_names_the_rows(config):
+    line = optimize.progress_line([Trial(config, 2, -0.3, {"power": 0.1})], 480, optimize.constraint_names(config))
+    print(f"  {line}")
+    assert "least shortfall 0.4 (trial 2, most from rows 0.3)" in line
+
+
+def test_progress_with_a_feasible_trial_gives_the_best_feasible_margin(config):
+    trials = [Trial(config, 0, -0.01, {"power": 0.01}, MARGINS), Trial(config, 1, 0.05, {}, MARGINS),
+              Trial(config, 2, 0.08, {}, MARGINS)]
+    line = optimize.progress_line(trials, 480, optimize.constraint_names(config))
+    print(f"  {line}")
+    assert line == "optimize: 3 of 480 trials, 2 feasible, best feasible margin 0.08, failed 0"
+
+
+def test_progress_before_any_trial(config):
+    line = optimize.progress_line([], 480, optimize.constraint_names(config))
+    print(f"  {line}")
+    assert line == "optimize: 0 of 480 trials, 0 feasible, failed 0"
+
+
 # mismatch screening
 
 SAMPLES = [0.58, 0.60, 0.57, 0.59]

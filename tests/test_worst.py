@@ -101,8 +101,10 @@ def test_batch_command_reads_the_figure_as_worst_does(tmp_path, monkeypatch, cap
     """kasol batch picks the rows that the batch decks measure and prints their worst corner; a row whose figure
     has two dots must reach both readers as the same name."""
     from kasol import batch, cli
+    from kasol import config as configuration
     from kasol.config import ROOT, load
 
+    monkeypatch.setitem(configuration.BENCH_FIGURES, "sp", configuration.BENCH_FIGURES["sp"] + ("mu.min_ghz",))
     config = tmp_path / "configs" / "wsn-0v6-fbb.toml"
     config.parent.mkdir()
     config.write_text((ROOT / "configs" / "wsn-0v6-fbb.toml").read_text() +

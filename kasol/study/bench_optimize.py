@@ -6,7 +6,7 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from .. import optimize
+from .. import arguments, optimize
 from ..config import ROOT, load
 
 ENGINES = ("tpe", "pymoo", "random")
@@ -65,12 +65,13 @@ def table(rows):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kasol.study.bench_optimize")
     parser.add_argument("name", nargs="?", default="wsn-0v6-fbb", help="configuration (wsn-0v6-fbb)")
-    parser.add_argument("--trials", type=int, default=96, help="trials of every run (96)")
+    parser.add_argument("--trials", type=arguments.count, default=96, help="trials of every run (96)")
     parser.add_argument("--seeds", type=int, nargs="+", default=[1, 2, 3])
     parser.add_argument("--engines", nargs="+", default=list(ENGINES), choices=ENGINES)
-    parser.add_argument("--workers", type=int, default=2, help="ngspice runs at a time in each search (2)")
-    parser.add_argument("--parallel", type=int, default=1, help="searches at a time (1)")
-    parser.add_argument("--batch", type=int, default=12, help="trials asked together, NSGA-II's population (12)")
+    parser.add_argument("--workers", type=arguments.count, default=2, help="ngspice runs at a time in each search (2)")
+    parser.add_argument("--parallel", type=arguments.count, default=1, help="searches at a time (1)")
+    parser.add_argument("--batch", type=arguments.count, default=12,
+                        help="trials asked together, NSGA-II's population (12)")
     parser.add_argument("--folder", help="folder of the searches (build/bench_optimize/NAME)")
     args = parser.parse_args(argv)
     args.folder = args.folder or str(FOLDER / args.name)

@@ -7,7 +7,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .. import bench, device, large_signal, startup
+from .. import arguments, bench, device, large_signal, startup
 from ..config import ROOT, load
 
 BENCHES = ROOT / "benches"
@@ -62,7 +62,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kasol.study.bias_variants")
     parser.add_argument("--config", default="wsn-0v6-fbb")
     parser.add_argument("--variants", default=",".join(VARIANTS))
-    parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--workers", type=arguments.count, default=2)
     parser.add_argument("--folder", default=str(ROOT / "build" / "bias_variants"))
     args = parser.parse_args(argv)
     config = load(args.config)

@@ -5,7 +5,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .. import bench, device, large_signal
+from .. import arguments, bench, device, large_signal
 from ..config import ROOT, load
 
 BENCHES = {"p1db": ROOT / "benches" / "lna_p1db.sp", "iip3": ROOT / "benches" / "lna_iip3.sp"}
@@ -67,7 +67,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kasol.study.characterise")
     parser.add_argument("--config", default="wsn-0v6-fbb")
     parser.add_argument("--cell", default=str(ROOT / "cells" / "lna.spice"))
-    parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--workers", type=arguments.count, default=2)
     parser.add_argument("--folder", default=str(ROOT / "build" / "characterise"))
     args = parser.parse_args(argv)
     config = load(args.config)

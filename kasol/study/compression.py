@@ -6,7 +6,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .. import bench, device, large_signal, netlist
+from .. import arguments, bench, device, large_signal, netlist
 from ..config import ROOT, load
 
 BENCHES = ROOT / "benches"
@@ -28,7 +28,7 @@ def raised(text, device_name):
 
 def lengthened(config, name, value):
     """The cell rendered from the configuration's sizing with one size changed."""
-    sizing = netlist.read_sizing(netlist.sizing_path(config))
+    sizing = netlist.read_sizing(netlist.sizing_path(config), config)
     parts, flags = netlist.drawn({**sizing.sizes, name: value}, sizing.spirals)
     return netlist.render(f"LNA of {config.name} with {name} = {value:g}", parts, flags)
 
@@ -61,7 +61,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kasol.study.compression")
     parser.add_argument("--config", default="wsn-0v6-fbb")
     parser.add_argument("--corner", default="slow_cold")
-    parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--workers", type=arguments.count, default=2)
     parser.add_argument("--folder", default=str(ROOT / "build" / "compression"))
     args = parser.parse_args(argv)
     config = load(args.config)

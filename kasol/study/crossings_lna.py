@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import bench, crosscheck, device, large_signal, netlist
+from .. import arguments, bench, crosscheck, device, large_signal, netlist
 from ..optimize import commit
 from ..config import BINDING_TARGETS, METAL, ROOT, ConfigError, Corner, load, shown_root, spelled
 from ..config import read_limits as config_limits
@@ -203,7 +203,7 @@ def tables(crossings, limits, found, corners):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kasol.study.crossings_lna")
     parser.add_argument("--config", default="wsn-0v6-fbb")
-    parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--workers", type=arguments.count, default=2)
     parser.add_argument("--folder", help="run folder, build/crossings_lna/NAME unless given")
     args = parser.parse_args(argv)
     start = time.monotonic()

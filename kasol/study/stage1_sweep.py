@@ -11,6 +11,7 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
+from .. import arguments
 from ..layout.stage1 import sizes
 
 CORNERS = [("tt", "tt", 27, 0.60), ("slow_cold", "ss", -40, 0.60), ("fast_hot", "ff", 85, 0.60),
@@ -115,7 +116,7 @@ def present(schematic):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kasol.study.stage1_sweep")
     parser.add_argument("--out", default="build/study/stage1_sweep.csv")
-    parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--workers", type=arguments.count, default=2)
     parser.add_argument("--schematic", default="cells/stage1.spice")
     args = parser.parse_args(argv)
     out = Path(args.out)
