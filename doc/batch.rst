@@ -102,15 +102,17 @@ points (*Sizing search*), whose spiral metal resistances are set by
 The deck loads the kit's models once, with the kit's ``.spiceinit`` copied
 beside it, and sets each candidate after the first with ``alterparam`` for
 every size that changed, followed by ``reset``. Each candidate is one
-operating point, one S-parameter sweep, one noise analysis at the design
+operating point, an S-parameter run at the design frequency, an
+S-parameter sweep over the band, one noise analysis at the design
 frequency and, at the points that judge IP1dB, one transient, framed by
 the lines ``kasol candidate N begin`` and ``kasol candidate N end``. The
 testbench feeds VDD through a 1 nH, 0.5 Ω bond wire and VB from an ideal
 source, and the LNA makes its own reference current. The ports are
 noiseless and act as 50 Ω sources in the transient too, so the noise
 figure is referred to 290 K as in the noise bench. The transient drives
-−20 dBm of available power, the IP1dB row's limit, in steps of 12.5 ps for
-205 ns, and the fundamental over the last 12 periods gives the large-signal
+−20 dBm of available power, the IP1dB row's limit, in steps of 12.5 ps:
+200 ns of settling and then the shortest window of 12 or more whole periods
+on that step (5 ns at 2.4 GHz), whose fundamental gives the large-signal
 gain. At slow_cold this reads within 0.1 dB of 500 ns in steps of
 6.25 ps.
 
@@ -137,20 +139,20 @@ gain. At slow_cold this reads within 0.1 dB of 500 ns in steps of
      - The reference's output, stage 1's replica current, and VDS − VDSsat
        of the reference's MN2, its binding branch
    * - s21_db, s11_db, s22_db
-     - At the design frequency, which is a point of the sweep
+     - At the design frequency, in a run of their own
+   * - design_ghz
+     - The frequency of that run, the configuration's ``frequency_ghz``
    * - mu_min, mu_min_ghz
-     - Least μ over the sweep points from the first point at or below
-       0.1 GHz to the first at or above 10 GHz, and where it lies
+     - Least μ over the sweep from 0.1 to 10 GHz, and where it lies
    * - nf_db
      - At the design frequency
    * - gain_large_db, compression_db
      - The gain at −20 dBm, and S21 less that gain, the IP1dB proxy
 
-The sweep has 20 points per decade and starts a whole number of points
-below the design frequency (at 95.5 MHz for 2.4 GHz), so a single sweep
-gives both the design-frequency figures and μ. The least μ lies at the
-bottom of the band, and the grid has no point at 0.1 GHz, so the point at
-95.5 MHz is counted, which reads μ about 0.001 below the sign-off bench. Decks are spread over a
+The sweep has 20 points per decade from 0.1 to 10 GHz, the band of the
+sp bench, so both start at the specification's band edge, where the least
+μ lies. ``make crosscheck`` holds the deck's mu_min to the sp bench's
+within 0.005 at every corner. Decks are spread over a
 fixed number of workers through spicelib's ngspice interface, each in its
 own run folder with one thread and a fixed seed. spicelib's ``SimRunner``
 is not used, because its wait loop needs a time limit in seconds and it
@@ -200,7 +202,8 @@ missed or failed. It exits with 1 when a binding row is missed or failed.
 These are the optimiser's figures, not sign-off's, which come from the
 benches in ``benches/``. For the hand sizing of ``wsn-0v6-fbb`` on its own
 reference (``kasol batch`` on a copy of the configuration with
-``hand.toml`` alone, on 2026-12-24):
+``hand.toml`` alone, on 2026-12-24, and mu_min from the same run on
+2026-12-25, after the sweep moved to the band of the sp bench):
 
 .. list-table::
    :header-rows: 1
@@ -241,12 +244,12 @@ reference (``kasol batch`` on a copy of the configuration with
      - 4.53
      - 4.48
      - 4.10
-   * - mu_min (at 95.5 MHz)
-     - 1.0572
-     - 1.0547
-     - 1.0608
-     - 1.0608
-     - 1.0547
+   * - mu_min
+     - 1.0578
+     - 1.0554
+     - 1.0612
+     - 1.0612
+     - 1.0554
    * - compression_db
      - −0.81
      - −0.47

@@ -1122,9 +1122,7 @@ work ran them.
        95.5 kΩ and 1.87 pF, about 180 ns, and at slow_cold its −20 dBm
        level drifted 0.052 dB between the windows, against 0.05 dB, so
        the post script gave no value.
-     - None in this step. The search does not bound RB3 (CC + Cgs3), and
-       a longer settle would slow every p1db run of CI. The row stands
-       open with its cause.
+     - Mended by R11-6: the settling time follows the sizing.
      - ``lna-1v2:spec:ip1db/schematic`` in ``signoff/pending``.
    * - R10-12
      - The compression proxy misses a gain dip below −20 dBm.
@@ -1136,6 +1134,137 @@ work ran them.
      - None in this step. A second level of the proxy at −25 dBm would
        catch this case at the cost of a second transient per point.
      - ``lna-1v2:spec:ip1db/schematic``.
+
+Rows R11-1 to R11-12 come from the review of main at 52460f5 after the
+sizing search: a new-user run on a clean clone, a fixed-seed draw of 12
+single-change mutants (seed 20261225, 10 killed) and a clean-clone CI run
+held to two cores. Each repair came with a test that fails on the code
+before it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - R11-1
+     - A copied configuration overwrote the signed-off schematics.
+     - major
+     - ``configs/wsn-0v6-fbb.toml`` copied to ``configs/my.toml`` keeps
+       ``cells = "cells"``, and ``kasol netlist my`` wrote over
+       ``cells/lna.spice``, ``bias_ref.spice`` and ``stage1.spice``
+       without a word. A ``sizing.toml`` of another configuration was
+       rendered too.
+     - ``kasol netlist`` refuses to write over a file whose title line
+       names another configuration, or that it did not generate, and
+       names both configurations and the file; ``read_sizing`` refuses a
+       sizing whose ``configuration`` is missing or another.
+     - ``test_a_copied_configuration_does_not_overwrite_the_signed_off_cells``,
+       ``test_a_file_that_kasol_netlist_did_not_write_is_kept``,
+       ``test_a_sizing_of_another_configuration_is_refused``,
+       ``test_a_sizing_without_its_configuration_is_refused``.
+   * - R11-2
+     - A misspelt figure dropped its row from the verdict.
+     - major
+     - ``figure = "sp.s21_bd"`` passed ``kasol hand``, and ``kasol
+       batch`` left the row out of its verdict.
+     - ``kasol.config`` holds the figures that each bench prints and
+       refuses any other name with the file, the row and the figures that
+       exist, in every command that reads a configuration.
+     - ``test_figure_that_no_bench_prints_is_refused``,
+       ``test_every_command_refuses_an_unknown_figure``,
+       ``test_every_bench_prints_the_figures_that_a_target_may_name``.
+   * - R11-3
+     - A size outside its bound was rendered.
+     - moderate
+     - ``w3_um = 1000`` against a bound of 20 to 200 was drawn, and a
+       negative size stopped with "a finger of -11.17 um is too narrow",
+       which names neither the size nor the file.
+     - ``read_sizing`` refuses every size outside its bound and names
+       the size, the bound and the configuration. The planted fault
+       ``m1_quarter_1v2`` now lowers the bound of w1 with the width,
+       since it plants a sizing that the bounds refuse.
+     - ``test_a_size_outside_its_bound_is_refused``.
+   * - R11-4
+     - A count of 0 ended in a traceback.
+     - minor
+     - ``kasol batch wsn-0v6-fbb --workers 0`` raised ZeroDivisionError.
+     - Every ``--workers``, ``--trials``, ``--samples``, ``--count``,
+       ``--parallel`` and ``--batch`` takes one argument type that
+       refuses a count below 1 or not a whole number.
+     - ``tests/test_arguments.py``.
+   * - R11-5
+     - The design frequency was typed into the benches.
+     - moderate
+     - 2.4 GHz stood in seven places of five benches, so a configuration
+       at another ``frequency_ghz`` would be judged at 2.4 GHz.
+     - ``designs/NAME/bias.spice`` carries ``freq``, the iip3 tones and
+       the windows of whole cycles, and every bench and batch deck reads
+       them (*LNA benches*).
+     - ``tests/test_frequency.py`` (wsn-0v6-fbb at 2.45 GHz).
+   * - R11-6
+     - The p1db bench's settling did not follow the sizing.
+     - major
+     - See R10-11: 500 ns left trial 24 of wsn-1v2-nobias unsettled at
+       slow_cold.
+     - ``p1db_settle`` is four times RB3 (CC + Cgs3) of the sizing in
+       whole 100 ns, at least 200 ns: 500 ns for wsn-0v6-fbb (103 ns) and
+       800 ns for wsn-1v2-nobias (196 ns). An AC run into stage 2's gate
+       at tt gives 110 and 200 ns.
+     - ``test_stage2_time_constant_against_an_ac_run``,
+       ``test_settling_is_four_time_constants_in_whole_100_ns``,
+       ``signoff run signoff/lna-1v2.toml``.
+   * - R11-7
+     - The batch deck read μ below the band.
+     - minor
+     - The deck's sweep counted 95.5 MHz, below the 0.1 GHz band edge, so
+       its mu_min was 1.0542 against the sp bench's 1.0552 at tt.
+     - The deck reads the design point in a run of its own and sweeps
+       0.1 to 10 GHz as the sp bench does; ``make crosscheck`` holds
+       mu_min within 0.005.
+     - ``test_deck_reads_the_design_point_and_the_band_of_the_sp_bench``,
+       ``test_tolerances_are_half_a_db_and_five_thousandths_of_mu``,
+       ``make crosscheck``.
+   * - R11-8
+     - A mutant of the crosscheck's missing-sizing error survived.
+     - minor
+     - ``raise CrosscheckError(...)`` changed to ``return`` passed,
+       because the test also matched the error of ``read_sizing``.
+     - A case that only the crosscheck's own error satisfies.
+     - ``test_missing_sizing_is_the_crosschecks_own_error``.
+   * - R11-9
+     - A sizing without point tables had no test.
+     - minor
+     - Replacing the raise of ``read_points`` by ``return {}`` passed.
+     - The case ``tests/cases/crosscheck/no_points.toml``.
+     - ``test_sizing_without_point_tables_fails``.
+   * - R11-10
+     - The mismatch run's chunk size had no test.
+     - minor
+     - ``CHUNK_PER_WORKER`` 8 to 16 survived; it changes only how often
+       progress is printed.
+     - A case on the parts of 37 samples over two workers.
+     - ``test_the_samples_run_in_parts_of_sixteen_on_two_workers``.
+   * - R11-11
+     - The search printed "best feasible margin nan".
+     - minor
+     - Every batch of both searches printed it, since no trial was
+       feasible.
+     - Without a feasible trial the line gives the least shortfall, its
+       trial and the row or constraint that sets most of it.
+     - ``test_progress_names_the_least_shortfall_in_both_orders``,
+       ``test_progress_names_the_largest_part_of_the_shortfall``.
+   * - R11-12
+     - The README began with 415 words of file paths.
+     - minor
+     - A new user could not tell what the tool does or where the design
+       stands.
+     - The README begins with the design and a table of each block's
+       verdict and missed rows, then the set-up.
+     - Reading.
 
 Notes
 -----

@@ -4,8 +4,48 @@ LNA benches
 Sign-off judges the LNA with six plain ngspice decks in ``benches/``. Each
 instantiates ``lna`` by name, and sign-off supplies the cell, the corner's
 models and temperature, ``{vdd}``, the spiral model and
-``designs/wsn-0v6-fbb/bias.spice``, which holds VB (``vbulk``) of the
-configuration.
+``designs/NAME/bias.spice``. ``kasol netlist NAME`` writes that file from
+the configuration and its sizing, and every bench and batch deck reads
+these parameters from it, so no deck types a frequency:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - wsn-0v6-fbb
+     - wsn-1v2-nobias
+   * - ``vbulk``
+     - VB of the isolated wells
+     - 0.3 V
+     - 0 V
+   * - ``freq``
+     - ``frequency_ghz`` of the configuration, on a 10 MHz grid
+     - 2.4 GHz
+     - 2.4 GHz
+   * - ``p1db_settle``
+     - Settling time of each p1db level (rule below)
+     - 500 ns
+     - 800 ns
+   * - ``p1db_window``
+     - Shortest window of 12 or more whole periods on the 6.25 ps step
+     - 5 ns
+     - 5 ns
+   * - ``iip3_low``, ``iip3_high``
+     - The two tones, ``freq`` ∓ 20 MHz
+     - 2.38, 2.42 GHz
+     - 2.38, 2.42 GHz
+   * - ``iip3_window``
+     - Shortest window of whole cycles of both tones and both third-order
+       products on the 12.5 ps step
+     - 50 ns
+     - 50 ns
+
+``kasol.config`` refuses a ``frequency_ghz`` off the 10 MHz grid, because
+the windows of whole cycles grow as the grid gets finer (at 10 MHz the
+iip3 window is at most 100 ns). ``tests/test_frequency.py`` renders
+wsn-0v6-fbb at 2.45 GHz and checks that the sp, noise, p1db, iip3 and batch
+decks measure there.
 
 Every bench has the same testbench around the cell. VDD comes from
 ``{vdd}`` through 1 nH and 0.5 Ω, which stand for the bond wire, so the
@@ -23,14 +63,14 @@ stacks are inside the supply current.
      - Figures
    * - sp
      - ``benches/lna_sp.sp``
-     - ``.sp`` with two 50 Ω ports, once at 2.4 GHz and once from 0.1 to
+     - ``.sp`` with two 50 Ω ports, once at ``freq`` and once from 0.1 to
        10 GHz at 200 points per decade
-     - s21_db, s11_db, s22_db at 2.4 GHz; mu_min (seven digits) and
+     - s21_db, s11_db, s22_db at ``freq``; mu_min (seven digits) and
        mu_min_ghz over the sweep; the sweep as ``lna.s2p`` in the run
        folder; the spiral metal (tm2_mohm, tm1_mohm, tv2_ohm)
    * - noise
      - ``benches/lna_noise.sp``
-     - ``.noise`` at 2.4 GHz, referred to the source
+     - ``.noise`` at ``freq``, referred to the source
      - nf_db; the spiral metal
    * - dc
      - ``benches/lna_dc.sp``
@@ -42,16 +82,16 @@ stacks are inside the supply current.
        bias_margin_mv (VDS − VDSsat of the reference's MN2)
    * - fom
      - ``benches/lna_fom.sp``
-     - Operating point, ``.ac`` and ``.noise`` at 2.4 GHz in one run
+     - Operating point, ``.ac`` and ``.noise`` at ``freq`` in one run
      - fom_per_mw = G / ((F − 1) · P) with G and F linear and P in mW, eq.
        (2) of the reference; gain_db and nf_db of the same run
    * - p1db
      - ``benches/lna_p1db.sp``
-     - One transient at 2.4 GHz per level of available input power
+     - One transient at ``freq`` per level of available input power
      - gain_db at the lowest level, ip1db_dbm; the spiral metal
    * - iip3
      - ``benches/lna_iip3.sp``
-     - One two-tone transient at 2.38 and 2.42 GHz per level
+     - One two-tone transient at ``iip3_low`` and ``iip3_high`` per level
      - im3_slope, iip3_dbm (levels per tone)
 
 The noise bench drives the LNA from a 50 Ω source resistor and loads it
@@ -71,19 +111,27 @@ files.
   writes the count of points of every level, and the post script fails a
   run that left the grid. ``linearize`` resamples the output on the step,
   which it keeps to six digits, so both steps are exact in six digits.
-- p1db settles each level for 500 ns (1200 periods), five times
-  RB3 (CC + Cgs3), because at high levels the DC level of the stage-2 gate
-  moves with τ ≈ 150 ns. The fundamental comes from a window of 12 whole
-  periods (5 ns) by a single-bin DFT, and the post script fails a level
+- p1db settles each level for ``p1db_settle``: four times the time
+  constant of stage 2's gate feed, RB3 (CC + Cgs3) at typical passives
+  with Cgs3 taken as 5.5 fF/µm² of M3's channel, rounded up to whole
+  100 ns and never less than 200 ns. At high levels the DC level of that
+  gate moves and recovers through RB3. An AC current into that gate at tt puts the pole at
+  110 ns for wsn-0v6-fbb and 200 ns for wsn-1v2-nobias, against 103 and
+  196 ns by the rule (``test_stage2_time_constant_against_an_ac_run``), so
+  the two settle for 500 and 800 ns. At slow_cold the pole lies lower:
+  500 ns left the 1.2 V sizing's −20 dBm level 0.052 dB apart between the
+  windows, and 800 ns holds every level within 0.016 dB
+  (``signoff run signoff/lna-1v2.toml``, 2026-12-25). The fundamental comes from a window
+  of ``p1db_window`` by a single-bin DFT, and the post script fails a level
   whose fundamental moved more than 0.05 dB since the same window 100 ns
   earlier. The gain of the lowest level (−50 dBm) is the small-signal gain,
   and IP1dB is the first level at which the gain has fallen 1 dB below it,
   interpolated linearly between the two levels that bracket it. A sweep
   that never falls 1 dB prints no ip1db_dbm, and the row fails.
 - iip3 places both tones and both third-order products (2.34 and
-  2.46 GHz) on whole multiples of 20 MHz, so the 50 ns window holds whole
-  cycles of each and no window function is needed. A frequency that misses
-  its bin stops the script. Each level settles for 100 ns. The deck sets
+  2.46 GHz at 2.4 GHz) so that the ``iip3_window`` holds whole cycles of
+  each and no window function is needed. A frequency that misses its bin
+  stops the script. Each level settles for 100 ns. The deck sets
   reltol = 1e-5, vntol = 1e-10 and abstol = 1e-16, because the
   third-order products at the lowest levels are below ngspice's default
   tolerances. IIP3 = P_in + (P_tone − P_IM3)/2 is taken at the lowest level
@@ -281,19 +329,19 @@ renders the LNA from ``designs/NAME/sizing.toml`` with ``kasol.netlist``
 into ``build/crosscheck/NAME/lna.spice`` and runs ``benches/lna_sp.sp`` and
 ``benches/lna_noise.sp`` on it with ngspice alone, at each corner of the
 configuration with that corner's models, temperature and supply, the spiral
-model and ``designs/NAME/bias.spice``. S21 and NF must lie within 0.5 dB of
-``s21_db`` and ``nf_db`` in the ``[point.CORNER]`` table of the same corner,
-which the batch deck measured. The rows are printed as the corners run. The
-command exits with 1 when a figure differs by more than 0.5 dB either way,
+model and ``designs/NAME/bias.spice``. S21 and NF must lie within 0.5 dB,
+and mu_min within 0.005, of ``s21_db``, ``nf_db`` and ``mu_min`` in the
+``[point.CORNER]`` table of the same corner, which the batch deck measured.
+The rows are printed as the corners run. The command exits with 1 when a
+figure differs by more than its tolerance either way,
 when a bench fails, and when ``sizing.toml``, a point table or a figure is
 missing or holds no finite number. You can run it for one configuration
 with::
 
     python -m kasol.crosscheck wsn-0v6-fbb
 
-On 2026-12-24, with the files that commit 6c44575 holds, on trial 94 as the
-mismatch screening left it, ``taskset -c 0,1 python -m kasol.crosscheck
-wsn-0v6-fbb`` passed in 3.0 s:
+On 2026-12-25, ``taskset -c 0,1 make crosscheck`` passed in 1.2 s for each
+configuration; for wsn-0v6-fbb it printed:
 
 .. list-table::
    :header-rows: 1
@@ -316,6 +364,12 @@ wsn-0v6-fbb`` passed in 3.0 s:
      - 3.5767
      - 0.0000
      - agrees
+   * - tt
+     - mu_min
+     - 1.0542
+     - 1.0552
+     - +0.0009
+     - agrees
    * - slow_cold
      - S21 (dB)
      - 14.3794
@@ -327,6 +381,12 @@ wsn-0v6-fbb`` passed in 3.0 s:
      - 3.0527
      - 3.0527
      - 0.0000
+     - agrees
+   * - slow_cold
+     - mu_min
+     - 1.0535
+     - 1.0547
+     - +0.0012
      - agrees
    * - fast_hot
      - S21 (dB)
@@ -340,6 +400,20 @@ wsn-0v6-fbb`` passed in 3.0 s:
      - 3.9839
      - 0.0000
      - agrees
+   * - fast_hot
+     - mu_min
+     - 1.0561
+     - 1.0568
+     - +0.0007
+     - agrees
+
+The stored mu_min of both ``sizing.toml`` files come from the searches of
+2026-12-24, whose deck read μ at 95.5 MHz, below the band, so they lie
+0.0007 to 0.0012 below the sp bench for wsn-0v6-fbb and 0.0024 to 0.0039
+for wsn-1v2-nobias. The deck now sweeps the same band as the sp bench,
+and run again on trial 94 at tt it gives 1.0552, the sp bench's figure
+(``test_plain_benches_against_the_batch_deck_at_tt`` holds it within
+0.0001). A new search stores the band's figure.
 
 The batch deck sets every size as a parameter of one cell and the benches
 read the rendered numbers, but the devices and the testbench are the same,

@@ -20,8 +20,13 @@ which calls ``kasol optimize wsn-0v6-fbb --trials 480 --seed 1 --workers 6
 --batch 12``. The trial count is the total of the study, so a run that was
 stopped resumes from ``build/optimize/NAME/study-seedS.db`` to the same
 count, and a run that has reached it only writes its results again. Each
-batch prints one line with the trials done, the feasible count, the best
-feasible margin and the failed count.
+batch prints one line with the trials done, the feasible count and the
+failed count. Once a trial is feasible, the line gives the best feasible
+margin. Until then it gives the least shortfall (the one by which an
+infeasible trial is chosen, *The problem*), its trial, and the row or
+constraint that sets most of it, as in ``least shortfall S (trial N, most
+from ROW X)``. The row is the binding row of the least margin; a
+constraint goes by its name.
 
 Engines
 -------
@@ -672,7 +677,9 @@ because the cascode's extra headroom at 1.2 V buys no gm.
 (``designs/wsn-1v2-nobias/lna.spice``) with the same benches at the three
 corners of ``signoff/lna-1v2.limits.toml``, over 30 mismatch samples and
 with the same planted faults, whose patches act on this configuration's
-files. On trial 24 it gave (``taskset -c 0,1``, 9 min 48 s, 2026-12-24):
+files. On trial 24 it gave (``taskset -c 0,1``, 9 min 48 s, 2026-12-24;
+IP1dB from the run of 2026-12-25 with 800 ns of settling, which left the
+other figures as they were, ``taskset -c 5,6,7``, spec in 7 min 19 s):
 
 .. list-table::
    :header-rows: 1
@@ -709,9 +716,9 @@ files. On trial 24 it gave (``taskset -c 0,1``, 9 min 48 s, 2026-12-24):
      - missed
    * - IP1dB (dBm)
      - ≥ −20
-     - −25.42
-     - no value
-     - −11.87
+     - −25.09
+     - −30.98
+     - −11.86
      - missed
 
 mu is at least 1.0639 (fast_hot) and the bulk current at most 0.00004 µA.
@@ -719,9 +726,12 @@ Over 30 samples at tt, S21 is at least 12.85 dB, NF at most 4.33 dB and
 S11 at most −15.14 dB, and power lies from 1.072 to 1.162 mW. The fault
 m1_quarter is caught (S11 of −3.12 dB at fast_hot), and so is worst_swap.
 vb_0v6 is not judged, because power fails without it; it raises power by
-9.2 to 9.7 % on this sizing. At tt the gain dips 1.07 dB at −24 dBm and
-recovers at −20 dBm, where the search's proxy looked, and at slow_cold the
-p1db bench did not settle (design review R10-11, R10-12). Every miss
+9.2 to 9.7 % on this sizing. At tt and slow_cold the gain dips 1.05 and
+1.55 dB at −24 dBm and recovers to within 0.32 and 0.44 dB at −20 dBm,
+where the search's proxy looked (design review R10-12). With 500 ns of
+settling the slow_cold sweep gave no value, since its −20 dBm level still
+moved 0.052 dB between the windows; 800 ns, the rule of *LNA benches*,
+holds every level within 0.016 dB (R10-11, R11-6). Every miss
 stands in ``signoff/pending`` with its figure.
 
 Tests

@@ -104,11 +104,13 @@ def batch_command(args):
     points = config.points
     print(f"Batch figures of {config.name} from {shown_root(path)}")
     print("")
-    print(f"{'figure':<20} " + " ".join(f"{point.name[:12]:>12}" for point in points))
+    # widen the columns to the longest point name
+    width = max([12] + [len(point.name) for point in points])
+    print(f"{'figure':<20} " + " ".join(f"{point.name:>{width}}" for point in points))
     for name in batch.FIGURES + batch.LARGE_FIGURES + ("compression_db",):
-        cells = [f"{'failed':>12}" if results[point.name].failed else
-                 f"{results[point.name].figures[name]:>12.6g}" if name in results[point.name].figures else f"{'-':>12}"
-                 for point in points]
+        cells = [f"{'failed':>{width}}" if results[point.name].failed else
+                 f"{results[point.name].figures[name]:>{width}.6g}" if name in results[point.name].figures
+                 else f"{'-':>{width}}" for point in points]
         print(f"{name:<20} " + " ".join(cells))
     for point in points:
         if results[point.name].failed:

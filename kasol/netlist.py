@@ -77,7 +77,7 @@ GATE_FF_PER_UM2 = 5.5
 
 # each level of the p1db bench settles for this multiple of the time constant of stage 2's gate feed, in whole
 # steps of the grid and never less than the least. At high levels the DC level of that gate moves and recovers
-# through RB3 into CC and the gate of M3, while stage 1's gate moves a tenth as much
+# through RB3 into CC and the gate of M3
 SETTLE_MULTIPLE = 4
 SETTLE_GRID_S = 100e-9
 SETTLE_LEAST_S = 200e-9

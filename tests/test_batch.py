@@ -305,6 +305,22 @@ def test_batch_command_fails_on_a_failed_corner(monkeypatch, capsys):
     assert re.search(r"^s21 +>= 12 +failed  slow_cold +failed$", out, re.M)
 
 
+def test_batch_command_names_every_point_in_full(monkeypatch, capsys):
+    from kasol import cli
+
+    def fixed(config, candidates, folder, workers=2, per_deck=None, progress=print):
+        return [{point.name: batch.Result({name: 1.0 for name in batch.FIGURES}) for point in config.points}]
+
+    monkeypatch.setattr(batch, "evaluate", fixed)
+    cli.main(["batch", FBB])
+    out = capsys.readouterr().out
+    header = next(line for line in out.splitlines() if line.startswith("figure "))
+    names = [point.name for point in load(FBB).points]
+    print(f"  {header}")
+    assert header.split()[1:] == names
+    assert max(len(name) for name in names) > 12
+
+
 @pytest.mark.parametrize("s21, status", [(12.0, 0), (11.999, 1)])
 def test_batch_command_marks_a_missed_row(monkeypatch, capsys, s21, status):
     from kasol import cli

@@ -180,3 +180,7 @@ def test_plain_benches_against_the_batch_deck_at_tt(tmp_path):
     print("  against the batch deck run again")
     report(rerun)
     assert all(row.agrees for row in stored + rerun)
+
+    # the deck sweeps the sp bench's band, so mu agrees far inside its tolerance; 95.5 MHz gave 0.0009 less
+    mu = next(row for row in rerun if row.figure == "mu_min")
+    assert mu.bench == pytest.approx(mu.optimiser, abs=1e-4)
