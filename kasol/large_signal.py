@@ -111,18 +111,23 @@ def windows(frequency):
             "iip3": window_steps(tones + third_order(tones), IIP3_STEP_S) * IIP3_STEP_S}
 
 
-def read_tones(path, count):
-    """The tone frequencies, Hz, that a bench wrote before its sweep."""
+def read_numbers(path, what):
+    """The numbers of a list file that a bench wrote before its sweep, and its words for a message."""
     path = Path(path)
     if not path.is_file():
         raise SignalError(f"{path}: no such file")
     words = path.read_text().split()
     try:
-        tones = [float(word) for word in words]
+        return [float(word) for word in words], " ".join(words)
     except ValueError:
-        raise SignalError(f"{path}: not a list of frequencies: {' '.join(words)!r}") from None
+        raise SignalError(f"{path}: not a list of {what}: {' '.join(words)!r}") from None
+
+
+def read_tones(path, count):
+    """The tone frequencies, Hz, that a bench wrote before its sweep."""
+    tones, text = read_numbers(path, "frequencies")
     if len(tones) != count or not all(math.isfinite(tone) and tone > 0 for tone in tones):
-        raise SignalError(f"{path}: {' '.join(words)!r} is not {count} positive frequencies")
+        raise SignalError(f"{path}: {text!r} is not {count} positive frequencies")
     return tones
 
 
@@ -248,14 +253,7 @@ def iip3(folder, out=print):
 
 def read_levels(path):
     """The input levels, dBm, that a bench wrote before its sweep."""
-    path = Path(path)
-    if not path.is_file():
-        raise SignalError(f"{path}: no such file")
-    words = path.read_text().split()
-    try:
-        levels = [float(word) for word in words]
-    except ValueError:
-        raise SignalError(f"{path}: not a list of levels: {' '.join(words)!r}") from None
+    levels, _ = read_numbers(path, "levels")
     if len(levels) < 2:
         raise SignalError(f"{path}: {len(levels)} levels, at least two needed")
     return levels
