@@ -21,15 +21,15 @@ You need the tools below on your PATH and the IHP SG13G2 kit under `$PDK_ROOT` (
 | Command | What it does | Time on two cores |
 |---|---|---|
 | `make lna` | Renders the netlists of both configurations and runs `signoff run signoff/lna.toml` on the LNA of wsn-0v6-fbb: the six benches at three corners, 30 mismatch samples and the planted faults. It prints nothing until it ends. | 11 min |
-| `make test` | Runs the pytest suite, prints the hand equations of both configurations (`make hand`), renders their netlists (`make netlist`), runs the chosen sizing of each configuration through the plain benches (`make crosscheck`), signs off the central cells (`make stage`, `make spiral`, `make bias`) and runs `make lna` and `make lna-1v2` | 46 min |
+| `make test` | Runs the pytest suite, prints the hand equations of both configurations (`make hand`), renders their netlists (`make netlist`), runs the chosen sizing of each configuration through the plain benches (`make crosscheck`), signs off the central cells (`make stage`, `make spiral`, `make bias`) and runs `make lna` and `make lna-1v2` | 44 min |
 
 The last line of every sign-off is its verdict. Only `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that every item that failed is a row of `signoff/pending`, and the command exits with 0, so `make lna`, `make lna-1v2` and `make spiral` succeed while their blocks are open. `kasol batch` exits with 1 when a row of the configuration misses, so `make batch` stops with an error on both committed sizings.
 
-The times were taken with the runs held to two cores (`taskset -c 0,1`), as in CI, on 2026-12-24. Sign-off runs the corners of a bench side by side, so `make lna` and `make lna-1v2` gain from a third core (`make lna` took 9 min 10 s on three cores on 2026-12-25) and no more from further ones. The pytest suite runs one test at a time with at most two ngspice processes, so it gains nothing beyond two cores. These targets are also useful on their own:
+The times were taken from `.ci/run` on a clean clone held to two cores (`taskset -c 0,1`), as in CI, on 2026-12-25. Sign-off runs the corners of a bench side by side, so `make lna` and `make lna-1v2` gain from a third core (`make lna` took 9 min 10 s on three cores on 2026-12-25) and no more from further ones. The pytest suite runs one test at a time with at most two ngspice processes, so it gains nothing beyond two cores. These targets are also useful on their own:
 
 | Command | What it does | Time on two cores |
 |---|---|---|
-| `make pytest` | Runs the pytest suite alone, a short search of two batches with ngspice included | 9 min |
+| `make pytest` | Runs the pytest suite alone, a short search of two batches with ngspice included | 7 min |
 | `make hand` | Runs `kasol hand NAME` for every configuration, which prints the starting point and bounds and writes `designs/NAME/hand.toml` | 20 s |
 | `make netlist` | Runs `kasol netlist NAME` for every configuration, which writes the LNA, `bias_ref` and stage-1 schematics and `designs/NAME/bias.spice` and `stage.spice` | 2 s |
 | `make stage` | Draws `build/gds/stage1.gds` from the schematic and runs `signoff run signoff/stage.toml` on it | 30 s |
@@ -37,7 +37,7 @@ The times were taken with the runs held to two cores (`taskset -c 0,1`), as in C
 | `make spiral` | Draws `build/gds/spiral_ld.gds`, extracts it with `kasol.extract`, runs the guard-ring check `rules/guard_ring.py` on every built layout (`make rules`) and runs `signoff run signoff/spiral.toml` | 15 s |
 | `make bias` | Draws `build/gds/bias_ref.gds` and runs `signoff run signoff/bias.toml` | 10 min |
 | `make crosscheck` | Runs `python -m kasol.crosscheck NAME` for every configuration: the chosen point of `sizing.toml` through the plain `benches/lna_sp.sp` and `lna_noise.sp` at every corner, whose S21 and NF must agree with the optimiser's within 0.5 dB and mu_min within 0.005 | 10 s |
-| `make lna-1v2` | Renders the netlists and runs `signoff run signoff/lna-1v2.toml`, the LNA of wsn-1v2-nobias on its schematic | 10 min |
+| `make lna-1v2` | Renders the netlists and runs `signoff run signoff/lna-1v2.toml`, the LNA of wsn-1v2-nobias on its schematic; its p1db levels settle for 800 ns, against 500 ns for wsn-0v6-fbb (doc/lna_benches.rst) | 15 min |
 
 `kasol NAME` takes a configuration by its name (`configs/NAME.toml`) or by the path of a `.toml` file. A bare name that has no file is refused with the list of the configurations that exist. Each configuration writes only into its own folder: `designs/NAME/` beside the `configs/` folder that holds its file, and the schematic into its `cells` folder where the file names one (`wsn-0v6-fbb` names `cells/`). `kasol netlist` refuses to write over a file that it generated for another configuration, or that it did not generate, so a copy of `wsn-0v6-fbb.toml` must name a `cells` folder of its own or none. `kasol netlist wsn-0v6-fbb` typed by hand writes exactly what `make netlist` writes.
 
