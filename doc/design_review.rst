@@ -1265,6 +1265,13 @@ before it.
      - The README begins with the design and a table of each block's
        verdict and missed rows, then the set-up.
      - Reading.
+   * - R12-1
+     - S21 fails 12 dB once built parasitics are added.
+     - major
+     - Extracted ``stage1`` and ``bias_ref``, winding capacitance and well
+       junctions on the schematic, at slow_cold.
+     - None yet; the tanks are tuned without them.
+     - ``lna:spec:s21`` rows.
 
 Notes
 -----

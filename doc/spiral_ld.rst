@@ -133,11 +133,13 @@ Every constant is stated in the file with its source, and
   Wheeler value.
 
 The winding's capacitance to the substrate is not in the model, because
-the extraction adds it. For the optimiser, which runs before any layout
-exists, ``kasol.inductor.winding_capacitance`` estimates it from the
-winding's TopMetal2 area at 3.233 aF/µm² (the kit's Magic technology) and
-its outline at 5.0 aF/µm. The outline figure is fitted to Magic's own
-extraction of three drawn spirals, which it follows within 3 %.
+the extraction adds it. ``kasol.inductor.winding_capacitance`` estimates
+it from the winding's TopMetal2 area at 3.233 aF/µm² (the kit's Magic
+technology) and its outline at 5.0 aF/µm. The hand equations use the
+estimate for the search's starting point; the search's batch decks and the
+sign-off benches of the schematic hold no winding capacitance. The outline
+figure is fitted to Magic's own extraction of three drawn spirals, which it
+follows within 3 %.
 
 ``tests/test_inductor.py`` compares, for w = 5 µm, s = 2.1 µm, d = 84.8 µm and
 3 turns, the ngspice model, the Python twin and a hand calculation written

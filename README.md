@@ -12,7 +12,7 @@ KASOL sizes low-power 2.4 GHz receiver blocks on IHP SG13G2. You name a configur
 | LNA of `wsn-0v6-fbb`, schematic | `signoff run signoff/lna.toml`: SIGNOFF OPEN | power 0.953 mW at fast_hot (≤ 0.6); IP1dB −30.36 dBm at slow_cold (≥ −20); power over 30 samples 0.670 mW; IP1dB with the least metal −32.13 dBm |
 | LNA of `wsn-1v2-nobias`, schematic | `signoff run signoff/lna-1v2.toml`: SIGNOFF OPEN | S21 11.85 dB at fast_hot (≥ 12); power 1.203 mW at fast_hot (≤ 0.6); IP1dB −30.98 dBm at slow_cold (≥ −20); power over 30 samples 1.162 mW |
 
-The LNA has no layout yet, so its rows are judged on the schematic, and every row met there stays open until the extracted netlist meets it. `signoff/pending` lists every open row with its figures and cause, and every part of the plan not built yet. The figures are from `make test` on a clean clone on 2026-12-25 (doc/lna_benches.rst, doc/optimize.rst).
+The LNA has no layout yet, so its rows are judged on the schematic, and every row met there stays open until the extracted netlist meets it. S21 of the 0.6 V LNA already fails 12 dB at slow_cold once the extracted `stage1` and `bias_ref` cells and the spirals' winding capacitance are added to the schematic. `signoff/pending` lists every open row with its figures and cause, and every part of the plan not built yet. The figures are from `make test` on a clean clone on 2026-12-25 (doc/lna_benches.rst, doc/optimize.rst).
 
 ## Set-up
 
